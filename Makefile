@@ -1,13 +1,6 @@
-# subthreshold_adder_cells: entry point.
-#   make          builds every view under build/ and runs the sign-off (the main job)
-#   make test     unit tests, then build and sign-off, then post tests; ends with "N passed, N failed"
-#   make views    copies the built views to their committed paths (never run by make test or CI)
-#   make sizing   the sizing study (sizing/README.md; not part of make test), make sizing-views
-# Generators write only under build/. One target a view and cell, so make -j runs them side by side.
-
 SHELL := /bin/bash
 CELLS := sulk_inv_st_1 sulk_xxn2_1 sulk_ha_1
-# drawn as schematics only so far (no layout yet): CDL and Verilog views
+# schematics only so far
 SCH_CELLS := sulk_fa_hlm4_1 sulk_fa_hyb_1
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
@@ -15,7 +8,10 @@ endif
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-TOOLS := magic netgen xschem ngspice tclsh signoff
+TOOLS := magic netgen xschem ngspice tclsh signoff openroad
+
+# the included makefiles name targets first, so the default goal is set here
+.DEFAULT_GOAL := all
 
 CDL_CELLS := $(CELLS) $(SCH_CELLS)
 include mk/cdl.mk
@@ -32,7 +28,7 @@ CDL  := $(CDL_CELLS:%=build/cdl/%.cdl)
 
 all: signoff
 
-# Every tool the build calls must be on PATH; a missing one stops the build here, by name.
+# a missing tool stops the build here, by name
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "missing $(MAGICRC) (PDK_ROOT=$(PDK_ROOT))" >&2; exit 1; }
@@ -40,13 +36,13 @@ tools:
 built: tools $(MAG) $(LEF) $(GDS) $(VLOG) $(CDL)
 
 # layout: the cell's Magic Tcl script over tech/template.tcl
-$(foreach c,$(CELLS),$(eval build/mag/$(c).mag: cells/$(c)/$(c).tcl cells/$(c)/sizes.tcl))
-build/mag/%.mag: tech/template.tcl | tools
+$(foreach c,$(CELLS),$(eval build/mag/$(c).mag: cells/$(c)/$(c).tcl))
+build/mag/%.mag: tech/template.tcl tech/xor_core.tcl sizing/sizes.tcl sizing/sizes_of.tcl sizing/limits.tcl | tools
 	@mkdir -p build/mag build/log
 	$(MAGIC) cells/$*/$*.tcl > build/log/mag_$*.log 2>&1 || { cat build/log/mag_$*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written; see build/log/mag_$*.log" >&2; exit 1; }
 
-# LEF and GDS from the committed layout (architecture section 4)
+# LEF and GDS from the committed layout
 $(foreach c,$(CELLS),$(eval build/lef/$(c).lef: cells/$(c)/$(c).mag))
 build/lef/%.lef: tech/lef_write.tcl | tools
 	@mkdir -p build/lef build/log
@@ -64,7 +60,7 @@ $(foreach c,$(CELLS) $(SCH_CELLS),$(eval build/verilog/$(c).v: cells/$(c)/cell.t
 build/verilog/%.v: tech/verilog_write.tcl
 	tclsh tech/verilog_write.tcl $* $@
 
-# copy the built views to their committed paths (DR-2: generators never write there)
+# copies built views to their committed paths; generators never write there
 views: $(MAG) $(VLOG) cdl-views
 	@for c in $(CELLS); do cp build/mag/$$c.mag cells/$$c/$$c.mag; done
 	@for c in $(CELLS) $(SCH_CELLS); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
@@ -76,8 +72,7 @@ signoff: built
 	@mkdir -p build/log
 	signoff run signoff/sulk.toml 2>&1 | tee build/log/signoff.log; test $${PIPESTATUS[0]} -eq 0
 
-# make test: three stages (architecture section 11, design review DR-1); every stage runs, the
-# summary line counts them all, and the command fails if any stage failed.
+# every stage runs, the summary line counts them all, and any failed stage fails the command
 test:
 	@mkdir -p build/test; rm -f build/test/*.counts
 	-@$(MAKE) --no-print-directory test-unit
@@ -88,8 +83,7 @@ test:
 test-unit:
 	tclsh tests/run.tcl unit tests/unit
 
-# stage 2: build every view, then sign off. OPEN passes (all that fails is pending), PASS passes,
-# FAIL and ERROR fail. The pending list is printed either way.
+# build and sign off: PASS and OPEN pass, FAIL and ERROR fail
 test-signoff:
 	@mkdir -p build/test build/log
 	@echo "0 1" > build/test/signoff.counts

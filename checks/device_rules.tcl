@@ -1,39 +1,25 @@
-# checks/device_rules.tcl: the device rules of architecture section 2, which signoff does not check.
-# Plain Tcl 8.6. Each check returns a list of violation strings (empty: all rules hold) and raises
-# an error when it cannot judge: a missing file, an empty netlist, no .subckt (CDL), a line it
-# cannot parse, a device with no W or L, a value that is not a number in the units below.
-#
-#   check_devices FILE.cdl          a schematic netlist as xschem writes it for the kit
-#   check_devices_flat FILE.spice   a flat extracted netlist (Magic ext2spice, signoff extract)
-#
-# Rules: every device is sky130_fd_pr__nfet_01v8 with its body on VNB or
-# sky130_fd_pr__pfet_01v8_hvt with its body on VPB; any other model or element is a violation.
-# L >= 0.15 um. A finger is W/nf (the kit's xschem symbols and BSIM4 take W as the total over nf
-# fingers): nfet finger >= 0.36 um (under areaid.standardc), pfet finger >= 0.42 um. Total W is
-# W*m for an instance (CDL), and the sum over parallel fingers (same model, body, gate, L and
-# drain/source pair in either order) for a flat netlist: nfet >= 0.72 um, pfet >= 0.84 um.
-# Comparisons allow 1e-9 um, so 0.72 passes and 0.715 fails.
-#
-# Units. CDL: a plain number is um (the kit's CDL writes w=0.65), a `u` suffix is also um
-# (0.72u = 0.72e-6 m); any other suffix, an expression ({...} or '...') is an error.
-# Flat SPICE: a SPICE number (suffixes f p n u m k meg g t) times the scale: the netlist's own
-# `.option scale=S` (metres per unit) if it has one, else 1e-6 as the kit's models set it
-# (libs.tech/ngspice/all.spice: .option scale=1.0u). So w=0.42 and the kit's w=420000u are both
-# 0.42 um. Magic 8.3.629 writes `w=0.42 l=0.15` with no scale (read off an extraction of the kit's
-# fa_1.mag). In both formats a length outside 0.001 to 1000 um is an error (a unit slip).
+# device rules signoff does not check; a netlist the check cannot judge raises an error
+
+source [file join [file dirname [file normalize [info script]]] .. sizing limits.tcl]
 
 namespace eval ::device_rules {
+    # comparisons allow this much, so a total exactly at the rule passes
     variable tol 1e-9
-    variable lmin 0.15
-    # model -> body net, kind, minimum finger W, minimum total W (um)
-    variable rules {
-        sky130_fd_pr__nfet_01v8     {body VNB kind nfet finger 0.36 total 0.72}
-        sky130_fd_pr__pfet_01v8_hvt {body VPB kind pfet finger 0.42 total 0.84}
+    variable lmin $::limits::L_MIN
+    # model -> body net, kind, least finger and least total W (um)
+    variable rules {}
+    foreach {model body kind} {
+        sky130_fd_pr__nfet_01v8     VNB nfet
+        sky130_fd_pr__pfet_01v8_hvt VPB pfet
+    } {
+        set finger [dict get $::limits::RULE_FINGER [string index $kind 0]]
+        dict set rules $model [dict create body $body kind $kind finger $finger \
+            total [expr {$::limits::RULE_TOTAL_FINGERS * $finger}]]
     }
+    unset model body kind finger
 }
 
-# Logical lines of a netlist: comments dropped, `+` continuations joined.
-# Returns a list of {lineno text}.
+# {lineno text} of each card, comments dropped and continuations joined
 proc ::device_rules::logical_lines {path} {
     if {![file isfile $path]} {
         error "device_rules: no such file: $path"
@@ -62,8 +48,8 @@ proc ::device_rules::logical_lines {path} {
     return $out
 }
 
-# Split a card into tokens; quotes and braces keep their spaces; `a = b` becomes `a=b`;
-# an inline comment starts at a `$` or `;` that begins a token.
+# tokens of a card; quotes and braces keep their spaces, and a `$` or `;` that begins a token
+# starts a comment
 proc ::device_rules::tokens {line} {
     set toks {}
     set cur ""
@@ -116,10 +102,7 @@ proc ::device_rules::tokens {line} {
     return $out
 }
 
-# Read a netlist into a dict:
-#   subckts  {NAME {line L ports P}} in file order
-#   elements list of dicts {scope line name letter nets model params}
-#   scale    metres per unit from .option scale, or "" if none
+# netlist as subckts, elements and scale (metres per unit, or "" without .option scale)
 proc ::device_rules::parse {path} {
     set lines [logical_lines $path]
     if {[llength $lines] == 0} {
@@ -238,7 +221,7 @@ proc ::device_rules::parse {path} {
     return [dict create subckts $subckts elements $elements scale $scale]
 }
 
-# A SPICE number with an optional scale suffix (f p n u m k meg g t, case-insensitive).
+# spice number with an optional suffix
 proc ::device_rules::spice_number {tok} {
     if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?$} \
             $tok -> mant suf]} {
@@ -249,7 +232,7 @@ proc ::device_rules::spice_number {tok} {
     return [expr {double($mant) * $mult}]
 }
 
-# A length in um from a CDL value: plain number = um, `u` suffix = um.
+# a length in um from a CDL value: a plain number or a u suffix, nothing else
 proc ::device_rules::cdl_um {tok} {
     if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(u)?$} \
             $tok -> mant suf]} {
@@ -258,7 +241,8 @@ proc ::device_rules::cdl_um {tok} {
     return [plausible [expr {double($mant)}] $tok]
 }
 
-# A length in um from a flat SPICE value (see the units note at the top).
+# A length in um from a flat netlist. Without its own `.option scale` the kit models' 1e-6
+# applies, and Magic 8.3.629 writes `w=0.42 l=0.15` with no scale.
 proc ::device_rules::spice_um {tok scale} {
     if {$scale eq ""} { set scale 1e-6 }
     return [plausible [expr {[spice_number $tok] * $scale * 1e6}] $tok]
@@ -271,7 +255,7 @@ proc ::device_rules::plausible {um tok} {
     return $um
 }
 
-# A positive integer parameter (nf, m); "2" and "2.0" are read, 0, 1.5 and words are errors.
+# nf or m: "2" and "2.0" are read, 0, 1.5 and words are errors
 proc ::device_rules::count_param {params key} {
     if {![dict exists $params $key]} { return "" }
     set v [dict get $params $key]
@@ -281,7 +265,7 @@ proc ::device_rules::count_param {params key} {
     return [expr {int($v)}]
 }
 
-# W, L (um), nf, m of a device element; errors on anything missing or unreadable.
+# W, L (um), nf and m of a device
 proc ::device_rules::sizes {el format scale} {
     set params [dict get $el params]
     set out [dict create]
@@ -312,8 +296,7 @@ proc ::device_rules::fmt {x} {
     return [format %.6g $x]
 }
 
-# Common walk over elements. Returns {violations devices} where devices is a list of
-# {el sizes rule} for elements that are allowed devices. flat=1 refuses hierarchy.
+# violations of the per-device rules, and the devices for the total-W rule
 proc ::device_rules::walk {path format} {
     variable rules
     variable lmin
@@ -376,6 +359,7 @@ proc ::device_rules::walk {path format} {
         if {$l < $lmin - $tol} {
             lappend viol "$where: $kind L [fmt $l] um < $lmin um"
         }
+        # the kit's symbols and BSIM4 take W as the total over nf fingers
         set finger [expr {[dict get $sz w] / [dict get $sz nf]}]
         if {$finger < [dict get $rule finger] - $tol} {
             lappend viol "$where: $kind finger W [fmt $finger] um (W/nf) <\
@@ -386,7 +370,7 @@ proc ::device_rules::walk {path format} {
     return [list $viol $devs]
 }
 
-# Schematic netlist: the total-W rule per instance (W*m).
+# schematic netlist: total W is W*m of an instance
 proc check_devices {cdlfile} {
     lassign [::device_rules::walk $cdlfile cdl] viol devs
     foreach d $devs {
@@ -400,8 +384,8 @@ proc check_devices {cdlfile} {
     return $viol
 }
 
-# Flat extracted netlist: the total-W rule per group of parallel fingers
-# (same scope, model, body, gate, L, and drain/source pair in either order).
+# flat netlist: total W is the sum over parallel fingers (same scope, model, body, gate, L, and
+# drain and source in either order)
 proc check_devices_flat {spicefile} {
     lassign [::device_rules::walk $spicefile flat] viol devs
     set groups [dict create]

@@ -1,11 +1,5 @@
-# Schematic netlists (CDL) from the xschem views.  Included by the top Makefile; run from the
-# repository top.  build/cdl/CELL.cdl is the generator's output; `cdl-views` copies it to the
-# committed cells/CELL/CELL.cdl (byte for byte the same file).
-#
-# xschem runs under an empty HOME of its own (a fresh mktemp -d with .xschem in it), so neither
-# the user's ~/.xschem nor a parallel run can change the netlist.  Its first line, xschem's
-# "** sch_path: <absolute path>", is replaced by a comment naming the command, so the file holds
-# no absolute path and no date.
+# xschem runs under an empty HOME of its own, so neither ~/.xschem nor a parallel run can change
+# the netlist. Its first line holds an absolute path and is replaced by the command's name.
 
 CDL_CELLS ?= sulk_inv_st_1 sulk_xxn2_1 sulk_ha_1
 CDL_BUILD := $(patsubst %,build/cdl/%.cdl,$(CDL_CELLS))
@@ -16,8 +10,8 @@ CDL_XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 .PHONY: cdl cdl-views
 cdl: $(CDL_BUILD)
 
-# One pattern rule; each cell's own .sch and .sym are added below (a pattern rule substitutes
-# only the first % of a prerequisite, so cells/%/%.sch cannot be written there).
+# a pattern rule substitutes only the first % of a prerequisite, so each cell's .sch and .sym
+# are added one by one
 $(foreach c,$(CDL_CELLS),$(eval build/cdl/$(c).cdl: cells/$(c)/$(c).sch cells/$(c)/$(c).sym))
 
 build/cdl/%.cdl: tech/xschemrc mk/cdl.mk
@@ -37,6 +31,5 @@ build/cdl/%.cdl: tech/xschemrc mk/cdl.mk
 	@! grep -n '$(CURDIR)' $@.tmp || { echo "cdl: $*: absolute path in the netlist" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@ && rm -f build/cdl/$*.raw.spice
 
-# `make views` (the top Makefile) depends on this; never run by `make test`.
 cdl-views: $(CDL_BUILD)
 	@for c in $(CDL_CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; done

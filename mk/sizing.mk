@@ -1,12 +1,6 @@
-# The sizing study (architecture section 8; sizing/README.md). Included by the top Makefile; run
-# from the repository top.
-#   make sizing         one study an adder (make -j: side by side, one ngspice process each),
-#                       then build/sizing/{report.md,sizes.tcl,results.csv}
-#   make sizing-views   copies those three files to sizing/ (never run by make test)
-# SIZING_ADDERS names the entries of sizing/modules.tcl to study; size.tcl refuses a placeholder.
-
+# SIZING_ADDERS names entries of sizing/modules.tcl; size.tcl refuses a placeholder
 SIZING_ADDERS ?= hlm4 hyb
-SIZING_SRC := sizing/size.tcl sizing/measure.tcl sizing/search.tcl sizing/modules.tcl \
+SIZING_SRC := sizing/size.tcl sizing/measure.tcl sizing/search.tcl sizing/modules.tcl sizing/limits.tcl \
               tech/spice_options.spice mk/sizing.mk
 SIZING_FA := build/extracted/sky130_fd_sc_hd__fa_1.spice
 SIZING_OUT := build/sizing/report.md build/sizing/sizes.tcl build/sizing/results.csv
@@ -15,7 +9,7 @@ SIZING_OUT := build/sizing/report.md build/sizing/sizes.tcl build/sizing/results
 
 sizing: build/sizing/results.csv
 
-# each adder's study needs its schematic netlist (mk/cdl.mk's rule)
+# each adder's schematic netlist
 $(foreach a,$(SIZING_ADDERS),$(eval \
   build/sizing/$(a)/results.csv: build/cdl/$(shell tclsh sizing/size.tcl -cells $(a)).cdl))
 $(foreach a,$(SIZING_ADDERS),$(eval \
@@ -28,7 +22,7 @@ build/sizing/%/results.csv: $(SIZING_SRC) $(SIZING_FA)
 build/sizing/results.csv: $(SIZING_ADDERS:%=build/sizing/%/results.csv)
 	tclsh sizing/size.tcl -merge $(SIZING_ADDERS)
 
-# the kit's full adder, extracted, for the comparison of step 5
+# the kit's fa_1, extracted, for step 5
 $(SIZING_FA):
 	signoff extract signoff/sulk.toml sky130_fd_sc_hd__fa_1
 

@@ -1,29 +1,16 @@
-# sizing/measure.tcl: the walk, the .meas lines of one run, the parser of ngspice's answers and
-# the figures of one step (study_spec.md; architecture section 8). No simulator here: the unit
-# test tests/unit/sizing_measure.test drives every procedure.
-#
-#   walk, bits, pwl        the input sequence (57 vectors, 10 ns each, 100 ps linear ramps)
-#   expect                 the value of a node in vector n, from its function (modules.tcl)
-#   plan                   every measure one run needs: {name kind K node}
-#   meas_lines             the `meas tran ...` lines of a plan
-#   parse                  ngspice's answers -> dict name value; anything garbled is an error
-#   figures                worst delay, power, PDP, errors, module metrics, XOR/XNOR criterion
-
 namespace eval measure {
     variable VDD 1.8
     variable T_VEC 10e-9           ;# one vector
     variable T_RAMP 100e-12        ;# linear input ramp, 0 to 100 %
     variable T_SAMPLE 0.5e-9       ;# outputs are sampled this long before the next edge
     variable TSTOP 575e-9
-    # The transient of every sizing run (size.tcl, tests/post/sizing_repeat.test): tmax 1 ns
-    # with a tighter charge and truncation-error control instead of tmax 10 ps; sizing/README.md
-    # gives the comparison with tmax 10 ps.
+    # tmax 1 ns with tighter charge and truncation-error control runs about ten times faster than
+    # tmax 10 ps at the same PDP within 0.1 %
     variable TRAN "tran 10p 575n 0 1n"
     variable ACCURACY ".option chgtol=1e-15 trtol=3"
     variable XX_IN_1090 80e-12     ;# 10-90 % time of the 100 ps input ramp
     variable XX_LIMIT 1.1          ;# an xo/xn 10-90 % may be 10 % longer than the input's
-    # Vector n = 4A + 2B + CIN. This walk takes each of the 56 ordered transitions between the
-    # 8 vectors exactly once (an Euler circuit, greedy from 0): 57 vectors.
+    # vector n = 4A + 2B + CIN; each of the 56 ordered transitions once, greedy from 0
     variable WALK {0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7
                    3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7 0}
 }

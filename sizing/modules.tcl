@@ -1,27 +1,20 @@
-# sizing/modules.tcl: what the sizing study knows of each adder (study_spec.md, notes/circuits_fa.md).
-# Data only. One entry an adder in ADDERS; adding an adder is adding an entry here.
-#
-#   cell      the cell (its schematic netlist is build/cdl/CELL.cdl)
-#   status    ready | placeholder (size.tcl refuses a placeholder)
-#   devices   device -> {module type}: type n (sky130_fd_pr__nfet_01v8) or p (pfet_01v8_hvt);
-#             every device of the netlist, no more, no less (size.tcl checks)
-#   modules   module -> {kind K nodes {key ...} studied 0|1}: kind xor, static or tg; nodes are
-#             keys of `nodes`; studied 0: stays at the base widths (nfet 0.84, pfet 0.84)
-#   nodes     key -> {probe function role}: the node's ngspice name in the bench (instance X1),
-#             its value as a Tcl expr of $a $b $c (A B CIN), role out | mod | xx (measure.tcl)
-#   against   the modules the PDP iteration scales against module1, in turn (step 2)
-#   paper     the paper's P/N ratios (printed beside the study's, never used as targets)
-
+# each adder as the sizing study sees it; size.tcl refuses an entry that is not ready
 namespace eval modules {
     variable ADDERS {hlm4 hyb}
-    # module1 (MP1-5, MN1-5) of these cells; its widths come from this adder's study
+    # cells that hold module1 (MP1-5, MN1-5) and the study their widths come from
     variable MODULE1_CELLS {sulk_xxn2_1 sulk_ha_1}
     variable MODULE1_FROM hlm4
     variable A
 }
 
-# Shared by both adders: module1 (the Hybrid adder's full-swing XOR/XNOR, MP1-5 and MN1-5), and
-# the nodes every adder has (its outputs and module1's XOR and XNOR).
+# devices no study sizes yet; the merge gives them module1's nfet and pfet of MODULE1_FROM
+set modules::BASE {
+    sulk_inv_st_1 {MP1 p MP2 p MP3 p MN1 n MN2 n MN3 n}
+    sulk_xxn2_1   {MP6 p MP7 p MN6 n MN7 n}
+    sulk_ha_1     {MP6 p MP8 p MP9 p MP10 p MN6 n MN8 n MN9 n MN10 n}
+}
+
+# module1, the Hybrid full-swing XOR/XNOR, and the nodes every adder has
 set modules::M1_DEVICES {
     MP1 {m1 p} MP2 {m1 p} MP3 {m1 p} MP4 {m1 p} MP5 {m1 p}
     MN1 {m1 n} MN2 {m1 n} MN3 {m1 n} MN4 {m1 n} MN5 {m1 n}
@@ -33,7 +26,9 @@ set modules::COMMON_NODES {
     xn   {x1.xn    {!($a ^ $b)}                   xx}
 }
 
-# ---- HLM4 (notes/circuits_fa.md): 32 devices
+# hlm4. devices: device -> {module type}, every device of the netlist. nodes: key -> {ngspice
+# name, expected value as a Tcl expr of $a $b $c, role out|mod|xx}. An unstudied module keeps
+# the floor widths.
 dict set modules::A hlm4 cell sulk_fa_hlm4_1
 dict set modules::A hlm4 status ready
 dict set modules::A hlm4 devices [dict merge $modules::M1_DEVICES {
@@ -56,13 +51,12 @@ dict set modules::A hlm4 nodes [dict merge $modules::COMMON_NODES {
     cb   {x1.cb    {!$c}                     mod}
 }]
 dict set modules::A hlm4 against {m2 m3}
+# the paper's ratios, printed beside the study's and never used as targets
 dict set modules::A hlm4 paper {m1 4:3 m2 5:4 m3 4:3}
 
-# ---- Hybrid (notes/circuits_fa.md: this project's reading of the HLM4 paper's description of
-# the Hybrid adder): 28 devices. m1 = the same XOR/XNOR as HLM4's module1; m2 = the SUM module
-# (transmission gates P6/N6, P7/N7 gated by xo/xn, then the SUM inverter); m3 = the carry module
-# (static CMOS: clocked inverters P8/N8, P9/N9 with their enables, then the COUT inverter).
-# module1 and module3 form its critical path (the HLM4 paper, "Sizing"), so `against` is {m3 m2}.
+# hyb: m2 is the SUM module (transmission gates P6/N6 and P7/N7 on xo/xn, then the SUM
+# inverter), m3 the carry module (clocked inverters P8/N8 and P9/N9, then the COUT inverter).
+# module1 and module3 form the critical path, so m3 is scaled first.
 dict set modules::A hyb cell sulk_fa_hyb_1
 dict set modules::A hyb status ready
 dict set modules::A hyb devices [dict merge $modules::M1_DEVICES {
@@ -83,14 +77,13 @@ dict set modules::A hyb nodes [dict merge $modules::COMMON_NODES {
 dict set modules::A hyb against {m3 m2}
 dict set modules::A hyb paper {m1 4:3 m2 5:4 m3 4:3}
 
-# The entry of one adder; an unknown adder is an error.
 proc modules::entry {adder} {
     variable A
     if {![dict exists $A $adder]} {error "modules: no adder '$adder' (have: [dict keys $A])"}
     return [dict get $A $adder]
 }
 
-# The entry, checked: a placeholder or an inconsistent entry is an error.
+# the entry, checked
 proc modules::ready {adder} {
     set e [entry $adder]
     if {[dict get $e status] ne "ready"} {
@@ -115,4 +108,21 @@ proc modules::ready {adder} {
         if {![dict exists $mods $m] || $m eq "m1"} {error "modules: $adder: 'against' names '$m'"}
     }
     return $e
+}
+
+# BASE, checked: types n or p, and no module1 device of a cell that takes module1
+proc modules::base {} {
+    variable BASE
+    variable MODULE1_CELLS
+    variable M1_DEVICES
+    dict for {cell devs} $BASE {
+        if {[llength $devs] % 2} {error "modules: BASE $cell: not a list of device and type"}
+        foreach {dev t} $devs {
+            if {$t ni {n p}} {error "modules: BASE $cell $dev: type '$t' is not n or p"}
+            if {$cell in $MODULE1_CELLS && [dict exists $M1_DEVICES $dev]} {
+                error "modules: BASE $cell $dev: a module1 device, sized by the study"
+            }
+        }
+    }
+    return $BASE
 }

@@ -1,22 +1,17 @@
-# sizing/search.tcl: the search's arithmetic and picks (study_spec.md). No simulator here;
-# tests/unit/sizing_search.test drives every procedure.
-#
-# Ratios and scales are given in tenths (integers: 15 is 1.5), widths in um on a 0.01 um grid;
-# all arithmetic is in integer hundredths, rounding half up.
-#   ratios LO HI          the steps LO..HI (tenths) by 1
-#   draw K                {wn wp note}: nfet W = wn, pfet W = K/10 x wn, floors 0.84
-#   scale W S             W x S/10 on the grid
-#   eligible WN WP        1 if the layout takes them (nfet <= 1.30, pfet <= 1.20)
-#   best rows             the key with the least figure among eligible rows
-#   edge K                edge (1.0 or 1.5) or inside (1.1 .. 1.4) of the range 1.0 .. 1.5
+# ratios and scales are in tenths (15 is 1.5), widths in um on the 0.01 um grid
+
+source [file join [file dirname [info script]] limits.tcl]
 
 namespace eval search {
-    variable FLOOR 84          ;# hundredths of a um: nfet and pfet W >= 0.84 (twice the minimum)
-    variable WN_MAX 130        ;# nfet W <= 1.30 (two 0.65 fingers)
-    variable WP_MAX 120        ;# pfet W <= 1.20 (two 0.60 fingers)
-    variable NARROW {10 15}    ;# step 1: r = 1.0 .. 1.5
-    variable WIDE {5 40}       ;# step 1, beside it: r = 0.5 .. 4.0
-    variable SCALES {10 12 14 16 18 20}   ;# step 2: 1.0 .. 2.0 by 0.2
+    # floors and caps in hundredths of a um
+    variable FLOOR_N [expr {round($limits::FINGERS * $limits::NFET_DRAWN_FINGER * 100)}]
+    variable FLOOR_P [expr {round($limits::FINGERS * [dict get $limits::RULE_FINGER p] * 100)}]
+    variable WN_MAX [expr {round($limits::FINGERS * [dict get $limits::ROW_FINGER n] * 100)}]
+    variable WP_MAX [expr {round($limits::FINGERS * [dict get $limits::ROW_FINGER p] * 100)}]
+
+    variable NARROW {10 15}
+    variable WIDE {5 40}
+    variable SCALES {10 12 14 16 18 20}
 }
 
 proc search::int10 {k what} {
@@ -24,7 +19,7 @@ proc search::int10 {k what} {
     return $k
 }
 
-# round(num / den) for num, den > 0, half up
+# num / den rounded half up, both positive
 proc search::rdiv {num den} {return [expr {(2*$num + $den) / (2*$den)}]}
 
 proc search::hundredths {w} {
@@ -43,17 +38,18 @@ proc search::ratios {lo hi} {
     return $l
 }
 
-# Step K (r = K/10): nfet W = 0.84, pfet W = r x 0.84; where that pfet is under 0.84 the pfet
-# is 0.84 and the nfet grows to 0.84 / r. Returns {wn wp note}.
+# step K: the nfet at its floor and the pfet K/10 times that; where the pfet would fall under
+# its own floor it stays there and the nfet grows instead
 proc search::draw {k} {
-    variable FLOOR
+    variable FLOOR_N
+    variable FLOOR_P
     int10 $k draw
-    set wp [rdiv [expr {$FLOOR * $k}] 10]
-    if {$wp >= $FLOOR} {
-        return [list [um $FLOOR] [um $wp] "nfet 0.84, pfet r x 0.84"]
+    set wp [rdiv [expr {$FLOOR_N * $k}] 10]
+    if {$wp >= $FLOOR_P} {
+        return [list [um $FLOOR_N] [um $wp] "nfet [um $FLOOR_N], pfet r x [um $FLOOR_N]"]
     }
-    set wn [rdiv [expr {$FLOOR * 10}] $k]
-    return [list [um $wn] [um $FLOOR] "pfet at its floor 0.84, nfet 0.84 / r"]
+    set wn [rdiv [expr {$FLOOR_P * 10}] $k]
+    return [list [um $wn] [um $FLOOR_P] "pfet at its floor [um $FLOOR_P], nfet [um $FLOOR_P] / r"]
 }
 
 proc search::scale {w s} {
@@ -66,9 +62,7 @@ proc search::eligible {wn wp} {
     return [expr {[hundredths $wn] <= $WN_MAX && [hundredths $wp] <= $WP_MAX}]
 }
 
-# rows: {key figure eligible} ... Returns the key of the eligible row with the least figure;
-# a tie goes to the row given first. No eligible row, or a row that is not
-# {key number boolean}, is an error.
+# least figure among eligible rows {key figure eligible}; a tie goes to the first row
 proc search::best {rows} {
     set best {}
     foreach row $rows {
@@ -84,7 +78,6 @@ proc search::best {rows} {
     return [lindex $best 0]
 }
 
-# Where an optimum of the range 1.0 .. 1.5 lies: edge (10 or 15) or inside (11 .. 14).
 proc search::edge {k} {
     variable NARROW
     int10 $k edge

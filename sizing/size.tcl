@@ -1,26 +1,13 @@
-# sizing/size.tcl: the sizing study of one adder (study_spec.md; architecture section 8), and the
-# merge of the studies into build/sizing/{report.md,sizes.tcl,results.csv}.
-#
-#   tclsh sizing/size.tcl ADDER ?-netlist FILE?     one study (run from the repository top)
-#   tclsh sizing/size.tcl -merge ADDER ...           the three files from the studies' parts
-#   tclsh sizing/size.tcl -cells ADDER ...           prints the adders' cells (for mk/sizing.mk)
-#
-# One study is one `ngspice -p` process (pipe mode, one thread), never restarted: it sources
-# one deck whose widths are parameters (.param wn_mX / wp_mX; the netlist's W replaced by
-# {wn_mX} / {wp_mX}) and, for each step, sends alterparam lines, reset, tran, the meas lines
-# and `echo @@done K@@`, and reads up to that marker. A crash (end of output), more than
-# MAX_LINES lines without the marker, a garbled answer, gmin not the project's floor, or a
-# final step with output errors fails the study (exit 1). Afterwards the same process sources
-# the kit's fa_1 bench (tran) and the leakage deck (both cells, DC operating points).
-#
-# Writes build/sizing/ADDER/: cell.spice, deck.cir, fa_1.cir, leak.cir, .spiceinit,
-# session.log (everything ngspice printed), report.md, sizes.tcl, results.csv.
+# the sizing study of one adder in one ngspice -p session; -merge joins the studies' parts
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here measure.tcl]
 source [file join $here search.tcl]
 source [file join $here modules.tcl]
+
+set FLOOR_N [search::um $search::FLOOR_N]
+set FLOOR_P [search::um $search::FLOOR_P]
 
 proc die {msg} {puts stderr "size.tcl: $msg"; exit 1}
 proc readf {f} {
@@ -29,7 +16,7 @@ proc readf {f} {
 }
 proc writef {f s} {set h [open $f w]; puts -nonewline $h $s; close $h}
 
-# The transient and its accuracy options (measure.tcl; README: against tmax 10 ps).
+# transient and accuracy options
 set TRAN $measure::TRAN
 set ACCURACY $measure::ACCURACY
 set MAX_LINES 20000          ;# lines one step may print before its marker
@@ -43,10 +30,7 @@ proc commit_id {} {
     return "$c ($dirty)"
 }
 
-# ---------------------------------------------------------------- netlist
-# The schematic netlist with each device's W replaced by {wn_M} / {wp_M}. Every device of the
-# modules.tcl entry must be there once, with the model of its type; no other device.
-# Returns {text sizes}: sizes a dict device -> {W L} as drawn.
+# netlist with W as {wn_M} or {wp_M}, and the W and L each device draws
 proc parametrise {text entry} {
     set devs [dict get $entry devices]
     set seen [dict create]; set out {}
@@ -72,7 +56,7 @@ proc parametrise {text entry} {
     return [list [join $out \n] $seen]
 }
 
-# The .subckt ports of CELL in TEXT, mapped onto the bench's nets.
+# instance line on the bench's nets
 proc instance {text cell name {sfx ""}} {
     if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {error "no .subckt $cell"}
     set map [list A a B b CIN cin VGND 0 VNB 0 VPB vdd$sfx VPWR vdd$sfx COUT cout$sfx SUM sum$sfx]
@@ -85,7 +69,6 @@ proc instance {text cell name {sfx ""}} {
     return "$name $nets $cell"
 }
 
-# ---------------------------------------------------------------- session
 proc ng_start {dir} {
     global env ng
     set env(OMP_NUM_THREADS) 1
@@ -96,7 +79,7 @@ proc ng_start {dir} {
     set ng(log) [open [file join $dir session.log] w]
     set ng(k) 0
 }
-# Send LINES, then the end marker; return everything printed up to the marker.
+# everything printed up to the end marker
 proc ng_do {lines} {
     global ng MAX_LINES
     set k [incr ng(k)]
@@ -126,9 +109,7 @@ proc ng_stop {} {
     close $ng(log)
 }
 
-# ---------------------------------------------------------------- one step
-# params: a dict name -> value (every wn_M, wp_M). Returns a dict: figures (measure::figures)
-# plus status ok | "fails: ..." and works 0|1. Cached: the same params are simulated once.
+# figures of one point, each point simulated once
 proc sim {params} {
     global cache plan nodes mods names mlines TRAN nsim
     set key [join [lmap {p v} $params {format %s=%s $p $v}] " "]
@@ -173,7 +154,6 @@ proc csv_row {stage point params r eligible} {
     return [join [concat [list $adder $stage $point $ps $eligible [dict get $r status]] $f [list [join $metrics " "]]] ,]
 }
 
-# ================================================================ main
 if {[lindex $argv 0] eq "-cells"} {
     foreach a [lrange $argv 1 end] {
         if {[catch {modules::entry $a} e]} {die $e}
@@ -181,9 +161,8 @@ if {[lindex $argv 0] eq "-cells"} {
     }
     exit 0
 }
-# The answers of one study's report.md: its step-1 summary table, the step-2 picks, the XOR/XNOR
-# criterion line, the paper's ratios beside the study's, and the comparison with the kit's fa_1.
-# A part that is missing is an error (a report without its answers is not merged).
+
+# answers of one study's report, each part required
 proc answers_of {text adder} {
     set out ""
     foreach {what re} {
@@ -207,8 +186,31 @@ proc answers_of {text adder} {
     return $out
 }
 
-# -merge: build/sizing/{report.md,sizes.tcl,results.csv} from build/sizing/ADDER/*; every
-# adder named must have all three parts (a missing part is an error).
+# sizes of the cells outside the studies, at module1's W and L in MODULE1_FROM's part
+proc base_part {part} {
+    set SIZES {}
+    source $part
+    set entry [modules::entry $modules::MODULE1_FROM]
+    set from [dict get $entry cell]
+    set wl [dict create]
+    dict for {dev mt} [dict get $entry devices] {
+        lassign $mt m t
+        if {$m ne "m1"} continue
+        if {![dict exists $SIZES $from $dev]} {error "$part: no $from $dev"}
+        set got [dict get $SIZES $from $dev]
+        if {[dict exists $wl $t] && [dict get $wl $t] ne $got} {
+            error "$part: module1's $t devices differ ($dev {$got}, not {[dict get $wl $t]})"
+        }
+        dict set wl $t $got
+    }
+    set s "# not studied yet: these take module1's W and L of the $modules::MODULE1_FROM study\n"
+    dict for {cell devs} [modules::base] {
+        foreach {dev t} $devs {append s "dict set SIZES $cell $dev {[dict get $wl $t]}\n"}
+    }
+    return $s
+}
+
+# -merge: the three files from the studies' parts
 if {[lindex $argv 0] eq "-merge"} {
     set adders [lrange $argv 1 end]
     if {[llength $adders] == 0} {die "usage: tclsh sizing/size.tcl -merge ADDER ..."}
@@ -219,7 +221,7 @@ Each part below names the command that made it.\n"
     set siz "# build/sizing/sizes.tcl $made\n# dict SIZES: cell -> device -> {W L} (um)\nset SIZES {}\n"
     set csv "# build/sizing/results.csv $made\n"
     set head {}
-    # the answers first: each adder's summary lines, copied from its part (answers_of)
+    # answers first
     append rep "\n## Answers (copied from each study's part below)\n"
     foreach a $adders {
         if {[catch {modules::ready $a} e]} {die $e}
@@ -236,6 +238,12 @@ Each part below names the command that made it.\n"
         } elseif {[lindex $lines 1] ne $head} {die "$a: results.csv header differs"}
         append csv [join [lrange $lines 2 end] \n] \n
     }
+    if {$modules::MODULE1_FROM in $adders} {
+        if {[catch {base_part [file join $out $modules::MODULE1_FROM sizes.tcl]} b]} {die $b}
+        append siz $b
+    } else {
+        puts "size.tcl: no $modules::MODULE1_FROM part, so the cells outside the studies are left out"
+    }
     writef [file join $out report.md] $rep
     writef [file join $out sizes.tcl] $siz
     writef [file join $out results.csv] $csv
@@ -244,7 +252,7 @@ Each part below names the command that made it.\n"
 }
 
 set usage "usage: tclsh sizing/size.tcl ADDER ?-netlist FILE? ?-quick|-accuracy? | -merge ADDER ... | -cells ADDER ..."
-# -accuracy: the base widths under the study's transient settings and under tmax 10 ps (README)
+# -accuracy: the base widths under the study's transient settings and under tmax 10 ps
 # -quick: a smoke run of the driver (r = 0.9 .. 1.5, scales 1.0 1.2), never a study
 set cmdline "tclsh sizing/size.tcl [join $argv { }]"
 set accuracy [expr {[lindex $argv end] eq "-accuracy"}]
@@ -280,7 +288,7 @@ file mkdir $run
 set commit [commit_id]
 set t0 [clock milliseconds]
 
-# ---- the deck
+# the deck
 if {[catch {parametrise [readf $netlist] $entry} pr]} {die "$netlist: $pr"}
 lassign $pr celltext drawn
 writef $run/cell.spice $celltext
@@ -295,12 +303,10 @@ set mlines [measure::meas_lines $plan $nodes]
 set allmods [dict keys [dict get $entry modules]]
 set studied [lmap m $allmods {expr {[dict get $entry modules $m studied] ? $m : [continue]}}]
 set base [dict create]
-foreach m $allmods {dict set base wn_$m 0.84; dict set base wp_$m 0.84}
+foreach m $allmods {dict set base wn_$m $FLOOR_N; dict set base wp_$m $FLOOR_P}
 
 set lib ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-# The bench: models, the project's options, the accuracy options, the widths as parameters,
-# the netlist(s), the supply, the inputs (dc {va} for operating points, the walk's PWL for tran),
-# the cell and its loads.
+# inputs take dc {va} for operating points and the walk's PWL for the transient
 proc bench {title inst includes params {extra ""} {option ""}} {
     global lib options ACCURACY
     set s "* $title (written by sizing/size.tcl)\n$lib\n.include $options\n$ACCURACY\n"
@@ -318,7 +324,7 @@ if {[catch {instance $celltext $cell X1} inst]} {die $inst}
 writef $run/deck.cir [bench "sizing study: $cell" $inst $run/cell.spice $base]
 writef $run/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# ---- -accuracy: one session, the base widths three ways
+# -accuracy: one session, the base widths three ways
 if {$accuracy} {
     set keep $ACCURACY; set ACCURACY "* (no accuracy options)"
     writef $run/plain.cir [bench "sizing study: $cell, without the accuracy options" $inst $run/cell.spice $base]
@@ -353,7 +359,7 @@ if {$accuracy} {
     exit 0
 }
 
-# ---- the session
+# the session
 set cache [dict create]; set nsim 0
 set csv {}
 ng_start $run
@@ -368,7 +374,7 @@ if {[catch {
         if {$got != $want} {error "ngspice ran at $name $got, want $want"}
     }
 
-    # ---- step 1: each module alone
+    # step 1: each module alone
     set step1 [dict create]
     foreach m $studied {
         set kind [dict get $mods $m kind]
@@ -389,7 +395,7 @@ if {[catch {
         dict set step1 $m [dict create rows $rows opt $opt pick $pick wide $wide edge [search::edge $opt]]
     }
 
-    # ---- step 2: module1 against the others, least PDP
+    # step 2: module1 against the others, least PDP
     set at [dict create]
     foreach m $studied {
         lassign [search::draw [dict get $step1 $m pick]] wn wp
@@ -407,8 +413,9 @@ if {[catch {
     }
     proc point_eligible {p} {
         foreach {n v} $p {
-            if {[string match wn_* $n] && ![search::eligible $v 0.84]} {return 0}
-            if {[string match wp_* $n] && ![search::eligible 0.84 $v]} {return 0}
+            global FLOOR_N FLOOR_P
+            if {[string match wn_* $n] && ![search::eligible $v $FLOOR_P]} {return 0}
+            if {[string match wp_* $n] && ![search::eligible $FLOOR_N $v]} {return 0}
         }
         return 1
     }
@@ -454,7 +461,7 @@ if {[catch {
         error "final sizes: [dict get $final status]"
     }
 
-    # ---- the final sizes and the kit's fa_1 on the same bench (second deck, abstol 1e-16):
+    # the final sizes and the kit's fa_1 on the same bench (second deck, abstol 1e-16):
     # one transient (both cells, each its own supply and loads), then leakage: a DC operating
     # point in each of the 8 input states (the sources' dc values; the transient uses the PWL)
     if {[catch {instance $fa_text $FA_KIT X2 2} fa_inst]} {error $fa_inst}
@@ -505,7 +512,6 @@ ng_stop
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 
-# ---------------------------------------------------------------- report, sizes, results
 set R {}
 proc line {s} {global R; append R $s \n}
 set made "made by: $cmdline (commit $commit)"
@@ -517,14 +523,14 @@ $secs s. Bench: the schematic netlist [file tail $netlist] (W as parameters), tt
 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps\
 ramps), \`$TRAN\`, \`$ACCURACY\`, gmin $gmin_want (tech/spice_options.spice, checked in ngspice's\
 option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power\
-(supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable."
+(supply VPWR and VPB; input charge excluded). W in um; pfet W <= [search::um $search::WP_MAX] and nfet W <= [search::um $search::WN_MAX] to be pickable."
 line ""
-line "## Step 1: each module alone (the others at nfet 0.84, pfet 0.84)"
+line "## Step 1: each module alone (the others at nfet $FLOOR_N, pfet $FLOOR_P)"
 line ""
 line "Figure: xor module: worst |t(xo) - t(xn)| at 0.9 V over the edges where they toggle (ps);\
 static and tg modules: |rise - fall| / (rise + fall) of the worst rise and fall delays of the\
-module's output node(s). Each W drawn: nfet 0.84, pfet r x 0.84; below r = 1.0 the pfet stays at\
-0.84 and the nfet is 0.84 / r (0.01 um grid)."
+module's output node(s). Each W drawn: nfet $FLOOR_N, pfet r x $FLOOR_N; below r = 1.0 the pfet stays at\
+$FLOOR_P and the nfet is $FLOOR_P / r (0.01 um grid)."
 foreach m $studied {
     set kind [dict get $mods $m kind]
     set d [dict get $step1 $m]
@@ -581,7 +587,7 @@ line ""
 line "## Step 2: module1 against [join $against {, then }], least PDP"
 line ""
 line "Start: every studied module at its step-1 pick ([join [lmap m $studied {format "%s nfet %s pfet %s" $m {*}[dict get $at $m]}] {; }];\
-[join [lmap m $allmods {expr {$m in $studied ? [continue] : $m}}] {, }] at 0.84 / 0.84): PDP [fmt_fj $start_pdp] fJ.\
+[join [lmap m $allmods {expr {$m in $studied ? [continue] : $m}}] {, }] at $FLOOR_N / $FLOOR_P): PDP [fmt_fj $start_pdp] fJ.\
 Scales multiply a module's step-1 widths (0.01 um grid). Cells: PDP in fJ; * = not pickable (a W past\
 the layout's limits), x = does not work; **bold** = the matrix's pick (least PDP among pickable cells)."
 set mi 0
@@ -677,7 +683,7 @@ line "| $cell (pA) | [join [lmap n [dict keys $leak] {format %.2f [expr {[lindex
 line "| $FA_KIT (pA) | [join [lmap n [dict keys $leak] {format %.2f [expr {[lindex [dict get $leak $n] 1]*1e12}]}] { | }] |"
 writef $run/report.md $R
 
-# sizes: every device's W and L; module1 as used by the cells named in modules.tcl
+# sizes, with module1 copied to the cells that hold it
 set S "# build/sizing/$adder/sizes.tcl $made\n"
 append S "# W and L (um) of every device of $cell at the study's final sizes.\n"
 dict for {dev mt} [dict get $entry devices] {

@@ -1,35 +1,34 @@
-# tech/template.tcl: the sky130_fd_sc_hd row template and the drawing procedures that every
-# cells/CELL/CELL.tcl sources. Run inside Magic (magic -dnull -noconsole -rcfile <sky130A.magicrc>).
-# All coordinates are in um; Magic's internal grid is 5 nm (magscale 1 2 in the saved .mag).
-# The numbers are read off the kit's inv_1, fa_1 and tapvpwrvgnd_1 (architecture section 2).
+# sky130_fd_sc_hd row template and drawing procedures, sourced by every cells/CELL/CELL.tcl in Magic.
+# Coordinates are in um; Magic's grid is 5 nm (magscale 1 2 in the saved .mag).
 
 namespace eval tpl {
-    variable H      2.72    ;# cell height
-    variable SITE   0.46    ;# unithd site width
-    variable SLOT   0.23    ;# contact-to-gate spacing: contacts every 0.46, gates between
-    # rails: met1 0.48 wide, full width; li1 0.17 wide under it, mcon every site
+    variable H      2.72
+    variable SITE   0.46
     variable RAIL_M1 0.24
     variable RAIL_LI 0.085
-    # nwell and the implant bands (full width; the bands are written as mask hints)
+    # implant bands, full width, written as mask hints by tpl::finish
     variable NWELL  {1.305 2.91}
     variable NSDM   {-0.19 1.015}
     variable PSDM   {1.355 2.91}
     variable HVTP   {1.25 2.72}
     variable NPC    {0.975 1.345}
-    # device rows: nfet diffusion rises from NBOT, pfet diffusion hangs from PTOP
+    # nfet diffusion rises from NBOT, pfet diffusion hangs from PTOP
     variable NBOT   0.27
     variable PTOP   2.485
-    # poly contacts sit in the npc band
-    variable PC_Y   {1.075 1.245}
-    # tracks used for the internal met1 wiring, and the mcon heights over the device rows
-    variable MC_N   {0.41 0.58}   ;# mcon over an nfet contact (clear of the VGND rail by 0.14)
-    variable MC_P   {2.14 2.31}   ;# mcon over a pfet contact (clear of the VPWR rail by 0.14)
+    # first contact column, and contact to contact across a diffusion gap (2 x 0.145 + 0.27)
+    variable X0     0.28
+    variable GAP    0.56
+    # heights of the met1 jumpers over the nfet and pfet contacts
+    variable JN     0.495
+    variable JP     2.225
     variable W      0
     variable NAME   ""
+    variable L      0.15
+    variable PITCH  0.46
+    variable BREAKS {}
     variable PCONS  {}
 }
 
-# um -> Magic internal units (5 nm)
 proc tpl::u {v} { return [expr {int(round($v / 0.005))}] }
 
 proc tpl::rect {layer x1 y1 x2 y2} {
@@ -37,25 +36,40 @@ proc tpl::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A new cell of `sites` unithd sites: frame, wells, rails and the abutment box.
-proc tpl::begin {name sites} {
-    variable H; variable SITE; variable W; variable NAME
-    variable NWELL; variable RAIL_M1; variable RAIL_LI
+# contacted gate pitch: licon 0.17, 0.055 licon to gate on both sides
+proc tpl::pitch_for {l} { return [expr {max(0.46, $l + 0.28)}] }
+
+# columns and gates
+proc tpl::col {i} {
+    variable X0; variable PITCH; variable BREAKS; variable GAP
+    set x [expr {$X0 + $i * $PITCH}]
+    foreach b $BREAKS { if {$i >= $b} { set x [expr {$x + $GAP - $PITCH}] } }
+    return $x
+}
+proc tpl::gate {i} { return [expr {([col $i] + [col [expr {$i + 1}]]) / 2.0}] }
+
+# The cell's frame: gate length l, diffusion breaks before the listed columns, and a width of sites
+# unithd sites, or with sites {to N} the least that holds columns 0 .. N.
+proc tpl::begin {name sites {l 0.15} {breaks {}}} {
+    variable H; variable SITE; variable W; variable NAME; variable L; variable PITCH
+    variable NWELL; variable RAIL_M1; variable RAIL_LI; variable BREAKS; variable PCONS
+    if {$l < 0.15 - 1e-9 || $l > 0.50 + 1e-9} { error "tpl::begin: L $l outside 0.15 .. 0.50 um" }
     set NAME $name
-    variable PCONS {}
+    set L $l
+    set PITCH [pitch_for $l]
+    set BREAKS $breaks
+    set PCONS {}
+    if {[lindex $sites 0] eq "to"} { set sites [sites_for [lindex $sites 1]] }
     set W [expr {$sites * $SITE}]
     drc off
-    # the standard-cell device types are locked in the tech file; they are the ones whose
-    # width may be 0.36 um (nfet) under areaid.sc
+    # standard-cell device types are locked in the tech file
     tech unlock scnmos
     tech unlock scpmoshvt
     snap internal
     cellname rename (UNNAMED) $name
     load $name
-    # wells: nwell over the pfet row; pwell marks the substrate under the nfet row (VNB)
     rect nwell -0.19 [lindex $NWELL 0] [expr {$W + 0.19}] [lindex $NWELL 1]
     rect pwell 0 0 $W 1.0
-    # rails
     rect metal1 0 -$RAIL_M1 $W $RAIL_M1
     rect metal1 0 [expr {$H - $RAIL_M1}] $W [expr {$H + $RAIL_M1}]
     rect locali 0 -$RAIL_LI $W $RAIL_LI
@@ -70,12 +84,16 @@ proc tpl::begin {name sites} {
     property LEFsymmetry "X Y"
 }
 
-# A row of devices. kind n or p; x0 the first contact's centre; wf the finger width; items a list
-# of c (source/drain contact) and g (gate), alternating and starting and ending with c.
-# Draws diffusion, the transistors, the gate poly over the row (0.13 past the diffusion), the
-# licons and an li1 strip over each contact (0.08 past the licons in y). Returns the x of every item.
-proc tpl::strip {kind x0 wf items} {
-    variable NBOT; variable PTOP; variable SLOT
+# The least sites that hold columns 0 .. last.
+proc tpl::sites_for {last} {
+    variable X0; variable SITE
+    return [expr {int(ceil(([col $last] + $X0) / $SITE - 1e-9))}]
+}
+
+# A diffusion strip of kind n or p from column i0, finger width wf; items alternate c (contact)
+# and g (gate), starting and ending with c. Returns the column of every contact.
+proc tpl::strip {kind i0 wf items} {
+    variable NBOT; variable PTOP; variable L
     if {$kind eq "n"} {
         set y1 $NBOT; set y2 [expr {$NBOT + $wf}]
         set diff ndiff; set cont ndiffc; set fet scnmos
@@ -83,46 +101,49 @@ proc tpl::strip {kind x0 wf items} {
         set y2 $PTOP; set y1 [expr {$PTOP - $wf}]
         set diff pdiff; set cont pdiffc; set fet scpmoshvt
     }
-    set n [llength $items]
-    set xs {}
-    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$x0 + $i * $SLOT}] }
-    rect $diff [expr {$x0 - 0.145}] $y1 [expr {[lindex $xs end] + 0.145}] $y2
-    # licons: as many 0.17 squares as fit at a 0.34 pitch, 0.04 inside the diffusion, and few
-    # enough that the li1 stub over them keeps 0.17 from the rail's li1 (tpl::contacts)
+    set ncont [expr {([llength $items] + 1) / 2}]
+    set last [expr {$i0 + $ncont - 1}]
+    rect $diff [expr {[col $i0] - 0.145}] $y1 [expr {[col $last] + 0.145}] $y2
     lassign [contacts $kind $wf] nc span cy1
-    foreach it $items x $xs {
+    set i $i0
+    set cols {}
+    foreach it $items {
         switch -- $it {
             c {
+                set x [col $i]
                 for {set k 0} {$k < $nc} {incr k} {
                     set yb [expr {$cy1 + $k * 0.34}]
                     rect $cont [expr {$x - 0.085}] $yb [expr {$x + 0.085}] [expr {$yb + 0.17}]
                 }
                 rect locali [expr {$x - 0.085}] [expr {$cy1 - 0.08}] [expr {$x + 0.085}] [expr {$cy1 + $span + 0.08}]
+                lappend cols $i
             }
             g {
-                # the channel is painted as the standard-cell device type alone (poly over
-                # diffusion would make Magic's plain nmos/pmos, held to the 0.42 um minimum)
-                box values [u [expr {$x - 0.075}]] [u $y1] [u [expr {$x + 0.075}]] [u $y2]
+                # the channel as the standard-cell device type alone: poly over diffusion would be
+                # Magic's plain nmos/pmos, held to the 0.42 um minimum
+                set x [gate $i]
+                set h [expr {$L / 2.0}]
+                box values [u [expr {$x - $h}]] [u $y1] [u [expr {$x + $h}]] [u $y2]
                 erase $diff
                 paint $fet
-                rect poly [expr {$x - 0.075}] [expr {$y1 - 0.13}] [expr {$x + 0.075}] $y1
-                rect poly [expr {$x - 0.075}] $y2 [expr {$x + 0.075}] [expr {$y2 + 0.13}]
+                rect poly [expr {$x - $h}] [expr {$y1 - 0.13}] [expr {$x + $h}] $y1
+                rect poly [expr {$x - $h}] $y2 [expr {$x + $h}] [expr {$y2 + 0.13}]
+                incr i
             }
             default { error "tpl::strip: item '$it' is neither c nor g" }
         }
     }
-    return $xs
+    return $cols
 }
 
-# The li1 strip that tpl::strip draws over a contact of a row of finger width wf: {ylo yhi}.
+# li1 over a contact column of a row of finger width wf: {ylo yhi}
 proc tpl::stub {kind wf} {
     lassign [contacts $kind $wf] nc span cy1
     return [list [expr {$cy1 - 0.08}] [expr {$cy1 + $span + 0.08}]]
 }
 
-# The licons of one contact column of a row of finger width wf: {count span first_licon_bottom}.
-# As many as fit at a 0.34 pitch 0.04 inside the diffusion, centred, but no more than leave the
-# li1 stub (0.08 past the licons) 0.17 clear of the li1 rail (y 0.085 below, 2.635 above).
+# Licons of one contact column: {count span first_bottom}. As many as fit at a 0.34 pitch 0.04
+# inside the diffusion, but few enough that the li1 over them keeps 0.17 from the rail's li1.
 proc tpl::contacts {kind wf} {
     variable NBOT; variable PTOP; variable H; variable RAIL_LI
     if {$kind eq "n"} { set y1 $NBOT; set y2 [expr {$NBOT + $wf}] } else { set y2 $PTOP; set y1 [expr {$PTOP - $wf}] }
@@ -133,25 +154,22 @@ proc tpl::contacts {kind wf} {
         set cy1 [expr {($y1 + $y2 - $span) / 2.0}]
         set lo [expr {$cy1 - 0.08}]; set hi [expr {$cy1 + $span + 0.08}]
         if {$lo >= $RAIL_LI + 0.17 - 1e-9 && $hi <= $H - $RAIL_LI - 0.17 + 1e-9} break
-        if {$nc == 1} { error "tpl::contacts: the li1 stub of a $wf um $kind finger meets the rail" }
+        if {$nc == 1} { error "tpl::contacts: the li1 over a $wf um $kind finger meets the rail" }
         incr nc -1
     }
     return [list $nc $span $cy1]
 }
 
-# li1 strip over a contact column, from y1 to y2 (0.17 wide, centred on x)
+# li1 and poly wires, 0.17 and the gate length wide
 proc tpl::li_v {x y1 y2} { rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
 proc tpl::li_h {y x1 x2} { rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
-# vertical poly 0.15 wide centred on x
-proc tpl::poly_v {x y1 y2} { rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2 }
-# horizontal poly bar at the npc band (0.33 tall, encloses a poly licon by 0.08 in y)
-proc tpl::poly_bar {x1 x2} { rect poly $x1 0.995 $x2 1.325 }
+proc tpl::poly_v {x y1 y2} { variable L; set h [expr {$L / 2.0}]; rect poly [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
+proc tpl::poly_h {y x1 x2} { rect poly $x1 [expr {$y - 0.135}] $x2 [expr {$y + 0.135}] }
 
-# A poly contact centred on (x, yc), with its poly pad and li1 pad. yc defaults to the npc band's
-# centre; a contact elsewhere in the middle of the cell gets its own npc (the mask hints written by
-# tpl::finish grow the band over it). orient v: li1 pad 0.17 wide, 0.33 tall, poly 0.05 past the
-# licon in x and 0.08 in y; orient h: li1 pad 0.33 wide, 0.17 tall, poly 0.08 in x and 0.05 in y.
-proc tpl::pcon {x {yc 1.16} {orient v}} {
+# A poly contact at (x, yc) with its poly and li1 pads. orient v: li1 0.17 wide and 0.33 tall,
+# poly 0.05 past the licon in x and 0.08 in y; orient h: the other way round. A contact outside
+# the npc band gets npc of its own (tpl::npc_rects).
+proc tpl::pcon {x yc {orient v}} {
     variable PCONS
     set a 0.085
     if {$orient eq "v"} { set px 0.135; set py 0.165; set lx $a; set ly 0.165 } \
@@ -163,8 +181,8 @@ proc tpl::pcon {x {yc 1.16} {orient v}} {
     lappend PCONS [list $x $yc]
 }
 
-# npc: the full-width band, grown over every poly contact that lies outside it (0.1 past the
-# licon), with pieces closer than 0.27 um (npc spacing) joined. Returns rectangles {x1 y1 x2 y2}.
+# npc: the band, grown over every poly contact outside it (0.1 past the licon), pieces closer than
+# the npc spacing (0.27) joined
 proc tpl::npc_rects {} {
     variable PCONS; variable NPC; variable W
     lassign $NPC b1 b2
@@ -173,13 +191,12 @@ proc tpl::npc_rects {} {
         lassign $p x yc
         set y1 [expr {$yc - 0.185}]; set y2 [expr {$yc + 0.185}]
         if {$y1 >= $b1 - 1e-9 && $y2 <= $b2 + 1e-9} continue
-        # half the npc spacing from either side edge, so that no neighbour's npc comes closer
+        # half the npc spacing from a side edge, so a neighbour's npc keeps its distance
         if {$x - 0.185 < 0.135 - 1e-9 || $x + 0.185 > $W - 0.135 + 1e-9} {
-            error "tpl::npc_rects: the poly contact at ($x, $yc) lies outside the npc band and too near a side edge for its own npc (centre 0.32 from the edge at least)"
+            error "tpl::npc_rects: the poly contact at ($x, $yc) is outside the npc band and too near a side edge for npc of its own"
         }
         lappend ext [list [expr {$x - 0.185}] [expr {min($y1, $b1)}] [expr {$x + 0.185}] [expr {max($y2, $b2)}]]
     }
-    # join pieces whose gap is under 0.27 (sorted by x; a piece takes the other's extent)
     set ext [lsort -real -index 0 $ext]
     set out {}
     foreach r $ext {
@@ -192,21 +209,24 @@ proc tpl::npc_rects {} {
     return [concat [list [list 0 $b1 $W $b2]] $out]
 }
 
-# An mcon centred at (x, yc) with its met1 landing (0.06 past it in x, 0.03 in y).
-proc tpl::mcon {x yc} {
-    rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$yc - 0.115}] [expr {$x + 0.145}] [expr {$yc + 0.115}]
+# A met1 jumper at height yc over the contacts at xs: an mcon and its landing (0.29 x 0.23) on each,
+# joined by met1 0.14 wide. Only inner nets take one; a pin's net stays on li1.
+proc tpl::jumper {yc xs} {
+    set xs [lsort -real $xs]
+    foreach x $xs {
+        rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+        rect metal1 [expr {$x - 0.145}] [expr {$yc - 0.115}] [expr {$x + 0.145}] [expr {$yc + 0.115}]
+    }
+    if {[llength $xs] > 1} {
+        rect metal1 [lindex $xs 0] [expr {$yc - 0.07}] [lindex $xs end] [expr {$yc + 0.07}]
+    }
 }
-# met1 wire, 0.23 tall (a landing's height), from x1 to x2 at yc
-proc tpl::m1_h {yc x1 x2} { rect metal1 [expr {$x1 - 0.145}] [expr {$yc - 0.115}] [expr {$x2 + 0.145}] [expr {$yc + 0.115}] }
-# vertical met1, as wide as an mcon landing (0.29) so that it leaves no notch where it meets one
-proc tpl::m1_v {xc y1 y2} { rect metal1 [expr {$xc - 0.145}] $y1 [expr {$xc + 0.145}] $y2 }
 
-# Join a contact column to the bottom (VGND) or top (VPWR) li1 rail.
+# contact columns to the rails
 proc tpl::to_vgnd {x ytop} { li_v $x 0 $ytop }
 proc tpl::to_vpwr {x ybot} { variable H; li_v $x $ybot $H }
 
-# A signal pin: a label on li1 over the given box, made a port.
+# A signal pin: its label on li1 over the box.
 proc tpl::pin {name idx x1 y1 x2 y2 dir} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c locali
@@ -215,16 +235,15 @@ proc tpl::pin {name idx x1 y1 x2 y2 dir} {
     port use signal
 }
 
-# Power, ground and the two bodies, in the kit's order of port indices.
+# Power, ground and the two bodies in the kit's order; the rails abut as the kit's do.
 proc tpl::power_pins {idx_vgnd idx_vnb idx_vpb idx_vpwr} {
     variable W; variable H
     box values 0 [u -0.24] [u $W] [u 0.24]
     label VGND c metal1
-    port make $idx_vgnd; port class bidirectional; port use ground
+    port make $idx_vgnd; port class bidirectional; port use ground; port shape abutment
     box values 0 [u [expr {$H - 0.24}]] [u $W] [u [expr {$H + 0.24}]]
     label VPWR c metal1
-    port make $idx_vpwr; port class bidirectional; port use power
-    # bodies: VNB on the substrate (pwell) and VPB on nwell, off the rails
+    port make $idx_vpwr; port class bidirectional; port use power; port shape abutment
     box values [u 0.02] [u 0.66] [u 0.12] [u 0.76]
     label VNB c pwell
     port make $idx_vnb; port class bidirectional; port use ground
@@ -233,8 +252,8 @@ proc tpl::power_pins {idx_vgnd idx_vnb idx_vpb idx_vpwr} {
     port make $idx_vpb; port class bidirectional; port use power
 }
 
-# Save the cell to dir/NAME.mag, then write into the saved text what Magic 8.3 drops from Tcl:
-# the implant band extents as mask hints (in the file's own units), and a fixed timestamp.
+# Save to dir/NAME.mag, then write into the text what Magic 8.3 drops when set from Tcl: the implant
+# bands as mask hints in the file's units, and a fixed timestamp.
 proc tpl::finish {cmd {dir build/mag}} {
     variable NAME; variable W
     variable NSDM; variable PSDM; variable HVTP; variable NPC
@@ -244,7 +263,6 @@ proc tpl::finish {cmd {dir build/mag}} {
     set path [file join $dir $NAME.mag]
     save $path
     set f [open $path r]; set text [read $f]; close $f
-    # the saved file's unit: 5 nm with `magscale 1 2`, else 10 nm
     set unit [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
     set hints ""
     foreach {key rects} [list NSDM [list [list 0 {*}[lindex $NSDM 0] $W [lindex $NSDM 1]]] \

@@ -9,10 +9,10 @@ T {sulk_fa_hlm4_1: full adder, COUT = (A & B) | (CIN & (A ^ B)), SUM = A ^ B ^ C
 Source: the HLM4 paper, "A hybrid-logic full adder on the M4 structure", section "Circuit design", its Fig. 3(a).
 module1 is the full-swing XOR/XNOR of the Hybrid adder, Aguirre-Hernandez and Linares-Aranda,
 "CMOS full-adders for energy-efficient arithmetic applications", IEEE TVLSI 2011.
-The topology was rebuilt from the paper's text because the figure is not in the text copy (circuits_fa.md).
+The topology was rebuilt from the paper's text, because the figure is not in the text copy.
 CIN=0: SUM = !xn = A^B, COUT = !nd = A&B; CIN=1: SUM = !xo = !(A^B), COUT = !nr = A|B.
 nfet sky130_fd_pr__nfet_01v8 body VNB; pfet sky130_fd_pr__pfet_01v8_hvt body VPB; all L=0.15 nf=1.
-sizes: set by the sizing study (sizing/report.md); W=0.84 for every device until then.} -400 -900 0 0 0.3 0.3 {}
+sizes: the sizing study's, written from sizing/sizes.tcl by sizing/apply_sizes.tcl.} -400 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -300 -320 0 0 {name=p3 lab=CIN}

@@ -10,11 +10,11 @@ Source: Aguirre-Hernandez and Linares-Aranda, "CMOS full-adders for energy-effic
 IEEE TVLSI 2011, as the HLM4 paper describes its Hybrid adder in its sections "Introduction" and "Sizing"
 (the HLM4 paper's Fig. 2(a)); M3 structure.
 The original paper's figure could not be read here. module1 is the full-swing XOR/XNOR.
-The SUM and carry modules are this project's reading of the HLM4 paper's description (circuits_fa.md):
+The SUM and carry modules are this project's reading of the HLM4 paper's description:
 complementary pairs P6/N6, P7/N7 in the SUM module (module2); static CMOS pairs P8/N8, P9/N9 in the
 carry module (module3); module1 and module3 on the critical path.
 nfet sky130_fd_pr__nfet_01v8 body VNB; pfet sky130_fd_pr__pfet_01v8_hvt body VPB; all L=0.15 nf=1.
-sizes: set by the sizing study (sizing/report.md); W=0.84 for every device until then.} -400 -1000 0 0 0.3 0.3 {}
+sizes: the sizing study's, written from sizing/sizes.tcl by sizing/apply_sizes.tcl.} -400 -1000 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -300 -320 0 0 {name=p3 lab=CIN}

@@ -3,49 +3,49 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1173 -1206 3309 1757
+rect -1173 -1206 3389 1757
 << nwell >>
-rect -38 261 2246 582
+rect -38 261 2338 582
 << pwell >>
-rect 0 0 2208 200
+rect 0 0 2300 200
 << scnmos >>
 rect 87 54 117 138
 rect 179 54 209 138
-rect 271 54 301 138
-rect 363 54 393 138
-rect 455 54 485 138
-rect 547 54 577 138
-rect 639 54 669 138
-rect 731 54 761 138
-rect 823 54 853 138
-rect 915 54 945 138
-rect 1191 54 1221 138
-rect 1283 54 1313 138
-rect 1375 54 1405 138
-rect 1467 54 1497 138
-rect 1743 54 1773 138
-rect 1835 54 1865 138
-rect 1927 54 1957 138
-rect 2019 54 2049 138
+rect 383 54 413 138
+rect 475 54 505 138
+rect 567 54 597 138
+rect 659 54 689 138
+rect 863 54 893 138
+rect 955 54 985 138
+rect 1047 54 1077 138
+rect 1139 54 1169 138
+rect 1343 54 1373 138
+rect 1435 54 1465 138
+rect 1527 54 1557 138
+rect 1619 54 1649 138
+rect 1823 54 1853 138
+rect 1915 54 1945 138
+rect 2007 54 2037 138
+rect 2099 54 2129 138
 << scpmoshvt >>
 rect 87 379 117 497
 rect 179 379 209 497
-rect 271 379 301 497
-rect 363 379 393 497
-rect 455 379 485 497
-rect 547 379 577 497
-rect 639 379 669 497
-rect 731 379 761 497
-rect 823 379 853 497
-rect 915 379 945 497
-rect 1191 379 1221 497
-rect 1283 379 1313 497
-rect 1375 379 1405 497
-rect 1467 379 1497 497
-rect 1743 379 1773 497
-rect 1835 379 1865 497
-rect 1927 379 1957 497
-rect 2019 379 2049 497
+rect 383 379 413 497
+rect 475 379 505 497
+rect 567 379 597 497
+rect 659 379 689 497
+rect 863 379 893 497
+rect 955 379 985 497
+rect 1047 379 1077 497
+rect 1139 379 1169 497
+rect 1343 379 1373 497
+rect 1435 379 1465 497
+rect 1527 379 1557 497
+rect 1619 379 1649 497
+rect 1823 379 1853 497
+rect 1915 379 1945 497
+rect 2007 379 2037 497
+rect 2099 379 2129 497
 << ndiff >>
 rect 27 113 87 138
 rect 27 79 39 113
@@ -55,82 +55,90 @@ rect 117 113 179 138
 rect 117 79 131 113
 rect 165 79 179 113
 rect 117 54 179 79
-rect 209 113 271 138
+rect 209 113 269 138
 rect 209 79 223 113
-rect 257 79 271 113
-rect 209 54 271 79
-rect 301 113 363 138
-rect 301 79 315 113
-rect 349 79 363 113
-rect 301 54 363 79
-rect 393 113 455 138
-rect 393 79 407 113
-rect 441 79 455 113
-rect 393 54 455 79
-rect 485 113 547 138
-rect 485 79 499 113
-rect 533 79 547 113
-rect 485 54 547 79
-rect 577 113 639 138
-rect 577 79 591 113
-rect 625 79 639 113
-rect 577 54 639 79
-rect 669 113 731 138
-rect 669 79 683 113
-rect 717 79 731 113
-rect 669 54 731 79
-rect 761 113 823 138
-rect 761 79 775 113
-rect 809 79 823 113
-rect 761 54 823 79
-rect 853 113 915 138
-rect 853 79 867 113
-rect 901 79 915 113
-rect 853 54 915 79
-rect 945 113 1005 138
-rect 945 79 959 113
-rect 993 79 1005 113
-rect 945 54 1005 79
-rect 1131 113 1191 138
-rect 1131 79 1143 113
-rect 1177 79 1191 113
-rect 1131 54 1191 79
-rect 1221 113 1283 138
-rect 1221 79 1235 113
-rect 1269 79 1283 113
-rect 1221 54 1283 79
-rect 1313 113 1375 138
-rect 1313 79 1327 113
-rect 1361 79 1375 113
-rect 1313 54 1375 79
-rect 1405 113 1467 138
-rect 1405 79 1419 113
-rect 1453 79 1467 113
-rect 1405 54 1467 79
-rect 1497 113 1557 138
-rect 1497 79 1511 113
-rect 1545 79 1557 113
-rect 1497 54 1557 79
-rect 1683 113 1743 138
-rect 1683 79 1695 113
-rect 1729 79 1743 113
-rect 1683 54 1743 79
-rect 1773 113 1835 138
-rect 1773 79 1787 113
-rect 1821 79 1835 113
-rect 1773 54 1835 79
-rect 1865 113 1927 138
-rect 1865 79 1879 113
-rect 1913 79 1927 113
-rect 1865 54 1927 79
-rect 1957 113 2019 138
-rect 1957 79 1971 113
-rect 2005 79 2019 113
-rect 1957 54 2019 79
-rect 2049 113 2109 138
-rect 2049 79 2063 113
-rect 2097 79 2109 113
-rect 2049 54 2109 79
+rect 257 79 269 113
+rect 209 54 269 79
+rect 323 113 383 138
+rect 323 79 335 113
+rect 369 79 383 113
+rect 323 54 383 79
+rect 413 113 475 138
+rect 413 79 427 113
+rect 461 79 475 113
+rect 413 54 475 79
+rect 505 113 567 138
+rect 505 79 519 113
+rect 553 79 567 113
+rect 505 54 567 79
+rect 597 113 659 138
+rect 597 79 611 113
+rect 645 79 659 113
+rect 597 54 659 79
+rect 689 113 749 138
+rect 689 79 703 113
+rect 737 79 749 113
+rect 689 54 749 79
+rect 803 113 863 138
+rect 803 79 815 113
+rect 849 79 863 113
+rect 803 54 863 79
+rect 893 113 955 138
+rect 893 79 907 113
+rect 941 79 955 113
+rect 893 54 955 79
+rect 985 113 1047 138
+rect 985 79 999 113
+rect 1033 79 1047 113
+rect 985 54 1047 79
+rect 1077 113 1139 138
+rect 1077 79 1091 113
+rect 1125 79 1139 113
+rect 1077 54 1139 79
+rect 1169 113 1229 138
+rect 1169 79 1183 113
+rect 1217 79 1229 113
+rect 1169 54 1229 79
+rect 1283 113 1343 138
+rect 1283 79 1295 113
+rect 1329 79 1343 113
+rect 1283 54 1343 79
+rect 1373 113 1435 138
+rect 1373 79 1387 113
+rect 1421 79 1435 113
+rect 1373 54 1435 79
+rect 1465 113 1527 138
+rect 1465 79 1479 113
+rect 1513 79 1527 113
+rect 1465 54 1527 79
+rect 1557 113 1619 138
+rect 1557 79 1571 113
+rect 1605 79 1619 113
+rect 1557 54 1619 79
+rect 1649 113 1709 138
+rect 1649 79 1663 113
+rect 1697 79 1709 113
+rect 1649 54 1709 79
+rect 1763 113 1823 138
+rect 1763 79 1775 113
+rect 1809 79 1823 113
+rect 1763 54 1823 79
+rect 1853 113 1915 138
+rect 1853 79 1867 113
+rect 1901 79 1915 113
+rect 1853 54 1915 79
+rect 1945 113 2007 138
+rect 1945 79 1959 113
+rect 1993 79 2007 113
+rect 1945 54 2007 79
+rect 2037 113 2099 138
+rect 2037 79 2051 113
+rect 2085 79 2099 113
+rect 2037 54 2099 79
+rect 2129 113 2189 138
+rect 2129 79 2143 113
+rect 2177 79 2189 113
+rect 2129 54 2189 79
 << pdiff >>
 rect 27 455 87 497
 rect 27 421 39 455
@@ -140,255 +148,251 @@ rect 117 455 179 497
 rect 117 421 131 455
 rect 165 421 179 455
 rect 117 379 179 421
-rect 209 455 271 497
+rect 209 455 269 497
 rect 209 421 223 455
-rect 257 421 271 455
-rect 209 379 271 421
-rect 301 455 363 497
-rect 301 421 315 455
-rect 349 421 363 455
-rect 301 379 363 421
-rect 393 455 455 497
-rect 393 421 407 455
-rect 441 421 455 455
-rect 393 379 455 421
-rect 485 455 547 497
-rect 485 421 499 455
-rect 533 421 547 455
-rect 485 379 547 421
-rect 577 455 639 497
-rect 577 421 591 455
-rect 625 421 639 455
-rect 577 379 639 421
-rect 669 455 731 497
-rect 669 421 683 455
-rect 717 421 731 455
-rect 669 379 731 421
-rect 761 455 823 497
-rect 761 421 775 455
-rect 809 421 823 455
-rect 761 379 823 421
-rect 853 455 915 497
-rect 853 421 867 455
-rect 901 421 915 455
-rect 853 379 915 421
-rect 945 455 1005 497
-rect 945 421 959 455
-rect 993 421 1005 455
-rect 945 379 1005 421
-rect 1131 455 1191 497
-rect 1131 421 1143 455
-rect 1177 421 1191 455
-rect 1131 379 1191 421
-rect 1221 455 1283 497
-rect 1221 421 1235 455
-rect 1269 421 1283 455
-rect 1221 379 1283 421
-rect 1313 455 1375 497
-rect 1313 421 1327 455
-rect 1361 421 1375 455
-rect 1313 379 1375 421
-rect 1405 455 1467 497
-rect 1405 421 1419 455
-rect 1453 421 1467 455
-rect 1405 379 1467 421
-rect 1497 455 1557 497
-rect 1497 421 1511 455
-rect 1545 421 1557 455
-rect 1497 379 1557 421
-rect 1683 455 1743 497
-rect 1683 421 1695 455
-rect 1729 421 1743 455
-rect 1683 379 1743 421
-rect 1773 455 1835 497
-rect 1773 421 1787 455
-rect 1821 421 1835 455
-rect 1773 379 1835 421
-rect 1865 455 1927 497
-rect 1865 421 1879 455
-rect 1913 421 1927 455
-rect 1865 379 1927 421
-rect 1957 455 2019 497
-rect 1957 421 1971 455
-rect 2005 421 2019 455
-rect 1957 379 2019 421
-rect 2049 455 2109 497
-rect 2049 421 2063 455
-rect 2097 421 2109 455
-rect 2049 379 2109 421
+rect 257 421 269 455
+rect 209 379 269 421
+rect 323 455 383 497
+rect 323 421 335 455
+rect 369 421 383 455
+rect 323 379 383 421
+rect 413 455 475 497
+rect 413 421 427 455
+rect 461 421 475 455
+rect 413 379 475 421
+rect 505 455 567 497
+rect 505 421 519 455
+rect 553 421 567 455
+rect 505 379 567 421
+rect 597 455 659 497
+rect 597 421 611 455
+rect 645 421 659 455
+rect 597 379 659 421
+rect 689 455 749 497
+rect 689 421 703 455
+rect 737 421 749 455
+rect 689 379 749 421
+rect 803 455 863 497
+rect 803 421 815 455
+rect 849 421 863 455
+rect 803 379 863 421
+rect 893 455 955 497
+rect 893 421 907 455
+rect 941 421 955 455
+rect 893 379 955 421
+rect 985 455 1047 497
+rect 985 421 999 455
+rect 1033 421 1047 455
+rect 985 379 1047 421
+rect 1077 455 1139 497
+rect 1077 421 1091 455
+rect 1125 421 1139 455
+rect 1077 379 1139 421
+rect 1169 455 1229 497
+rect 1169 421 1183 455
+rect 1217 421 1229 455
+rect 1169 379 1229 421
+rect 1283 455 1343 497
+rect 1283 421 1295 455
+rect 1329 421 1343 455
+rect 1283 379 1343 421
+rect 1373 455 1435 497
+rect 1373 421 1387 455
+rect 1421 421 1435 455
+rect 1373 379 1435 421
+rect 1465 455 1527 497
+rect 1465 421 1479 455
+rect 1513 421 1527 455
+rect 1465 379 1527 421
+rect 1557 455 1619 497
+rect 1557 421 1571 455
+rect 1605 421 1619 455
+rect 1557 379 1619 421
+rect 1649 455 1709 497
+rect 1649 421 1663 455
+rect 1697 421 1709 455
+rect 1649 379 1709 421
+rect 1763 455 1823 497
+rect 1763 421 1775 455
+rect 1809 421 1823 455
+rect 1763 379 1823 421
+rect 1853 455 1915 497
+rect 1853 421 1867 455
+rect 1901 421 1915 455
+rect 1853 379 1915 421
+rect 1945 455 2007 497
+rect 1945 421 1959 455
+rect 1993 421 2007 455
+rect 1945 379 2007 421
+rect 2037 455 2099 497
+rect 2037 421 2051 455
+rect 2085 421 2099 455
+rect 2037 379 2099 421
+rect 2129 455 2189 497
+rect 2129 421 2143 455
+rect 2177 421 2189 455
+rect 2129 379 2189 421
 << ndiffc >>
 rect 39 79 73 113
 rect 131 79 165 113
 rect 223 79 257 113
-rect 315 79 349 113
-rect 407 79 441 113
-rect 499 79 533 113
-rect 591 79 625 113
-rect 683 79 717 113
-rect 775 79 809 113
-rect 867 79 901 113
-rect 959 79 993 113
-rect 1143 79 1177 113
-rect 1235 79 1269 113
-rect 1327 79 1361 113
-rect 1419 79 1453 113
-rect 1511 79 1545 113
-rect 1695 79 1729 113
-rect 1787 79 1821 113
-rect 1879 79 1913 113
-rect 1971 79 2005 113
-rect 2063 79 2097 113
+rect 335 79 369 113
+rect 427 79 461 113
+rect 519 79 553 113
+rect 611 79 645 113
+rect 703 79 737 113
+rect 815 79 849 113
+rect 907 79 941 113
+rect 999 79 1033 113
+rect 1091 79 1125 113
+rect 1183 79 1217 113
+rect 1295 79 1329 113
+rect 1387 79 1421 113
+rect 1479 79 1513 113
+rect 1571 79 1605 113
+rect 1663 79 1697 113
+rect 1775 79 1809 113
+rect 1867 79 1901 113
+rect 1959 79 1993 113
+rect 2051 79 2085 113
+rect 2143 79 2177 113
 << pdiffc >>
 rect 39 421 73 455
 rect 131 421 165 455
 rect 223 421 257 455
-rect 315 421 349 455
-rect 407 421 441 455
-rect 499 421 533 455
-rect 591 421 625 455
-rect 683 421 717 455
-rect 775 421 809 455
-rect 867 421 901 455
-rect 959 421 993 455
-rect 1143 421 1177 455
-rect 1235 421 1269 455
-rect 1327 421 1361 455
-rect 1419 421 1453 455
-rect 1511 421 1545 455
-rect 1695 421 1729 455
-rect 1787 421 1821 455
-rect 1879 421 1913 455
-rect 1971 421 2005 455
-rect 2063 421 2097 455
+rect 335 421 369 455
+rect 427 421 461 455
+rect 519 421 553 455
+rect 611 421 645 455
+rect 703 421 737 455
+rect 815 421 849 455
+rect 907 421 941 455
+rect 999 421 1033 455
+rect 1091 421 1125 455
+rect 1183 421 1217 455
+rect 1295 421 1329 455
+rect 1387 421 1421 455
+rect 1479 421 1513 455
+rect 1571 421 1605 455
+rect 1663 421 1697 455
+rect 1775 421 1809 455
+rect 1867 421 1901 455
+rect 1959 421 1993 455
+rect 2051 421 2085 455
+rect 2143 421 2177 455
 << poly >>
 rect 87 497 117 523
 rect 179 497 209 523
-rect 271 497 301 523
-rect 363 497 393 523
-rect 455 497 485 523
-rect 547 497 577 523
-rect 639 497 669 523
-rect 731 497 761 523
-rect 823 497 853 523
-rect 915 497 945 523
-rect 1191 497 1221 523
-rect 1283 497 1313 523
-rect 1375 497 1405 523
-rect 1467 497 1497 523
-rect 1743 497 1773 523
-rect 1835 497 1865 523
-rect 1927 497 1957 523
-rect 2019 497 2049 523
-rect 87 265 117 379
-rect 179 265 209 379
-rect 271 345 301 379
-rect 259 329 313 345
-rect 259 295 269 329
-rect 303 295 313 329
-rect 259 279 313 295
-rect 363 287 393 379
-rect 455 287 485 379
-rect 547 345 577 379
-rect 29 249 209 265
-rect 29 215 39 249
-rect 73 215 209 249
-rect 29 199 209 215
-rect 87 138 117 199
-rect 179 138 209 199
-rect 271 138 301 279
-rect 363 277 485 287
-rect 535 329 589 345
-rect 535 295 545 329
-rect 579 295 589 329
-rect 535 279 589 295
-rect 363 243 407 277
-rect 441 243 485 277
-rect 363 233 485 243
-rect 363 138 393 233
-rect 455 138 485 233
-rect 547 138 577 279
-rect 639 224 669 379
-rect 731 224 761 379
-rect 823 341 853 379
-rect 915 341 945 379
-rect 1191 345 1221 379
-rect 823 325 1003 341
-rect 823 291 959 325
-rect 993 291 1003 325
-rect 823 275 1003 291
-rect 1133 329 1221 345
-rect 1133 295 1143 329
-rect 1177 295 1221 329
-rect 1133 279 1221 295
-rect 639 214 945 224
-rect 639 180 775 214
-rect 809 180 945 214
-rect 639 170 945 180
-rect 639 138 669 170
-rect 731 138 761 170
-rect 823 138 853 170
-rect 915 138 945 170
-rect 1191 138 1221 279
-rect 1283 287 1313 379
-rect 1375 287 1405 379
-rect 1283 277 1405 287
-rect 1283 243 1327 277
-rect 1361 243 1405 277
-rect 1283 233 1405 243
-rect 1283 138 1313 233
-rect 1375 138 1405 233
-rect 1467 345 1497 379
-rect 1467 329 1555 345
-rect 1467 295 1511 329
-rect 1545 295 1555 329
-rect 1467 279 1555 295
-rect 1743 293 1773 379
-rect 1835 293 1865 379
-rect 1467 138 1497 279
-rect 1685 277 1865 293
-rect 1685 243 1695 277
-rect 1729 243 1865 277
-rect 1685 227 1865 243
-rect 1743 138 1773 227
-rect 1835 138 1865 227
-rect 1927 345 1957 379
-rect 2019 345 2049 379
-rect 1927 329 2107 345
-rect 1927 295 2063 329
-rect 2097 295 2107 329
-rect 1927 279 2107 295
-rect 1927 138 1957 279
-rect 2019 138 2049 279
+rect 383 497 413 523
+rect 475 497 505 523
+rect 567 497 597 523
+rect 659 497 689 523
+rect 863 497 893 523
+rect 955 497 985 523
+rect 1047 497 1077 523
+rect 1139 497 1169 523
+rect 1343 497 1373 523
+rect 1435 497 1465 523
+rect 1527 497 1557 523
+rect 1619 497 1649 523
+rect 1823 497 1853 523
+rect 1915 497 1945 523
+rect 2007 497 2037 523
+rect 2099 497 2129 523
+rect 87 342 117 379
+rect 179 342 209 379
+rect 87 332 273 342
+rect 87 298 223 332
+rect 257 298 273 332
+rect 87 288 273 298
+rect 87 138 117 288
+rect 179 138 209 288
+rect 383 275 413 379
+rect 475 275 505 379
+rect 383 265 505 275
+rect 383 231 427 265
+rect 461 231 505 265
+rect 383 221 505 231
+rect 383 138 413 221
+rect 475 138 505 221
+rect 567 307 597 379
+rect 659 307 689 379
+rect 863 307 893 379
+rect 955 313 985 379
+rect 943 307 997 313
+rect 567 297 997 307
+rect 567 263 953 297
+rect 987 263 997 297
+rect 567 253 997 263
+rect 567 138 597 253
+rect 659 138 689 253
+rect 863 138 893 253
+rect 943 247 997 253
+rect 955 138 985 247
+rect 1047 229 1077 379
+rect 1037 223 1091 229
+rect 1139 223 1169 379
+rect 1343 223 1373 379
+rect 1435 223 1465 379
+rect 1037 213 1465 223
+rect 1037 179 1047 213
+rect 1081 179 1465 213
+rect 1037 169 1465 179
+rect 1037 163 1091 169
+rect 1047 138 1077 163
+rect 1139 138 1169 169
+rect 1343 138 1373 169
+rect 1435 138 1465 169
+rect 1527 307 1557 379
+rect 1619 307 1649 379
+rect 1823 342 1853 379
+rect 1915 342 1945 379
+rect 1527 297 1649 307
+rect 1527 263 1571 297
+rect 1605 263 1649 297
+rect 1759 332 1945 342
+rect 1759 298 1775 332
+rect 1809 298 1945 332
+rect 1759 288 1945 298
+rect 1527 253 1649 263
+rect 1527 138 1557 253
+rect 1619 138 1649 253
+rect 2007 223 2037 379
+rect 2099 223 2129 379
+rect 1823 213 2129 223
+rect 1823 179 1959 213
+rect 1993 179 2129 213
+rect 1823 169 2129 179
+rect 1823 138 1853 169
+rect 1915 138 1945 169
+rect 2007 138 2037 169
+rect 2099 138 2129 169
 rect 87 28 117 54
 rect 179 28 209 54
-rect 271 28 301 54
-rect 363 28 393 54
-rect 455 28 485 54
-rect 547 28 577 54
-rect 639 28 669 54
-rect 731 28 761 54
-rect 823 28 853 54
-rect 915 28 945 54
-rect 1191 28 1221 54
-rect 1283 28 1313 54
-rect 1375 28 1405 54
-rect 1467 28 1497 54
-rect 1743 28 1773 54
-rect 1835 28 1865 54
-rect 1927 28 1957 54
-rect 2019 28 2049 54
+rect 383 28 413 54
+rect 475 28 505 54
+rect 567 28 597 54
+rect 659 28 689 54
+rect 863 28 893 54
+rect 955 28 985 54
+rect 1047 28 1077 54
+rect 1139 28 1169 54
+rect 1343 28 1373 54
+rect 1435 28 1465 54
+rect 1527 28 1557 54
+rect 1619 28 1649 54
+rect 1823 28 1853 54
+rect 1915 28 1945 54
+rect 2007 28 2037 54
+rect 2099 28 2129 54
 << polycont >>
-rect 269 295 303 329
-rect 39 215 73 249
-rect 545 295 579 329
-rect 407 243 441 277
-rect 959 291 993 325
-rect 1143 295 1177 329
-rect 775 180 809 214
-rect 1327 243 1361 277
-rect 1511 295 1545 329
-rect 1695 243 1729 277
-rect 2063 295 2097 329
+rect 223 298 257 332
+rect 427 231 461 265
+rect 953 263 987 297
+rect 1047 179 1081 213
+rect 1571 263 1605 297
+rect 1775 298 1809 332
+rect 1959 179 1993 213
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -414,110 +418,131 @@ rect 1811 527 1869 561
 rect 1903 527 1961 561
 rect 1995 527 2053 561
 rect 2087 527 2145 561
-rect 2179 527 2208 561
+rect 2179 527 2237 561
+rect 2271 527 2300 561
 rect 39 455 73 527
 rect 39 405 73 421
 rect 131 455 165 471
-rect 39 249 73 265
-rect 39 199 73 215
 rect 39 113 73 129
 rect 39 17 73 79
 rect 131 113 165 421
 rect 223 455 257 527
 rect 223 405 257 421
-rect 315 462 349 471
-rect 315 405 349 421
-rect 407 455 441 527
-rect 407 405 441 421
-rect 499 462 533 471
-rect 499 405 533 421
-rect 591 455 625 527
-rect 591 405 625 421
-rect 683 455 717 471
-rect 269 279 303 295
-rect 545 279 579 295
-rect 391 243 407 277
-rect 441 243 457 277
-rect 315 173 533 207
+rect 335 455 369 471
+rect 335 371 369 421
+rect 427 455 461 527
+rect 427 405 461 421
+rect 519 455 553 471
+rect 519 371 553 421
+rect 611 455 645 527
+rect 611 405 645 421
+rect 703 455 737 471
+rect 703 371 737 421
+rect 815 462 849 471
+rect 815 405 849 421
+rect 907 455 941 471
+rect 907 381 941 421
+rect 999 462 1033 471
+rect 999 405 1033 421
+rect 1091 455 1125 471
+rect 223 354 737 371
+rect 207 337 737 354
+rect 885 347 941 381
+rect 207 332 273 337
+rect 207 298 223 332
+rect 257 298 273 332
+rect 223 197 257 298
+rect 885 265 919 347
+rect 411 231 427 265
+rect 461 231 919 265
+rect 953 297 987 313
+rect 1091 297 1125 421
+rect 1183 462 1217 471
+rect 1183 405 1217 421
+rect 1295 455 1329 471
+rect 1295 371 1329 421
+rect 1387 462 1421 471
+rect 1387 405 1421 421
+rect 1479 455 1513 471
+rect 1479 371 1513 421
+rect 1571 455 1605 527
+rect 1571 405 1605 421
+rect 1663 455 1697 471
+rect 1663 371 1697 421
+rect 1775 455 1809 527
+rect 1775 405 1809 421
+rect 1867 462 1901 471
+rect 1295 337 1697 371
+rect 1867 332 1901 421
+rect 1959 455 1993 527
+rect 1959 405 1993 421
+rect 2051 455 2085 471
+rect 1759 298 1775 332
+rect 1809 298 1825 332
+rect 1867 298 1993 332
+rect 987 263 1571 297
+rect 1605 263 1621 297
+rect 953 247 987 263
+rect 885 213 919 231
+rect 1047 213 1081 229
+rect 335 163 737 197
+rect 885 179 1047 213
 rect 131 63 165 79
 rect 223 113 257 129
 rect 223 17 257 79
-rect 315 113 349 173
-rect 315 63 349 79
-rect 407 116 441 129
-rect 407 63 441 79
-rect 499 113 533 173
-rect 499 63 533 79
-rect 591 113 625 129
-rect 591 17 625 79
-rect 683 113 717 421
-rect 775 455 809 527
-rect 775 405 809 421
-rect 867 462 901 471
-rect 867 214 901 421
-rect 959 455 993 527
-rect 959 405 993 421
-rect 1143 462 1177 471
-rect 1143 405 1177 421
-rect 1235 455 1269 471
-rect 1235 354 1269 421
-rect 1327 455 1361 527
-rect 1327 405 1361 421
-rect 1419 455 1453 471
-rect 1419 354 1453 421
-rect 1511 462 1545 471
-rect 1695 462 1729 471
-rect 1511 405 1545 421
-rect 759 180 775 214
-rect 809 180 901 214
-rect 959 325 993 341
-rect 959 203 993 291
-rect 1235 320 1453 354
-rect 1143 279 1177 295
-rect 1511 279 1545 295
-rect 1311 243 1327 277
-rect 1361 243 1377 277
-rect 683 63 717 79
-rect 775 113 809 129
-rect 775 17 809 79
-rect 867 116 901 129
-rect 867 63 901 79
-rect 959 113 993 129
-rect 1051 116 1085 169
-rect 1143 113 1177 129
-rect 959 17 993 79
-rect 1143 17 1177 79
-rect 1235 116 1269 129
-rect 1235 63 1269 79
-rect 1327 113 1361 169
-rect 1327 63 1361 79
-rect 1419 116 1453 129
-rect 1419 63 1453 79
-rect 1511 113 1545 129
-rect 1603 116 1637 428
-rect 1695 405 1729 421
-rect 1787 455 1821 471
-rect 1787 351 1821 421
-rect 1695 277 1729 293
-rect 1695 227 1729 243
-rect 1695 116 1729 129
-rect 1511 17 1545 79
-rect 1695 63 1729 79
-rect 1787 113 1821 317
-rect 1879 462 1913 471
-rect 1879 203 1913 421
-rect 1971 455 2005 471
-rect 1971 277 2005 421
-rect 2063 462 2097 471
-rect 2063 405 2097 421
-rect 2063 279 2097 295
-rect 1787 63 1821 79
-rect 1879 116 1913 129
-rect 1879 63 1913 79
-rect 1971 113 2005 243
-rect 1971 63 2005 79
-rect 2063 116 2097 129
-rect 2063 63 2097 79
+rect 335 113 369 163
+rect 335 63 369 79
+rect 427 113 461 129
+rect 427 17 461 79
+rect 519 113 553 163
+rect 519 63 553 79
+rect 611 116 645 129
+rect 611 63 645 79
+rect 703 113 737 163
+rect 703 63 737 79
+rect 815 116 849 129
+rect 815 63 849 79
+rect 907 113 941 179
+rect 1047 163 1081 179
+rect 1115 129 1149 263
+rect 1775 213 1809 298
+rect 1959 213 1993 298
+rect 2051 323 2085 421
+rect 2143 455 2177 527
+rect 2143 405 2177 421
+rect 2051 221 2087 323
+rect 1295 163 1697 197
+rect 1775 179 1901 213
+rect 1943 179 1959 213
+rect 1993 179 2009 213
+rect 907 63 941 79
+rect 999 116 1033 129
+rect 999 63 1033 79
+rect 1091 113 1149 129
+rect 1125 79 1149 113
+rect 1091 63 1149 79
+rect 1183 116 1217 129
+rect 1183 63 1217 79
+rect 1295 113 1329 163
+rect 1295 63 1329 79
+rect 1387 113 1421 129
+rect 1387 17 1421 79
+rect 1479 113 1513 163
+rect 1479 63 1513 79
+rect 1571 116 1605 129
+rect 1571 63 1605 79
+rect 1663 113 1697 163
+rect 1663 63 1697 79
+rect 1775 113 1809 129
+rect 1775 17 1809 79
+rect 1867 116 1901 179
+rect 1867 63 1901 79
+rect 1959 113 1993 129
+rect 1959 17 1993 79
+rect 2051 113 2085 221
+rect 2051 63 2085 79
+rect 2143 113 2177 129
+rect 2143 17 2177 79
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -542,7 +567,8 @@ rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
 rect 2087 -17 2145 17
-rect 2179 -17 2208 17
+rect 2179 -17 2237 17
+rect 2271 -17 2300 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -568,59 +594,33 @@ rect 1869 527 1903 561
 rect 1961 527 1995 561
 rect 2053 527 2087 561
 rect 2145 527 2179 561
-rect 39 215 73 249
-rect 315 455 349 462
-rect 315 428 349 455
-rect 499 455 533 462
-rect 499 428 533 455
-rect 269 329 303 351
-rect 269 317 303 329
-rect 545 329 579 351
-rect 545 317 579 329
-rect 407 243 441 277
-rect 407 113 441 116
-rect 407 82 441 113
-rect 867 455 901 462
-rect 867 428 901 455
-rect 1143 455 1177 462
-rect 1143 428 1177 455
-rect 1511 455 1545 462
-rect 1511 428 1545 455
-rect 1603 428 1637 462
-rect 1143 329 1177 351
-rect 1143 317 1177 329
-rect 1511 329 1545 351
-rect 1511 317 1545 329
-rect 1327 243 1361 277
-rect 959 169 993 203
-rect 1051 169 1085 203
-rect 867 113 901 116
-rect 867 82 901 113
-rect 1327 169 1361 203
-rect 1051 82 1085 116
-rect 1235 113 1269 116
-rect 1235 82 1269 113
-rect 1419 113 1453 116
-rect 1419 82 1453 113
-rect 1695 455 1729 462
-rect 1695 428 1729 455
-rect 1787 317 1821 351
-rect 1695 243 1729 277
-rect 1603 82 1637 116
-rect 1695 113 1729 116
-rect 1695 82 1729 113
-rect 1879 455 1913 462
-rect 1879 428 1913 455
-rect 1879 169 1913 203
-rect 2063 455 2097 462
-rect 2063 428 2097 455
-rect 2063 329 2097 351
-rect 2063 317 2097 329
-rect 1971 243 2005 277
-rect 1879 113 1913 116
-rect 1879 82 1913 113
-rect 2063 113 2097 116
-rect 2063 82 2097 113
+rect 2237 527 2271 561
+rect 815 455 849 462
+rect 815 428 849 455
+rect 999 455 1033 462
+rect 999 428 1033 455
+rect 1183 455 1217 462
+rect 1183 428 1217 455
+rect 1387 455 1421 462
+rect 1387 428 1421 455
+rect 1867 455 1901 462
+rect 1867 428 1901 455
+rect 1775 298 1809 332
+rect 223 163 257 197
+rect 611 113 645 116
+rect 611 82 645 113
+rect 815 113 849 116
+rect 815 82 849 113
+rect 1959 179 1993 197
+rect 999 113 1033 116
+rect 999 82 1033 113
+rect 1183 113 1217 116
+rect 1183 82 1217 113
+rect 1571 113 1605 116
+rect 1571 82 1605 113
+rect 1959 163 1993 179
+rect 1867 113 1901 116
+rect 1867 82 1901 113
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -645,8 +645,9 @@ rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 2053 -17 2087 17
 rect 2145 -17 2179 17
+rect 2237 -17 2271 17
 << metal1 >>
-rect 0 561 2208 592
+rect 0 561 2300 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -671,75 +672,94 @@ rect 1811 527 1869 561
 rect 1903 527 1961 561
 rect 1995 527 2053 561
 rect 2087 527 2145 561
-rect 2179 527 2208 561
-rect 0 496 2208 527
-rect 27 462 545 468
-rect 27 428 315 462
-rect 349 428 499 462
-rect 533 428 545 462
-rect 27 422 545 428
-rect 855 462 1649 468
-rect 855 428 867 462
-rect 901 428 1143 462
-rect 1177 428 1511 462
-rect 1545 428 1603 462
-rect 1637 428 1649 462
-rect 855 422 1649 428
-rect 1683 462 2109 468
-rect 1683 428 1695 462
-rect 1729 428 1879 462
-rect 1913 428 2063 462
-rect 2097 428 2109 462
-rect 1683 422 2109 428
-rect 27 249 85 422
-rect 257 351 2109 357
-rect 257 317 269 351
-rect 303 317 545 351
-rect 579 317 1143 351
-rect 1177 317 1511 351
-rect 1545 317 1787 351
-rect 1821 317 2063 351
-rect 2097 317 2109 351
-rect 257 311 2109 317
-rect 27 215 39 249
-rect 73 215 85 249
-rect 395 277 2017 283
-rect 395 243 407 277
-rect 441 243 1327 277
-rect 1361 243 1695 277
-rect 1729 243 1971 277
-rect 2005 243 2017 277
-rect 395 237 2017 243
-rect 27 122 85 215
-rect 947 203 1925 209
-rect 947 169 959 203
-rect 993 169 1051 203
-rect 1085 169 1327 203
-rect 1361 169 1879 203
-rect 1913 169 1925 203
-rect 947 163 1925 169
-rect 27 116 453 122
-rect 27 82 407 116
-rect 441 82 453 116
-rect 27 76 453 82
-rect 855 116 1097 122
-rect 855 82 867 116
-rect 901 82 1051 116
-rect 1085 82 1097 116
-rect 855 76 1097 82
-rect 1223 116 1465 122
-rect 1223 82 1235 116
-rect 1269 82 1419 116
-rect 1453 82 1465 116
-rect 1223 76 1465 82
-rect 1591 116 2109 122
-rect 1591 82 1603 116
-rect 1637 82 1695 116
-rect 1729 82 1879 116
-rect 1913 82 2063 116
-rect 2097 82 2109 116
-rect 1591 76 2109 82
-rect 0 17 2208 48
+rect 2179 527 2237 561
+rect 2271 527 2300 561
+rect 0 496 2300 527
+rect 803 462 861 468
+rect 803 428 815 462
+rect 849 459 861 462
+rect 987 462 1045 468
+rect 987 459 999 462
+rect 849 431 999 459
+rect 849 428 861 431
+rect 803 422 861 428
+rect 987 428 999 431
+rect 1033 459 1045 462
+rect 1171 462 1229 468
+rect 1171 459 1183 462
+rect 1033 431 1183 459
+rect 1033 428 1045 431
+rect 987 422 1045 428
+rect 1171 428 1183 431
+rect 1217 428 1229 462
+rect 1171 422 1229 428
+rect 1375 462 1433 468
+rect 1375 428 1387 462
+rect 1421 459 1433 462
+rect 1855 462 1913 468
+rect 1855 459 1867 462
+rect 1421 431 1867 459
+rect 1421 428 1433 431
+rect 1375 422 1433 428
+rect 1855 428 1867 431
+rect 1901 428 1913 462
+rect 1855 422 1913 428
+rect 1186 320 1214 422
+rect 1763 332 1821 338
+rect 1763 320 1775 332
+rect 1186 298 1775 320
+rect 1809 298 1821 332
+rect 1186 292 1821 298
+rect 211 197 269 203
+rect 211 163 223 197
+rect 257 163 269 197
+rect 1947 197 2005 203
+rect 1947 194 1959 197
+rect 211 157 269 163
+rect 1262 166 1959 194
+rect 226 113 254 157
+rect 599 116 657 122
+rect 599 113 611 116
+rect 226 85 611 113
+rect 599 82 611 85
+rect 645 82 657 116
+rect 599 76 657 82
+rect 803 116 861 122
+rect 803 82 815 116
+rect 849 113 861 116
+rect 987 116 1045 122
+rect 987 113 999 116
+rect 849 85 999 113
+rect 849 82 861 85
+rect 803 76 861 82
+rect 987 82 999 85
+rect 1033 113 1045 116
+rect 1171 116 1229 122
+rect 1171 113 1183 116
+rect 1033 85 1183 113
+rect 1033 82 1045 85
+rect 987 76 1045 82
+rect 1171 82 1183 85
+rect 1217 113 1229 116
+rect 1262 113 1290 166
+rect 1947 163 1959 166
+rect 1993 163 2005 197
+rect 1947 157 2005 163
+rect 1217 85 1290 113
+rect 1559 116 1617 122
+rect 1217 82 1229 85
+rect 1171 76 1229 82
+rect 1559 82 1571 116
+rect 1605 113 1617 116
+rect 1855 116 1913 122
+rect 1855 113 1867 116
+rect 1605 85 1867 113
+rect 1605 82 1617 85
+rect 1559 76 1617 82
+rect 1855 82 1867 85
+rect 1901 82 1913 116
+rect 1855 76 1913 82
+rect 0 17 2300 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -764,33 +784,34 @@ rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
 rect 2087 -17 2145 17
-rect 2179 -17 2208 17
-rect 0 -48 2208 -17
+rect 2179 -17 2237 17
+rect 2271 -17 2300 17
+rect 0 -48 2300 -17
 << labels >>
-rlabel locali 1971 221 2005 255 0 A
+rlabel locali 1091 289 1125 323 0 A
 port 1 nsew signal input
-rlabel locali 1787 221 1821 255 0 B
+rlabel locali 885 231 919 265 0 B
 port 2 nsew signal input
-rlabel metal1 0 -48 2208 48 0 VGND
-port 3 nsew ground bidirectional
-rlabel metal1 0 496 2208 592 0 VPWR
-port 6 nsew power bidirectional
+rlabel metal1 0 -48 2300 48 0 VGND
+port 3 nsew ground bidirectional abutment
+rlabel metal1 0 496 2300 592 0 VPWR
+port 6 nsew power bidirectional abutment
 rlabel pwell 4 132 24 152 0 VNB
 port 4 nsew ground bidirectional
 rlabel nwell 4 280 24 300 0 VPB
 port 5 nsew power bidirectional
-rlabel locali 131 221 165 255 0 COUT
+rlabel locali 131 289 165 323 0 COUT
 port 7 nsew signal output
-rlabel locali 683 221 717 255 0 SUM
+rlabel locali 2053 289 2087 323 0 SUM
 port 8 nsew signal output
 << properties >>
 string GENERATOR make build/mag/sulk_ha_1.mag
-string FIXED_BBOX 0 0 2208 544
+string FIXED_BBOX 0 0 2300 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 2208 203
-string MASKHINTS_PSDM 0 271 2208 582
-string MASKHINTS_HVTP 0 250 2208 544
-string MASKHINTS_NPC 0 195 2208 269 249 195 323 349 387 195 461 297 525 195 599 349 755 160 829 269 939 195 1013 345 1123 195 1197 349 1307 195 1381 297 1491 195 1565 349 1675 195 1749 297 2043 195 2117 349
+string MASKHINTS_NSDM 0 -38 2300 203
+string MASKHINTS_PSDM 0 271 2300 582
+string MASKHINTS_HVTP 0 250 2300 544
+string MASKHINTS_NPC 0 195 2300 269 203 195 277 352 407 195 481 285 933 159 1101 317 1551 195 1625 317 1755 195 1829 352 1939 159 2013 269
 << end >>

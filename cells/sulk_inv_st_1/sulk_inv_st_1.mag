@@ -105,30 +105,30 @@ rect 455 497 485 523
 rect 547 497 577 523
 rect 639 497 669 523
 rect 731 497 761 523
-rect 271 265 301 379
-rect 363 265 393 379
-rect 455 265 485 379
-rect 547 265 577 379
-rect 29 249 209 265
-rect 29 215 39 249
-rect 73 215 209 249
-rect 29 199 209 215
-rect 87 138 117 199
-rect 179 138 209 199
-rect 271 249 577 265
-rect 271 215 315 249
-rect 349 215 577 249
-rect 271 199 577 215
+rect 271 333 301 379
+rect 363 333 393 379
+rect 455 333 485 379
+rect 547 333 577 379
+rect 271 323 577 333
+rect 271 289 315 323
+rect 349 289 577 323
+rect 271 279 577 289
+rect 87 217 223 233
+rect 87 183 179 217
+rect 213 183 223 217
+rect 87 167 223 183
+rect 87 138 117 167
+rect 179 138 209 167
+rect 271 138 301 279
+rect 363 138 393 279
+rect 455 138 485 279
+rect 547 138 577 279
 rect 639 265 669 379
 rect 731 265 761 379
-rect 639 249 819 265
-rect 639 215 775 249
-rect 809 215 819 249
-rect 639 199 819 215
-rect 271 138 301 199
-rect 363 138 393 199
-rect 455 138 485 199
-rect 547 138 577 199
+rect 621 249 761 265
+rect 621 215 631 249
+rect 665 215 761 249
+rect 621 199 761 215
 rect 87 28 117 54
 rect 179 28 209 54
 rect 271 28 301 54
@@ -136,9 +136,9 @@ rect 363 28 393 54
 rect 455 28 485 54
 rect 547 28 577 54
 << polycont >>
-rect 39 215 73 249
-rect 315 215 349 249
-rect 775 215 809 249
+rect 315 289 349 323
+rect 179 183 213 217
+rect 631 215 665 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -151,11 +151,7 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 920 561
-rect 39 249 73 265
-rect 39 199 73 215
-rect 39 116 73 129
-rect 39 63 73 79
-rect 131 113 165 527
+rect 111 129 145 527
 rect 223 462 257 471
 rect 223 405 257 421
 rect 315 455 349 527
@@ -163,28 +159,39 @@ rect 315 405 349 421
 rect 407 462 441 471
 rect 407 405 441 421
 rect 499 455 533 471
-rect 315 249 349 371
-rect 315 163 349 215
+rect 299 289 315 323
+rect 349 289 431 323
 rect 499 249 533 421
 rect 591 462 625 471
 rect 591 405 625 421
-rect 683 455 717 471
-rect 131 63 165 79
+rect 683 455 737 471
+rect 717 421 737 455
+rect 683 405 737 421
+rect 775 462 809 471
+rect 775 405 809 421
+rect 631 249 665 265
+rect 179 217 213 233
+rect 499 217 631 249
+rect 213 215 631 217
+rect 213 183 533 215
+rect 631 199 665 215
+rect 179 167 213 183
+rect 39 116 73 129
+rect 39 63 73 79
+rect 111 113 165 129
+rect 111 79 131 113
+rect 111 63 165 79
 rect 223 116 257 129
 rect 223 63 257 79
 rect 315 113 349 129
 rect 315 17 349 79
 rect 407 116 441 129
 rect 407 63 441 79
-rect 499 113 533 215
+rect 499 113 533 183
 rect 499 63 533 79
 rect 591 116 625 129
 rect 591 63 625 79
-rect 683 17 717 421
-rect 775 462 809 471
-rect 775 405 809 421
-rect 775 249 809 265
-rect 775 199 809 215
+rect 703 17 737 405
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -207,25 +214,22 @@ rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
 rect 857 527 891 561
-rect 39 215 73 249
-rect 39 113 73 116
-rect 39 82 73 113
 rect 223 455 257 462
 rect 223 428 257 455
 rect 407 455 441 462
 rect 407 428 441 455
 rect 591 455 625 462
 rect 591 428 625 455
-rect 499 215 533 249
+rect 775 455 809 462
+rect 775 428 809 455
+rect 39 113 73 116
+rect 39 82 73 113
 rect 223 113 257 116
 rect 223 82 257 113
 rect 407 113 441 116
 rect 407 82 441 113
 rect 591 113 625 116
 rect 591 82 625 113
-rect 775 455 809 462
-rect 775 428 809 455
-rect 775 215 809 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -250,26 +254,56 @@ rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 920 561
 rect 0 496 920 527
-rect 211 462 821 468
+rect 211 462 269 468
 rect 211 428 223 462
-rect 257 428 407 462
-rect 441 428 591 462
-rect 625 428 775 462
+rect 257 459 269 462
+rect 395 462 453 468
+rect 395 459 407 462
+rect 257 431 407 459
+rect 257 428 269 431
+rect 211 422 269 428
+rect 395 428 407 431
+rect 441 459 453 462
+rect 579 462 637 468
+rect 579 459 591 462
+rect 441 431 591 459
+rect 441 428 453 431
+rect 395 422 453 428
+rect 579 428 591 431
+rect 625 459 637 462
+rect 763 462 821 468
+rect 763 459 775 462
+rect 625 431 775 459
+rect 625 428 637 431
+rect 579 422 637 428
+rect 763 428 775 431
 rect 809 428 821 462
-rect 211 422 821 428
-rect 27 249 821 255
-rect 27 215 39 249
-rect 73 215 499 249
-rect 533 215 775 249
-rect 809 215 821 249
-rect 27 209 821 215
-rect 27 116 637 122
+rect 763 422 821 428
+rect 27 116 85 122
 rect 27 82 39 116
-rect 73 82 223 116
-rect 257 82 407 116
-rect 441 82 591 116
+rect 73 113 85 116
+rect 211 116 269 122
+rect 211 113 223 116
+rect 73 85 223 113
+rect 73 82 85 85
+rect 27 76 85 82
+rect 211 82 223 85
+rect 257 113 269 116
+rect 395 116 453 122
+rect 395 113 407 116
+rect 257 85 407 113
+rect 257 82 269 85
+rect 211 76 269 82
+rect 395 82 407 85
+rect 441 113 453 116
+rect 579 116 637 122
+rect 579 113 591 116
+rect 441 85 591 113
+rect 441 82 453 85
+rect 395 76 453 82
+rect 579 82 591 85
 rect 625 82 637 116
-rect 27 76 637 82
+rect 579 76 637 82
 rect 0 17 920 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -287,9 +321,9 @@ rect 0 -48 920 -17
 rlabel locali 315 289 349 323 0 A
 port 1 nsew signal input
 rlabel metal1 0 -48 920 48 0 VGND
-port 2 nsew ground bidirectional
+port 2 nsew ground bidirectional abutment
 rlabel metal1 0 496 920 592 0 VPWR
-port 5 nsew power bidirectional
+port 5 nsew power bidirectional abutment
 rlabel pwell 4 132 24 152 0 VNB
 port 3 nsew ground bidirectional
 rlabel nwell 4 280 24 300 0 VPB
@@ -305,5 +339,5 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 920 203
 string MASKHINTS_PSDM 0 271 920 582
 string MASKHINTS_HVTP 0 250 920 544
-string MASKHINTS_NPC 0 195 920 269
+string MASKHINTS_NPC 0 195 920 269 159 163 233 269 295 195 369 343
 << end >>

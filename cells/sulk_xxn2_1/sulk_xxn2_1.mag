@@ -17,8 +17,8 @@ rect 567 54 597 138
 rect 659 54 689 138
 rect 751 54 781 138
 rect 843 54 873 138
-rect 935 54 965 138
-rect 1027 54 1057 138
+rect 1047 54 1077 138
+rect 1139 54 1169 138
 rect 1231 54 1261 138
 rect 1323 54 1353 138
 rect 1415 54 1445 138
@@ -32,8 +32,8 @@ rect 567 379 597 497
 rect 659 379 689 497
 rect 751 379 781 497
 rect 843 379 873 497
-rect 935 379 965 497
-rect 1027 379 1057 497
+rect 1047 379 1077 497
+rect 1139 379 1169 497
 rect 1231 379 1261 497
 rect 1323 379 1353 497
 rect 1415 379 1445 497
@@ -75,22 +75,22 @@ rect 781 113 843 138
 rect 781 79 795 113
 rect 829 79 843 113
 rect 781 54 843 79
-rect 873 113 935 138
+rect 873 113 933 138
 rect 873 79 887 113
-rect 921 79 935 113
-rect 873 54 935 79
-rect 965 113 1027 138
-rect 965 79 979 113
-rect 1013 79 1027 113
-rect 965 54 1027 79
-rect 1057 113 1117 138
-rect 1057 79 1071 113
-rect 1105 79 1117 113
-rect 1057 54 1117 79
-rect 1171 113 1231 138
-rect 1171 79 1183 113
+rect 921 79 933 113
+rect 873 54 933 79
+rect 987 113 1047 138
+rect 987 79 999 113
+rect 1033 79 1047 113
+rect 987 54 1047 79
+rect 1077 113 1139 138
+rect 1077 79 1091 113
+rect 1125 79 1139 113
+rect 1077 54 1139 79
+rect 1169 113 1231 138
+rect 1169 79 1183 113
 rect 1217 79 1231 113
-rect 1171 54 1231 79
+rect 1169 54 1231 79
 rect 1261 113 1323 138
 rect 1261 79 1275 113
 rect 1309 79 1323 113
@@ -144,22 +144,22 @@ rect 781 455 843 497
 rect 781 421 795 455
 rect 829 421 843 455
 rect 781 379 843 421
-rect 873 455 935 497
+rect 873 455 933 497
 rect 873 421 887 455
-rect 921 421 935 455
-rect 873 379 935 421
-rect 965 455 1027 497
-rect 965 421 979 455
-rect 1013 421 1027 455
-rect 965 379 1027 421
-rect 1057 455 1117 497
-rect 1057 421 1071 455
-rect 1105 421 1117 455
-rect 1057 379 1117 421
-rect 1171 455 1231 497
-rect 1171 421 1183 455
+rect 921 421 933 455
+rect 873 379 933 421
+rect 987 455 1047 497
+rect 987 421 999 455
+rect 1033 421 1047 455
+rect 987 379 1047 421
+rect 1077 455 1139 497
+rect 1077 421 1091 455
+rect 1125 421 1139 455
+rect 1077 379 1139 421
+rect 1169 455 1231 497
+rect 1169 421 1183 455
 rect 1217 421 1231 455
-rect 1171 379 1231 421
+rect 1169 379 1231 421
 rect 1261 455 1323 497
 rect 1261 421 1275 455
 rect 1309 421 1323 455
@@ -187,8 +187,8 @@ rect 611 79 645 113
 rect 703 79 737 113
 rect 795 79 829 113
 rect 887 79 921 113
-rect 979 79 1013 113
-rect 1071 79 1105 113
+rect 999 79 1033 113
+rect 1091 79 1125 113
 rect 1183 79 1217 113
 rect 1275 79 1309 113
 rect 1367 79 1401 113
@@ -205,8 +205,8 @@ rect 611 421 645 455
 rect 703 421 737 455
 rect 795 421 829 455
 rect 887 421 921 455
-rect 979 421 1013 455
-rect 1071 421 1105 455
+rect 999 421 1033 455
+rect 1091 421 1125 455
 rect 1183 421 1217 455
 rect 1275 421 1309 455
 rect 1367 421 1401 455
@@ -221,68 +221,68 @@ rect 567 497 597 523
 rect 659 497 689 523
 rect 751 497 781 523
 rect 843 497 873 523
-rect 935 497 965 523
-rect 1027 497 1057 523
+rect 1047 497 1077 523
+rect 1139 497 1169 523
 rect 1231 497 1261 523
 rect 1323 497 1353 523
 rect 1415 497 1445 523
 rect 1507 497 1537 523
-rect 87 342 117 379
-rect 179 342 209 379
-rect 31 332 209 342
-rect 31 298 47 332
-rect 81 298 209 332
-rect 31 288 209 298
-rect 87 138 117 288
-rect 179 138 209 288
-rect 271 220 301 379
-rect 363 220 393 379
-rect 567 327 597 379
-rect 659 327 689 379
-rect 503 317 689 327
-rect 503 283 519 317
-rect 553 283 689 317
-rect 503 273 689 283
-rect 751 220 781 379
-rect 843 220 873 379
-rect 271 210 457 220
-rect 271 176 407 210
-rect 441 176 457 210
-rect 271 166 457 176
-rect 567 210 873 220
-rect 567 176 703 210
-rect 737 176 873 210
-rect 567 166 873 176
-rect 271 138 301 166
-rect 363 138 393 166
-rect 567 138 597 166
-rect 659 138 689 166
-rect 751 138 781 166
-rect 843 138 873 166
-rect 935 220 965 379
-rect 1027 220 1057 379
-rect 1231 281 1261 379
-rect 1323 281 1353 379
-rect 1231 271 1353 281
-rect 1231 237 1275 271
-rect 1309 237 1353 271
-rect 1231 227 1353 237
-rect 935 210 1121 220
-rect 935 176 1071 210
-rect 1105 176 1121 210
-rect 935 166 1121 176
-rect 935 138 965 166
-rect 1027 138 1057 166
-rect 1231 138 1261 227
-rect 1323 138 1353 227
-rect 1415 281 1445 379
-rect 1507 281 1537 379
-rect 1415 271 1537 281
-rect 1415 237 1459 271
-rect 1493 237 1537 271
-rect 1415 227 1537 237
-rect 1415 138 1445 227
-rect 1507 138 1537 227
+rect 87 307 117 379
+rect 179 313 209 379
+rect 167 307 221 313
+rect 87 297 221 307
+rect 87 263 177 297
+rect 211 263 221 297
+rect 87 253 221 263
+rect 87 138 117 253
+rect 167 247 221 253
+rect 179 138 209 247
+rect 271 229 301 379
+rect 261 223 315 229
+rect 363 223 393 379
+rect 567 223 597 379
+rect 659 223 689 379
+rect 261 213 689 223
+rect 261 179 271 213
+rect 305 179 689 213
+rect 261 169 689 179
+rect 261 163 315 169
+rect 271 138 301 163
+rect 363 138 393 169
+rect 567 138 597 169
+rect 659 138 689 169
+rect 751 307 781 379
+rect 843 307 873 379
+rect 1047 342 1077 379
+rect 1139 342 1169 379
+rect 751 297 873 307
+rect 751 263 795 297
+rect 829 263 873 297
+rect 983 332 1169 342
+rect 983 298 999 332
+rect 1033 298 1169 332
+rect 983 288 1169 298
+rect 751 253 873 263
+rect 751 138 781 253
+rect 843 138 873 253
+rect 1231 223 1261 379
+rect 1323 223 1353 379
+rect 1047 213 1353 223
+rect 1047 179 1183 213
+rect 1217 179 1353 213
+rect 1047 169 1353 179
+rect 1047 138 1077 169
+rect 1139 138 1169 169
+rect 1231 138 1261 169
+rect 1323 138 1353 169
+rect 1415 223 1445 379
+rect 1507 223 1537 379
+rect 1415 213 1601 223
+rect 1415 179 1551 213
+rect 1585 179 1601 213
+rect 1415 169 1601 179
+rect 1415 138 1445 169
+rect 1507 138 1537 169
 rect 87 28 117 54
 rect 179 28 209 54
 rect 271 28 301 54
@@ -291,20 +291,19 @@ rect 567 28 597 54
 rect 659 28 689 54
 rect 751 28 781 54
 rect 843 28 873 54
-rect 935 28 965 54
-rect 1027 28 1057 54
+rect 1047 28 1077 54
+rect 1139 28 1169 54
 rect 1231 28 1261 54
 rect 1323 28 1353 54
 rect 1415 28 1445 54
 rect 1507 28 1537 54
 << polycont >>
-rect 47 298 81 332
-rect 519 283 553 317
-rect 407 176 441 210
-rect 703 176 737 210
-rect 1275 237 1309 271
-rect 1071 176 1105 210
-rect 1459 237 1493 271
+rect 177 263 211 297
+rect 271 179 305 213
+rect 795 263 829 297
+rect 999 298 1033 332
+rect 1183 179 1217 213
+rect 1551 179 1585 213
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -328,93 +327,96 @@ rect 1627 527 1656 561
 rect 39 462 73 471
 rect 39 405 73 421
 rect 131 455 165 471
-rect 31 298 39 332
-rect 81 298 97 332
-rect 131 271 165 421
+rect 131 381 165 421
 rect 223 462 257 471
 rect 223 405 257 421
 rect 315 455 349 471
+rect 109 347 165 381
+rect 109 213 143 347
+rect 177 297 211 313
+rect 315 297 349 421
+rect 407 462 441 471
+rect 407 405 441 421
+rect 519 455 553 471
+rect 519 371 553 421
+rect 611 462 645 471
+rect 611 405 645 421
+rect 703 455 737 471
+rect 703 371 737 421
+rect 795 455 829 527
+rect 795 405 829 421
+rect 887 455 921 471
+rect 887 371 921 421
+rect 999 455 1033 527
+rect 999 405 1033 421
+rect 1091 462 1125 471
+rect 519 337 921 371
+rect 1091 332 1125 421
+rect 1183 455 1217 527
+rect 1183 405 1217 421
+rect 1275 455 1309 471
+rect 983 298 999 332
+rect 1033 298 1049 332
+rect 1091 298 1217 332
+rect 211 263 795 297
+rect 829 263 845 297
+rect 177 247 211 263
+rect 271 213 305 229
+rect 109 179 271 213
 rect 39 116 73 129
 rect 39 63 73 79
-rect 131 113 165 237
-rect 315 345 349 421
+rect 131 113 165 179
+rect 271 163 305 179
+rect 339 129 373 263
+rect 999 213 1033 298
+rect 1183 213 1217 298
+rect 1275 323 1309 421
+rect 1367 455 1401 527
+rect 1367 405 1401 421
+rect 1459 455 1493 471
+rect 1459 323 1493 421
+rect 1551 455 1585 527
+rect 1551 405 1585 421
+rect 1275 221 1351 323
+rect 1409 221 1493 323
+rect 519 163 921 197
+rect 999 179 1125 213
+rect 1167 179 1183 213
+rect 1217 179 1233 213
 rect 131 63 165 79
 rect 223 116 257 129
 rect 223 63 257 79
-rect 315 113 349 311
-rect 407 462 441 471
-rect 407 317 441 421
-rect 519 455 553 527
-rect 519 405 553 421
-rect 611 462 645 471
-rect 611 317 645 421
-rect 703 455 737 527
-rect 703 405 737 421
-rect 795 455 829 471
-rect 407 283 519 317
-rect 553 283 569 317
-rect 611 283 737 317
-rect 519 210 553 283
-rect 703 210 737 283
-rect 795 255 829 421
-rect 887 455 921 527
-rect 887 405 921 421
-rect 979 455 1013 471
-rect 979 323 1013 421
-rect 1071 455 1105 527
-rect 1071 405 1105 421
-rect 1183 455 1217 471
-rect 1183 371 1217 421
-rect 1275 462 1309 471
-rect 1275 405 1309 421
-rect 1367 455 1401 471
-rect 1367 371 1401 421
-rect 1459 455 1493 527
-rect 1459 405 1493 421
-rect 1551 455 1585 471
-rect 1551 371 1585 421
-rect 1183 337 1585 371
-rect 949 289 1013 323
-rect 795 221 891 255
-rect 391 176 407 210
-rect 441 176 457 210
-rect 519 176 645 210
-rect 687 176 703 210
-rect 737 176 753 210
-rect 315 63 349 79
+rect 315 113 373 129
+rect 349 79 373 113
+rect 315 63 373 79
 rect 407 116 441 129
 rect 407 63 441 79
-rect 519 113 553 129
-rect 519 17 553 79
-rect 611 116 645 176
-rect 611 63 645 79
-rect 703 113 737 129
-rect 703 17 737 79
-rect 795 113 829 221
+rect 519 113 553 163
+rect 519 63 553 79
+rect 611 113 645 129
+rect 611 17 645 79
+rect 703 113 737 163
+rect 703 63 737 79
+rect 795 116 829 129
 rect 795 63 829 79
-rect 887 113 921 129
-rect 887 17 921 79
-rect 979 113 1013 289
-rect 1259 237 1275 271
-rect 1309 237 1325 271
-rect 1443 237 1459 271
-rect 1493 237 1509 271
-rect 1055 176 1071 210
-rect 1105 176 1121 210
-rect 1183 163 1585 197
-rect 979 63 1013 79
-rect 1071 113 1105 129
-rect 1071 17 1105 79
-rect 1183 113 1217 163
-rect 1183 63 1217 79
-rect 1275 113 1309 129
-rect 1275 17 1309 79
-rect 1367 113 1401 163
-rect 1367 63 1401 79
-rect 1459 116 1493 129
+rect 887 113 921 163
+rect 887 63 921 79
+rect 999 113 1033 129
+rect 999 17 1033 79
+rect 1091 116 1125 179
+rect 1091 63 1125 79
+rect 1183 113 1217 129
+rect 1183 17 1217 79
+rect 1275 113 1309 221
+rect 1275 63 1309 79
+rect 1367 113 1401 129
+rect 1367 17 1401 79
+rect 1459 113 1493 221
+rect 1535 179 1551 213
+rect 1585 179 1601 213
 rect 1459 63 1493 79
-rect 1551 113 1585 163
-rect 1551 63 1585 79
+rect 1551 113 1585 129
+rect 1551 17 1585 79
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -455,35 +457,29 @@ rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 39 455 73 462
 rect 39 428 73 455
-rect 39 298 47 332
-rect 47 298 73 332
 rect 223 455 257 462
 rect 223 428 257 455
-rect 131 237 165 271
-rect 39 113 73 116
-rect 39 82 73 113
-rect 315 311 349 345
-rect 223 113 257 116
-rect 223 82 257 113
 rect 407 455 441 462
 rect 407 428 441 455
 rect 611 455 645 462
 rect 611 428 645 455
-rect 1275 455 1309 462
-rect 1275 428 1309 455
-rect 407 176 441 210
-rect 703 176 737 197
+rect 1091 455 1125 462
+rect 1091 428 1125 455
+rect 999 298 1033 332
+rect 39 113 73 116
+rect 39 82 73 113
+rect 1183 179 1217 197
+rect 223 113 257 116
+rect 223 82 257 113
 rect 407 113 441 116
 rect 407 82 441 113
-rect 703 163 737 176
-rect 611 113 645 116
-rect 611 82 645 113
-rect 1275 237 1309 271
-rect 1459 237 1493 271
-rect 1071 176 1105 197
-rect 1071 163 1105 176
-rect 1459 113 1493 116
-rect 1459 82 1493 113
+rect 795 113 829 116
+rect 795 82 829 113
+rect 1183 163 1217 179
+rect 1091 113 1125 116
+rect 1091 82 1125 113
+rect 1551 179 1585 197
+rect 1551 163 1585 179
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -524,58 +520,86 @@ rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1656 561
 rect 0 496 1656 527
-rect 27 462 453 468
+rect 27 462 85 468
 rect 27 428 39 462
-rect 73 428 223 462
-rect 257 428 407 462
+rect 73 459 85 462
+rect 211 462 269 468
+rect 211 459 223 462
+rect 73 431 223 459
+rect 73 428 85 431
+rect 27 422 85 428
+rect 211 428 223 431
+rect 257 459 269 462
+rect 395 462 453 468
+rect 395 459 407 462
+rect 257 431 407 459
+rect 257 428 269 431
+rect 211 422 269 428
+rect 395 428 407 431
 rect 441 428 453 462
-rect 27 422 453 428
-rect 599 462 1321 468
+rect 395 422 453 428
+rect 599 462 657 468
 rect 599 428 611 462
-rect 645 428 1275 462
-rect 1309 428 1321 462
-rect 599 422 1321 428
-rect 27 345 1505 351
-rect 27 332 315 345
-rect 27 298 39 332
-rect 73 311 315 332
-rect 349 311 1505 345
-rect 73 305 1505 311
-rect 73 298 85 305
-rect 27 292 85 298
-rect 119 271 1321 277
-rect 119 237 131 271
-rect 165 237 1275 271
-rect 1309 237 1321 271
-rect 119 231 1321 237
-rect 1447 271 1505 305
-rect 1447 237 1459 271
-rect 1493 237 1505 271
-rect 1447 231 1505 237
-rect 395 210 453 231
-rect 395 176 407 210
-rect 441 176 453 210
-rect 395 170 453 176
-rect 507 197 749 203
-rect 507 163 703 197
-rect 737 163 749 197
-rect 507 157 749 163
-rect 1059 197 1117 203
-rect 1059 163 1071 197
-rect 1105 163 1117 197
-rect 507 122 565 157
-rect 1059 122 1117 163
-rect 27 116 565 122
+rect 645 459 657 462
+rect 1079 462 1137 468
+rect 1079 459 1091 462
+rect 645 431 1091 459
+rect 645 428 657 431
+rect 599 422 657 428
+rect 1079 428 1091 431
+rect 1125 428 1137 462
+rect 1079 422 1137 428
+rect 410 320 438 422
+rect 987 332 1045 338
+rect 987 320 999 332
+rect 410 298 999 320
+rect 1033 298 1045 332
+rect 410 292 1045 298
+rect 1171 197 1229 203
+rect 1171 194 1183 197
+rect 486 166 1183 194
+rect 27 116 85 122
 rect 27 82 39 116
-rect 73 82 223 116
-rect 257 82 407 116
-rect 441 82 565 116
-rect 27 76 565 82
-rect 599 116 1505 122
-rect 599 82 611 116
-rect 645 82 1459 116
-rect 1493 82 1505 116
-rect 599 76 1505 82
+rect 73 113 85 116
+rect 211 116 269 122
+rect 211 113 223 116
+rect 73 85 223 113
+rect 73 82 85 85
+rect 27 76 85 82
+rect 211 82 223 85
+rect 257 113 269 116
+rect 395 116 453 122
+rect 395 113 407 116
+rect 257 85 407 113
+rect 257 82 269 85
+rect 211 76 269 82
+rect 395 82 407 85
+rect 441 113 453 116
+rect 486 113 514 166
+rect 1171 163 1183 166
+rect 1217 163 1229 197
+rect 1171 157 1229 163
+rect 1539 197 1597 203
+rect 1539 163 1551 197
+rect 1585 163 1597 197
+rect 1539 157 1597 163
+rect 441 85 514 113
+rect 783 116 841 122
+rect 441 82 453 85
+rect 395 76 453 82
+rect 783 82 795 116
+rect 829 113 841 116
+rect 1079 116 1137 122
+rect 1079 113 1091 116
+rect 829 85 1091 113
+rect 829 82 841 85
+rect 783 76 841 82
+rect 1079 82 1091 85
+rect 1125 113 1137 116
+rect 1554 113 1582 157
+rect 1125 85 1582 113
+rect 1125 82 1137 85
+rect 1079 76 1137 82
 rect 0 17 1656 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -598,21 +622,21 @@ rect 1535 -17 1593 17
 rect 1627 -17 1656 17
 rect 0 -48 1656 -17
 << labels >>
-rlabel locali 315 153 339 187 0 A
+rlabel locali 315 289 349 323 0 A
 port 1 nsew signal input
-rlabel locali 131 153 155 187 0 B
+rlabel locali 109 221 143 255 0 B
 port 2 nsew signal input
 rlabel metal1 0 -48 1656 48 0 VGND
-port 3 nsew ground bidirectional
+port 3 nsew ground bidirectional abutment
 rlabel metal1 0 496 1656 592 0 VPWR
-port 6 nsew power bidirectional
+port 6 nsew power bidirectional abutment
 rlabel pwell 4 132 24 152 0 VNB
 port 4 nsew ground bidirectional
 rlabel nwell 4 280 24 300 0 VPB
 port 5 nsew power bidirectional
-rlabel locali 857 221 891 255 0 X
+rlabel locali 1317 289 1351 323 0 X
 port 7 nsew signal output
-rlabel locali 949 289 983 323 0 X_N
+rlabel locali 1409 289 1443 323 0 X_N
 port 8 nsew signal output
 << properties >>
 string GENERATOR make build/mag/sulk_xxn2_1.mag
@@ -623,5 +647,5 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 1656 203
 string MASKHINTS_PSDM 0 271 1656 582
 string MASKHINTS_HVTP 0 250 1656 544
-string MASKHINTS_NPC 0 195 1656 269 27 195 101 352 387 156 573 337 683 156 757 269 1051 156 1125 269 1255 195 1329 291 1439 195 1513 291
+string MASKHINTS_NPC 0 195 1656 269 157 159 325 317 775 195 849 317 979 195 1053 352 1163 159 1237 269 1531 159 1605 269
 << end >>

@@ -1,7 +1,5 @@
-* probe_xor_unbuf: PROBE-ONLY test copy, never a product cell (probes/review2, review case 3).
-* Module1 of sulk_xxn2_1 alone (devices MP1..MP5, MN1..MN5 as in build/cdl/sulk_xxn2_1.spice and
-* notes/circuits.md) without the restoring inverters MP6/MN6, MP7/MN7: the pass network's XOR node
-* xo is the output pin XO (XN the XNOR node).  wn, wp: total nfet / pfet W in um.
+* probe_xor_unbuf: probe-only test copy of sulk_xxn2_1's module1 (MP1-MP5, MN1-MN5) without its output inverters
+* the XOR node is the pin XO and the XNOR node XN; wn and wp are the total nfet and pfet W in um
 .subckt probe_xor_unbuf A B VGND VNB VPB VPWR XO XN wn=0.72 wp=0.84
 XMP1 XO A B    VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 XO B A    VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1

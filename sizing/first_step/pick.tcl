@@ -1,18 +1,11 @@
-# First P/N step search: the pure parts (no simulator here), so tests/unit/first_step_pick.test can test them.
-#   parametrise the schematic netlist with every pfet W = {wp}; every nfet must draw WN
-#   wp_of       the pfet W one step draws
-#   pickable_wp whether a pfet W is inside the cap (WP_MAX)
-#   parse_steps read the STEP lines a deck printed; anything garbled is an error
-#   schmitt_imbalance, delay_imbalance   how far one step is from balance (0 = balanced)
-#   pick        the best-balanced eligible step
+# the first P/N step search without a simulator
 
 namespace eval firststep {
-    variable WN 0.84          ;# every nfet W (um): two 0.42 fingers (notes/circuits.md, CHANGE:
-                              ;# Magic extracts a finger under 0.42 as another device)
-    variable WP_FLOOR 0.84    ;# smallest pfet W (twice the minimum, architecture section 2)
-    variable WP_MAX 1.20      ;# largest pickable pfet W: the layout template's pfet row holds
-                              ;# fingers (WP/2) up to 0.60 um with the middle-band routing (lead's
-                              ;# brief), and r stays inside the HLM4 paper's rule 2 (1.0 to 1.5)
+    variable WN 0.84          ;# every nfet W (um), two 0.42 um fingers
+    variable WP_FLOOR 0.84    ;# twice the least pfet finger
+    # the template's pfet row holds fingers up to 0.60 um, and r stays inside the HLM4 paper's
+    # rule 2 (1.0 to 1.5)
+    variable WP_MAX 1.20
 }
 
 # The schematic netlist with every pfet W replaced by {wp}.  Every pfet line must carry a W,

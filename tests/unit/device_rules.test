@@ -1,12 +1,11 @@
-# tests/unit/device_rules.test: checks/device_rules.tcl on every real cell and on fixtures.
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root checks device_rules.tcl]
-set fx [file join $root tests fixtures device_rules]
+set fx [file join $root tests cases device_rules]
 
-# Violations of a fixture, or "ERROR: message" when the check raises an error.
+# violations, or "ERROR: message" when the check raises one
 proc run {procname name} {
     if {[catch {$procname [file join $::fx $name]} r]} {
         return "ERROR: $r"
@@ -19,7 +18,7 @@ proc count {procname name} {
     return [llength $r]
 }
 
-# Real cells: the glob must find files; every cell's CDL must hold no violation.
+# committed cells
 set cdls [lsort [glob -nocomplain -directory [file join $root cells] */*.cdl]]
 test device_rules-cells-found {cells/*/*.cdl finds at least one netlist} -body {
     expr {[llength $cdls] > 0}
@@ -30,7 +29,7 @@ foreach f $cdls {
     } -result {}
 }
 
-# Limits, each just past and just on.
+# limits, just past and just on
 test device_rules-ok-inv {nfet W 0.72, pfet W 0.84, L 0.15 pass} -body {
     run check_devices ok_inv.cdl
 } -result {}
@@ -68,7 +67,7 @@ test device_rules-hierarchy {a subcircuit call is no device; an undefined cell f
     run check_devices hierarchy.cdl
 } -match glob -result {{*model nokit_inv_1 is not allowed*}}
 
-# Inputs it cannot judge: errors, never an empty list.
+# inputs it cannot judge raise an error, never an empty list
 foreach {name file pattern} {
     missing  no_such_file.cdl {*no such file*}
     w-abc    w_abc.cdl        {*not a length in um: abc*}
@@ -83,7 +82,7 @@ foreach {name file pattern} {
     } -match glob -result [list 1 $pattern]
 }
 
-# Flat extracted netlists.
+# flat extracted netlists
 test device_rules-flat-ok {parallel fingers 0.36+0.36 and 0.42+0.42 merge and pass} -body {
     run check_devices_flat flat_ok.spice
 } -result {}

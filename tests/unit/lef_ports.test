@@ -1,9 +1,8 @@
-# tests/unit/lef_ports.test: checks/lef_ports.tcl on every committed LEF and on fixtures.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root checks lef_ports.tcl]
-set fx [file join $root tests fixtures lef_ports]
+set fx [file join $root tests cases lef_ports]
 set inv {name fix_inv ports {A VGND VNB VPB VPWR Y} inputs A functions {Y !A}}
 
 test lef_ports-cells-found "the committed cells have LEF views to check" -body {

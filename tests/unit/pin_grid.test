@@ -1,10 +1,9 @@
-# tests/unit/pin_grid.test: checks/pin_grid.tcl on every real cell's LEF and on fixtures.
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root checks pin_grid.tcl]
-set fx [file join $root tests fixtures pin_grid]
+set fx [file join $root tests cases pin_grid]
 
 proc run {name} {
     if {[catch {check_pin_grid [file join $::fx $name]} r]} {
@@ -13,7 +12,7 @@ proc run {name} {
     return $r
 }
 
-# Real cells: the glob must find files; every cell's signal pins must be on the grid.
+# committed cells
 set lefs [lsort [glob -nocomplain -directory [file join $root cells] */*.lef]]
 test pin_grid-cells-found {cells/*/*.lef finds at least one LEF} -body {
     expr {[llength $lefs] > 0}

@@ -1,19 +1,17 @@
-# tests/unit/runner.test: tests/run.tcl and tests/summary.tcl on fixture folders
-# (tests/fixtures/runner/*, with their own misses list).
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set run [file join $root tests run.tcl]
 set summary [file join $root tests summary.tcl]
-set fx [file join $root tests fixtures runner]
+set fx [file join $root tests cases runner]
 set misses [file join $fx misses.txt]
-# The runner writes build/test/STAGE.counts under its working directory: give it one of its own.
+# the runner writes build/test/STAGE.counts under its working directory, so it gets one of its own
 set work [file join $root build test tmp runner-[pid]]
 file delete -force $work
 file mkdir $work
 
-# Run a tclsh script in $work; returns {exitcode output}.
+# {exitcode output} of a tclsh script run in $work
 proc tcl_in_work {args} {
     set here [pwd]
     cd $::work
@@ -28,7 +26,7 @@ proc tcl_in_work {args} {
     return [list $code $out]
 }
 
-# Run the runner on one fixture folder: {exitcode counts-file last-line}.
+# {exitcode counts last-line} of the runner on one case folder
 proc runner {dir {missfile ""}} {
     if {$missfile eq ""} { set missfile $::misses }
     set stage fx_$dir
@@ -54,7 +52,7 @@ test runner-fail {one fails: counts 1 1, exit 1} -body {
     runner fail
 } -result {1 {1 1} {fx_fail: 1 passed, 1 failed}}
 test runner-miss {a listed failure is a MISS, not failed: exit 0} -body {
-    list [runner miss] [regexp -line {^MISS runner_fx-miss-2 fails on purpose \(fixture\)$} \
+    list [runner miss] [regexp -line {^MISS runner_fx-miss-2 fails on purpose \(test case\)$} \
         [output_of miss]]
 } -result {{0 {1 0} {fx_miss: 1 passed, 0 failed}} 1}
 test runner-miss-passes {a listed test that passes fails} -body {

@@ -1,8 +1,3 @@
-# tests/unit/sizing_sizes.test: every schematic netlist (cells/CELL/CELL.cdl) draws the W and L
-# that sizing/sizes.tcl gives (architecture section 8). sizing/sizes.tcl is the sizing study's
-# output, copied by `make sizing-views`; a missing file fails. Every device of an adder named in
-# sizing/modules.tcl (status ready) must be in sizes.tcl; for the cells that use module1 only
-# module1's devices are listed, and each of them must be in the cell's netlist.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -12,7 +7,7 @@ set sizes_file [file join $root sizing sizes.tcl]
 set tmp [file join $root build test sizing_sizes]
 file mkdir $tmp
 
-# device -> {W L} of a CDL's X lines; a device line without W or L, or a device twice, is an error.
+# device -> {W L} of a netlist's X lines
 proc cdl_sizes {file} {
     if {![file readable $file]} {error "$file: missing"}
     set h [open $file]; set text [read $h]; close $h
@@ -29,8 +24,8 @@ proc cdl_sizes {file} {
     return $d
 }
 
-# Differences between SIZES(cell) and the cell's CDL; full 1: every CDL device must be listed.
-proc compare {cell want full} {
+# differences between the sizes and the netlist, both ways
+proc compare {cell want} {
     global root
     set got [cdl_sizes [file join $root cells $cell $cell.cdl]]
     set diffs {}
@@ -41,10 +36,8 @@ proc compare {cell want full} {
             lappend diffs "$dev: W=$w L=$l drawn, sizes.tcl W=[dict get $wl W] L=[dict get $wl L]"
         }
     }
-    if {$full} {
-        dict for {dev wl} $got {
-            if {![dict exists $want $dev]} {lappend diffs "$dev: drawn, not in sizes.tcl"}
-        }
+    dict for {dev wl} $got {
+        if {![dict exists $want $dev]} {lappend diffs "$dev: drawn, not in sizes.tcl"}
     }
     return $diffs
 }
@@ -71,21 +64,27 @@ test sizing_sizes-file {sizing/sizes.tcl exists and reads (make sizing; make siz
 
 set SIZES {}
 if {[file readable $sizes_file] && [catch {source $sizes_file} msg]} {set SIZES {}}
-set adder_cells {}
+
+# every cell with a netlist, every cell sizes.tcl holds, and every cell modules.tcl names
+set cells [lmap f [glob -nocomplain -directory [file join $root cells] */*.cdl] {
+    set c [file rootname [file tail $f]]
+    expr {[file tail [file dirname $f]] eq $c ? $c : [continue]}
+}]
 foreach a $modules::ADDERS {
     set e [modules::entry $a]
-    if {[dict get $e status] eq "ready"} {lappend adder_cells [dict get $e cell]}
+    if {[dict get $e status] eq "ready"} {lappend cells [dict get $e cell]}
 }
-foreach cell $adder_cells {
+lappend cells {*}$modules::MODULE1_CELLS {*}[dict keys $modules::BASE] {*}[dict keys $SIZES]
+set cells [lsort -unique $cells]
+test sizing_sizes-cells {the five central cells are compared} -body {
+    lmap c {sulk_fa_hlm4_1 sulk_fa_hyb_1 sulk_xxn2_1 sulk_ha_1 sulk_inv_st_1} {
+        expr {$c in $cells ? [continue] : $c}
+    }
+} -result {}
+foreach cell $cells {
     test sizing_sizes-$cell "every device of $cell's schematic netlist draws sizes.tcl's W and L" -body {
         if {![dict exists $SIZES $cell]} {error "sizes.tcl has no $cell"}
-        compare $cell [dict get $SIZES $cell] 1
-    } -result {}
-}
-foreach cell $modules::MODULE1_CELLS {
-    test sizing_sizes-$cell "module1 of $cell draws sizes.tcl's W and L" -body {
-        if {![dict exists $SIZES $cell]} {error "sizes.tcl has no $cell (module1)"}
-        compare $cell [dict get $SIZES $cell] 0
+        compare $cell [dict get $SIZES $cell]
     } -result {}
 }
 

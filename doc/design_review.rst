@@ -1,0 +1,187 @@
+Design review
+=============
+
+The library is checked against two reviews of its plan. The design review of the architecture
+found DR-1 to DR-22 and noted two smaller items. A second review of the plan raised the cases
+R2-1 to R2-3. Each row below gives the case, what answers it in this tree and the test or run
+that shows it. An open case names its rows in ``signoff/pending`` and the issue that takes it.
+
+Severity uses the design review's own letters: O for ordinary operation, L for limits, errors
+and mode changes, B for the budgets. The second review gave no letters, so its cases carry the
+letter of the same scale that fits them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-1, tcltest exits 0 on a failure and post tests ran before the build
+     - O, L
+     - ``make test`` runs three stages in order (unit, build and ``signoff run``, post).
+       ``tests/run.tcl`` counts results from tcltest's own lines, fails a file that crashes or
+       prints no summary, and exits non-zero. ``tests/summary.tcl`` prints the closing
+       ``N passed, N failed`` and fails on a missing stage. A post test with nothing to read
+       in build/ fails.
+     - ``tests/unit/runner.test`` (pass, fail, listed miss, listed miss that passes, skip,
+       crash, no summary, empty folder, missing or garbled misses file). A clone with one
+       test's expected result made wrong: ``make test`` exited 2 with ``95 passed, 1 failed``.
+   * - DR-2, committed views compared with themselves
+     - O
+     - Generators write only under build/ and ``make views`` copies. ``signoff/sulk.toml``
+       lists [[rebuilt]] for .mag, CDL, LEF and Verilog, and Magic's timestamp is fixed at 0.
+       Liberty joins [[rebuilt]] with the characteriser (``plan:liberty``).
+     - The rebuilt check of ``signoff run signoff/sulk.toml``; ``tests/post/maskhints.test``
+       for the timestamp.
+   * - DR-3, the HLM4 over Hybrid PDP ratio had no producer
+     - O
+     - Open: the pdp_compare bench prints the ratio. ``plan:bench:pdp_compare``, issue "Draw
+       sulk_fa_hlm4_1 and sulk_fa_hyb_1".
+     - None yet.
+   * - DR-4, ORFS would remove or swap the library's cells
+     - O
+     - Open: a dont_touch hook, ``DONT_BUFFER_PORTS = 1`` and a post test of each cell's
+       instance count. ``plan:block:csa4`` (the architecture, section 13, step 8).
+     - None yet.
+   * - DR-5, leakage on ngspice's gmin floor, at two floors
+     - O, L
+     - One floor for every simulation: [spice] options in ``signoff/sulk.toml`` and
+       ``tech/spice_options.spice``, read by the first step search and the sizing study
+       (``sizing/size.tcl`` checks the value in ngspice's own option listing). The value is
+       still 1e-15 (see DR-19). The repeat at a lower floor comes with the leakage bench
+       (``plan:bench:leakage``).
+     - The option listing check in every sizing run.
+   * - DR-6, one stuck output voided every adder's figures
+     - L
+     - Open: one bench a cell and kind, samples by FIND ... AT, delays in ``may_fail``.
+       ``plan:bench:function``, issue "Draw sulk_fa_hlm4_1 and sulk_fa_hyb_1".
+     - None yet.
+   * - DR-7, a DC-only lowest supply passes a Schmitt cell that no longer switches
+     - L
+     - Open: the vmin bench adds a transient walk. ``plan:bench:vmin``.
+     - None yet.
+   * - DR-8, a full CI run on 2 cores broke its budget
+     - B
+     - The budget is in core-minutes and measured under ``taskset -c 0,1`` with the commit
+       named.
+     - Benchmarks: ``make test`` on a clean clone at 99831b9 took 37.6 s wall and 47.9 s CPU.
+   * - DR-9, every adder fault re-ran ten function runs
+     - B
+     - Open: the project's function rows at 100 fF alone are the faults' targets.
+       ``plan:rows:function_100f``.
+     - None yet.
+   * - DR-10, the characteriser could not meet its budget
+     - B
+     - Open: one ngspice session a job, a 10 ps step checked against 1 ps at one point.
+       ``plan:char``.
+     - None yet.
+   * - DR-11, the transient vmin search walked the whole grid
+     - B
+     - Open: the walk starts at the DC result and takes 2 to 5 transients. ``plan:bench:vmin``.
+     - None yet.
+   * - DR-12, two planned steps did not fit three hours
+     - B
+     - One issue a remaining cell (the architecture, section 13, steps 10 to 14).
+     - No test: it orders the work.
+   * - Noted, at P/N 1.0 a minimum nfet gives a pfet under its floor
+     - O
+     - The study's step tables list the nfet and pfet W that each step drew. With the
+       project's 0.84 um nfet the pfet floor binds only below r = 1.0, where the nfet grows to
+       0.84 / r.
+     - Sizing study, step 1 (``tclsh sizing/size.tcl hlm4`` and ``hyb``, commit 96961ef).
+   * - Noted, nfets of 0.72 um or more are folded
+     - O
+     - Every device is drawn as two fingers. The finger rule is given once, in
+       ``checks/device_rules.tcl``.
+     - ``tests/post/extracted.test`` holds signoff's extracted netlists to the device rules.
+   * - DR-13, a cell clean in every drawn check could not be routed
+     - L
+     - li1 inner wiring and li1 pins; ``checks/pin_access.tcl``, ``tests/unit/pin_access.test``
+       and ``tests/post/pin_access.test`` (issue "Cells that route").
+     - ``tests/unit/pin_access.test`` and ``tests/post/pin_access.test``.
+   * - DR-14, the shared XOR core holds a wrong output at low supply
+     - L
+     - Open: the lowest-supply definition adds a recovery test, and step 5 of the sizing study
+       sizes the core's feedback devices against its pass devices for it.
+       ``plan:sizing:recovery`` (issue "Sizing step 5") and ``plan:bench:vmin``.
+     - None yet.
+   * - DR-15, sleep leakage is above the kit's, most at 100 C
+     - O
+     - Open: step 5 of the sizing study searches L and bin-interior finger widths, judged at
+       100 C with 25 C beside, the inputs' power counted, the kit's cells from their own
+       schematics in the same session. ``plan:sizing:length_leakage_vmin`` (issue "Sizing step
+       5"), ``plan:rows:beat_kit`` and ``plan:bench:leakage_inputs``.
+     - None yet.
+   * - DR-16, ``make`` built only the CDL
+     - O
+     - ``.DEFAULT_GOAL := all`` in the Makefile, because the included ``mk/cdl.mk`` names the
+       first target.
+     - ``tests/unit/make_goal.test`` reads the default goal from ``make -p -q`` and holds that
+       ``make -n`` and ``make -n all`` reach ``signoff run signoff/sulk.toml``.
+   * - DR-17, the sizing study's second simulation shared the driver's measuring code
+     - O
+     - ``tests/post/sizing_repeat.test`` writes its own deck, .meas lines (TRIG/TARG from the
+       input that moved, INTEG of the supply current), transient (tmax 10 ps at ngspice's
+       default tolerances), parser and figures. It takes from the study only the walk's vector
+       list, the HLM4 final row of ``sizing/results.csv`` and the committed netlist.
+     - ``tclsh tests/post/sizing_repeat.test``: PDP 18.935 fJ against the row's 18.97 fJ
+       (-0.18 %), worst delay 879.6 ps against 879.0 ps, power 21.527 uW against 21.578 uW.
+       The deck's PDP equals its printed delay times its printed power within 1e-9.
+   * - DR-18, step 5's rule could never be met and its fallback was undefined
+     - L
+     - Open: an order stated before any run (PDP and delay no worse than the kit's, then the
+       least recovery-tested supply, then the least leakage at 100 C), the ratio range and the
+       XOR/XNOR criterion recorded, the front of leakage against supply drawn.
+       ``plan:sizing:rule`` (issue "Sizing step 5").
+     - None yet.
+   * - DR-19, the gmin floor failed the leakage test once lengths grew
+     - L
+     - Open: one floor of 1e-17 everywhere, repeated at 1e-19. ``plan:spice:gmin_floor``
+       (issue "Sizing step 5").
+     - None yet.
+   * - DR-20, lengths above 0.18 um did not fit the 0.46 um column grid
+     - L
+     - The template's contacted pitch is max(0.46, L + 0.28) um and pins reach their grid
+       points by li1; sulk_inv_st_1 drawn at L 0.20, then drawn back at the sizes of
+       ``sizing/sizes.tcl`` (issue "Cells that route").
+     - signoff's drawn checks and ``checks/pin_access.tcl`` on sulk_inv_st_1 at L 0.20.
+   * - DR-21, the plan let CI run 120 minutes where 60 are allowed
+     - B
+     - Open: CI ends within 60 minutes. Each issue that adds benches times one run of each
+       new kind and projects the whole ``make test``. ``plan:ci:time_projection`` (issue "Draw
+       sulk_fa_hlm4_1 and sulk_fa_hyb_1").
+     - Benchmarks.
+   * - DR-22, inputs the project writes were filed as fixtures
+     - O
+     - The project's own test inputs are in ``tests/cases/``; ``tests/fixtures/`` is for files
+       taken from elsewhere.
+     - ``tests/unit/device_rules.test``, ``lef_ports.test``, ``pin_grid.test`` and
+       ``runner.test`` read ``tests/cases/``.
+   * - R2-1, nothing requires lower leakage or a lower supply than the kit
+     - O
+     - Held and open. Mean leakage at tt 25 C, ours as schematic netlists against the kit's
+       extracted cells: sulk_inv_st_1 1.67 pA against inv_1 0.81 pA, sulk_xxn2_1 4.29 pA
+       against xor2_1 + xnor2_1 3.37 pA, sulk_ha_1 5.47 pA against ha_1 4.84 pA; sulk_ha_1's DC
+       lowest supply 0.18 V against ha_1's 0.14 V. The adders' schematics 9.84 pA (HLM4) and
+       7.53 pA (Hybrid) against the extracted fa_1's 4.85 pA. ``plan:rows:beat_kit`` and
+       ``plan:sizing:length_leakage_vmin``.
+     - Second review probes, case 1 (``tclsh probes/review2/review2.tcl all``); Sizing study,
+       step 5 (commit 96961ef).
+   * - R2-2, input-pin leakage and charge are not counted
+     - O
+     - Held, small for leakage. Inputs held high add 6 % to sulk_xxn2_1's mean leakage and 5 %
+       to sulk_ha_1's; one rising edge of A into sulk_xxn2_1 draws 28.5 fC against 19.9 fC for
+       the kit pair. Open: the leakage and function benches sum the power of VPWR, VPB and
+       every input source, with the supply-only figure beside it. ``plan:bench:leakage_inputs``.
+     - Second review probes, cases 2 and 3 (``tclsh probes/review2/review2.tcl all``).
+   * - R2-3, unbuffered pass-logic outputs load the input driver
+     - O
+     - Fixed by restoring inverters in sulk_xxn2_1 (X = !xnor, X_N = !xor) and on sulk_ha_1's
+       SUM. 50 fF on X changes the driving inverter's charge by 0.01 fC, where an unbuffered
+       copy adds 89 fC. A is still a pass-device terminal and takes 1.4x the kit pair's input
+       charge (``plan:char:input_load``). The routed path check is open
+       (``plan:block:path_check``).
+     - Second review probes, case 3 (``tclsh probes/review2/review2.tcl all`` and
+       ``loadref``).

@@ -1,0 +1,133 @@
+# The Hybrid full-swing XOR/XNOR (module1) with its feedback pair and the inverter of xn, drawn from
+# column p0 on tech/template.tcl. sulk_xxn2_1 and sulk_ha_1 draw it; each adds its other devices.
+#   P  p0+0..4    nfet xn |A| B |A| xn |B| A |B| xn         pfet xo |A| B |A| xo |B| A |B| xo
+#   Q  p0+5..9    nfet n1 |B| VGND |B| n1 |A| xo |A| n1     pfet p1 |B| xn |B| p1 |A| VPWR |A| p1
+#   F  p0+10..14  nfet VGND |xn| xo |xn| VGND |xn| Y |xn| VGND
+#                 pfet VPWR |xo| xn |xo| VPWR |xn| Y |xn| VPWR
+#      p0+15..16  (nf 7) nfet |xo| Z |xo| VGND, pfet |xo| Z |xo| VPWR, Z = !xo
+# B reaches Q's gates on one poly bar from P, and A runs on li1 from P to a pad in Q. P holds xn in
+# its nfet row and xo in its pfet row, Q and F the other way round, so xn and xo change rows on
+# short met1 jumpers: A, B and the outputs stay on li1 and poly.
+
+namespace eval core {}
+
+# Draws the core; wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z).
+# Sets core::y_lo, y_a, y_hi (channel heights) and core::grid(Y), core::grid(Z) (output track x).
+proc core::draw {p0 wn wp nf} {
+    variable y_lo; variable y_a; variable y_hi; variable grid
+    for {set i 0} {$i <= $nf + 9} {incr i} { set c($i) [tpl::col [expr {$p0 + $i}]]; set g($i) [tpl::gate [expr {$p0 + $i}]] }
+    set half [expr {$tpl::L / 2.0}]
+
+    set row5 {c g c g c g c g c}
+    foreach k {n p} w [list $wn $wp] {
+        tpl::strip $k $p0 $w $row5
+        tpl::strip $k [expr {$p0 + 5}] $w $row5
+        tpl::strip $k [expr {$p0 + 10}] $w [lrange {c g c g c g c g c g c g c} 0 [expr {2 * $nf - 2}]]
+    }
+    set ntop [expr {$tpl::NBOT + $wn}]
+    set pbot [expr {$tpl::PTOP - $wp}]
+    lassign [tpl::stub n $wn] nlo nhi
+    lassign [tpl::stub p $wp] plo phi
+    set gn [expr {$ntop + 0.13}]
+    set gp [expr {$pbot - 0.13}]
+
+    # pads clear of the diffusion (0.19 from ndiff, 0.235 from pdiff)
+    set y_lo [expr {max(0.98, $nhi + 0.335)}]
+    set y_a  1.40
+    set y_hi [expr {min(1.575, $pbot - 0.235 - 0.085)}]
+    # met1 wires on the tracks at 0.85 and 1.53
+    set y_xn [expr {$nhi + 0.17 + 0.085}]
+    set y_xo 1.53
+    set nbar [expr {$nhi + 0.255}]
+    set pbar [expr {$plo - 0.255}]
+
+    # poly
+    set full {0 1 2 3 5 6 7 8 12 13}
+    if {$nf == 7} { lappend full 14 15 }
+    foreach i $full { tpl::poly_v $g($i) $gn $gp }
+    tpl::rect poly [expr {$g(2) - $half}] [expr {$y_lo - 0.135}] [expr {$g(6) + $half}] [expr {$y_lo + 0.135}]
+    set xb [expr {$g(2) + 0.01}]
+    tpl::pcon $xb $y_lo v
+    tpl::poly_h $y_a [expr {$g(0) - $half}] [expr {$g(1) + $half}]
+    tpl::pcon $g(1) $y_a v
+    tpl::pcon $c(8) $y_a h
+    # split gates of the feedback pair: nfet parts xn, pfet parts xo
+    foreach i {10 11} {
+        tpl::poly_v $g($i) $gn [expr {$y_lo + 0.135}]
+        tpl::poly_v $g($i) [expr {$y_hi - 0.135}] $gp
+    }
+    tpl::poly_h $y_hi [expr {$c(10) - 0.165}] [expr {$g(11) + $half}]
+    tpl::pcon $c(10) $y_hi h
+    tpl::poly_h $y_lo [expr {$g(10) - $half}] [expr {$g(13) + $half}]
+    tpl::pcon $c(12) $y_lo h
+    if {$nf == 7} {
+        tpl::poly_h $y_lo [expr {$g(14) - $half}] [expr {$c(16) + 0.165}]
+        tpl::pcon $c(16) $y_lo h
+    }
+
+    # B: column 1, stepped left under the A pad, and a strip to its pad
+    tpl::rect locali [expr {$c(1) - 0.085}] $nlo [expr {$c(1) + 0.085}] [expr {$y_lo + 0.085}]
+    tpl::rect locali [expr {$c(1) - 0.195}] [expr {$y_lo - 0.085}] [expr {$c(1) - 0.025}] [expr {$y_a + 0.505}]
+    tpl::rect locali [expr {$c(1) - 0.195}] [expr {$y_a + 0.335}] [expr {$c(1) + 0.085}] [expr {$y_a + 0.505}]
+    tpl::rect locali [expr {$c(1) - 0.085}] [expr {$y_a + 0.335}] [expr {$c(1) + 0.085}] $phi
+    tpl::li_h $y_lo $c(1) $xb
+    # A: column 3, stepped right round the B pad, and one strip from the P pad to the Q pad
+    tpl::rect locali [expr {$c(3) - 0.085}] $nlo [expr {$c(3) + 0.205}] $nhi
+    tpl::rect locali [expr {$c(3) + 0.035}] [expr {$nhi - 0.17}] [expr {$c(3) + 0.205}] [expr {$y_a + 0.085}]
+    tpl::rect locali [expr {$c(3) - 0.085}] [expr {$y_a - 0.085}] [expr {$c(3) + 0.085}] $phi
+    tpl::li_h $y_a [expr {$g(1) - 0.085}] [expr {$c(8) + 0.165}]
+
+    # Q: n1 and p1 on bars just inside the rows
+    foreach i {5 7 9} {
+        tpl::li_v $c($i) $nlo [expr {$nbar + 0.085}]
+        tpl::li_v $c($i) [expr {$pbar - 0.085}] $phi
+    }
+    tpl::li_h $nbar [expr {$c(5) - 0.085}] [expr {$c(9) + 0.085}]
+    tpl::li_h $pbar [expr {$c(5) - 0.085}] [expr {$c(9) + 0.085}]
+    tpl::to_vgnd $c(6) $nhi
+    tpl::to_vpwr $c(8) $plo
+
+    # F: xo from the nfet contact of 11 to the high pad, xn from its pfet contact to the low pad
+    set sup {10 12 14}
+    if {$nf == 7} { lappend sup 16 }
+    foreach i $sup { tpl::to_vgnd $c($i) $nhi; tpl::to_vpwr $c($i) $plo }
+    tpl::li_v $c(11) $nlo [expr {$y_lo + 0.085}]
+    tpl::li_h $y_lo [expr {$c(10) - 0.085}] [expr {$c(11) + 0.085}]
+    tpl::li_v $c(10) [expr {$y_lo - 0.085}] [expr {$y_hi + 0.085}]
+    tpl::li_v $c(11) [expr {$y_hi - 0.085}] $phi
+    tpl::li_h $y_hi [expr {$c(11) - 0.085}] [expr {$c(12) + 0.085}]
+    tpl::li_v $c(12) [expr {$nhi + 0.17}] [expr {$y_hi + 0.085}]
+
+    # outputs: columns with a tab to the track grid, the second one leftwards
+    set outs {13 1 Y}
+    if {$nf == 7} { lappend outs 15 -1 Z }
+    foreach {i side name} $outs {
+        tpl::li_v $c($i) $nlo $phi
+        set k [expr {($c($i) - 0.23) / 0.46}]
+        set gx [expr {0.23 + 0.46 * ($side > 0 ? ceil($k) : floor($k))}]
+        tpl::rect locali [expr {min($c($i), $gx) - 0.085}] 1.105 [expr {max($c($i), $gx) + 0.085}] 1.615
+        set grid($name) $gx
+    }
+
+    # xn: over P's nfets, up in the gap to a wire to the pad at 12; over Q's and F's pfets from 6 to 11
+    set xg [expr {$c(4) + 0.38}]
+    tpl::jumper $tpl::JN [list $c(0) $c(2) $c(4)]
+    tpl::rect metal1 $c(4) [expr {$tpl::JN - 0.07}] [expr {$xg + 0.07}] [expr {$tpl::JN + 0.07}]
+    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$tpl::JN - 0.07}] [expr {$xg + 0.07}] [expr {$y_xn + 0.07}]
+    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$y_xn - 0.07}] $c(12) [expr {$y_xn + 0.07}]
+    tpl::jumper $y_xn [list $c(12)]
+    tpl::jumper $tpl::JP [list $c(6) $c(11)]
+    # xo: over P's pfets, down at 4 to a wire to the high pad at 10; over Q's nfets to 11, and on
+    # to the pad of Z's gates
+    tpl::jumper $tpl::JP [list $c(0) $c(2) $c(4)]
+    tpl::rect metal1 [expr {$c(4) - 0.07}] [expr {$y_xo - 0.07}] [expr {$c(4) + 0.07}] $tpl::JP
+    tpl::rect metal1 [expr {$c(4) - 0.07}] [expr {$y_xo - 0.07}] $c(10) [expr {$y_xo + 0.07}]
+    tpl::jumper $y_hi [list $c(10)]
+    tpl::jumper $tpl::JN [list $c(8) $c(11)]
+    if {$nf == 7} {
+        tpl::rect metal1 $c(11) [expr {$tpl::JN - 0.07}] [expr {$c(16) + 0.07}] [expr {$tpl::JN + 0.07}]
+        tpl::rect metal1 [expr {$c(16) - 0.07}] $tpl::JN [expr {$c(16) + 0.07}] $y_xn
+        tpl::jumper $y_xn [list $c(16)]
+        tpl::li_v $c(16) [expr {$nhi + 0.17}] $y_lo
+    }
+}

@@ -1,0 +1,2 @@
+* case: comments only
+*.subckt fx A Y

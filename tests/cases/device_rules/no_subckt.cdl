@@ -1,0 +1,5 @@
+* case: devices with the .subckt commented out (xschem's top-level form)
+**.subckt fx A VGND VNB Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.72 nf=1 m=1
+**.ends
+.end

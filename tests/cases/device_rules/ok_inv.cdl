@@ -1,0 +1,5 @@
+* case: every limit met exactly (nfet W 0.72, pfet W 0.84, L 0.15)
+.subckt fx_inv A VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.72 nf=1 m=1
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 m=1
+.ends

@@ -1,4 +1,4 @@
-<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 96961ef (clean)), from build/sizing/ADDER/ -->
+<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 9f80dd2 (dirty)), from build/sizing/ADDER/ -->
 # Sizing study (architecture section 8)
 
 Studies: hlm4, hyb. Each part below names the command that made it.
@@ -85,7 +85,7 @@ Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m2 x1.2, 18.8
 
 ## Sizing study: sulk_fa_hlm4_1 (hlm4)
 
-Every table below: `tclsh sizing/size.tcl hlm4`, commit 96961ef (clean); one ngspice -p process, 207 transient runs, 452.918 s. Bench: the schematic netlist sulk_fa_hlm4_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-15 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
+Every table below: `tclsh sizing/size.tcl hlm4`, commit 9f80dd2 (dirty); one ngspice -p process, 207 transient runs, 506.558 s. Bench: the schematic netlist sulk_fa_hlm4_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-15 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
 
 ### Step 1: each module alone (the others at nfet 0.84, pfet 0.84)
 
@@ -347,7 +347,7 @@ The final sizes simulated again on this second deck (abstol 1e-16, the kit's cel
 
 ## Sizing study: sulk_fa_hyb_1 (hyb)
 
-Every table below: `tclsh sizing/size.tcl hyb`, commit 96961ef (clean); one ngspice -p process, 172 transient runs, 334.991 s. Bench: the schematic netlist sulk_fa_hyb_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-15 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
+Every table below: `tclsh sizing/size.tcl hyb`, commit 9f80dd2 (dirty); one ngspice -p process, 172 transient runs, 375.7 s. Bench: the schematic netlist sulk_fa_hyb_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-15 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
 
 ### Step 1: each module alone (the others at nfet 0.84, pfet 0.84)
 

@@ -1,6 +1,7 @@
-# probes/review2: second plan review, cases 1-3
+# Second review probes
 
-Probe only: nothing here is a product cell or a bench. `probe_xor_unbuf.spice` is a test copy of
+These probes answer the second review of the plan, cases R2-1 to R2-3 (cases 1 to 3 below).
+Nothing here is a product cell or a bench. `probe_xor_unbuf.spice` is a test copy of
 sulk_xxn2_1's module1 without its output inverters (case 3), never to be drawn.
 
 Run from the repository top (about 4 min, one ngspice at a time, one thread):

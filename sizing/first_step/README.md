@@ -1,7 +1,7 @@
 # First P/N step search
 
-One r per cell: every nfet W = 0.84 um (two 0.42 fingers; notes/circuits.md CHANGE: Magic
-extracts a finger under 0.42 as another device), every pfet W = WP = r * 0.84 um, rounded to
+One r per cell: every nfet W = 0.84 um (two 0.42 um fingers, the least nfet finger the project
+draws, see checks/device_rules.tcl), every pfet W = WP = r * 0.84 um, rounded to
 0.01 um (so a finger, WP/2, is a multiple of 0.005 um), never below 0.84 um; r = 1.0 to 3.0 by
 0.1, every step simulated and listed. tt, 1.80 V, 25 C, models from `sky130.lib.spice tt`, gmin
 from tech/spice_options.spice (checked in ngspice's own option listing), the schematic netlist
@@ -11,9 +11,9 @@ analysis, measures.
 
 Only steps with WP <= 1.20 um (WP_MAX in pick.tcl) can be picked, for two reasons:
 - the layout template's pfet row holds fingers (WP/2) up to 0.60 um with the middle-band
-  routing the cells use (the lead's brief; not checked here);
+  routing the cells use (not checked here);
 - it keeps r inside rule 2 of the HLM4 paper's sizing section (P/N width ratio 1.0 to 1.5,
-  searched in 0.1 steps; ../shared/seeds/hlm4-hybrid-logic-full-adder-paper.zh.txt).
+  searched in 0.1 steps).
 
 So the pickable steps are r = 1.0 .. 1.4 (WP 0.84, 0.92, 1.01, 1.09, 1.18). The wider steps stay
 in the tables, marked "WP > 1.20, not pickable", and each table's last line says where the best

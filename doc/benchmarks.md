@@ -1,0 +1,13 @@
+# Benchmarks
+
+The budget (the architecture, section 11, and the design review, DR-8): a whole `make test` on a clean clone in
+at most 120 core-minutes (60 minutes on 2 cores); the characteriser at most 60 core-minutes.
+
+| date | commit | what | command | wall | CPU (user + sys) |
+|---|---|---|---|---|---|
+| 2026-12-19 | 99831b9 | `make test`, clean clone, 2 cores: as below, plus the two adders' schematics and the sizing study's tests and one-point repeat | `git clone -q . /tmp/bench && cd /tmp/bench && /usr/bin/time taskset -c 0,1 env HOME=$(mktemp -d) make test` | 37.6 s | 47.9 s (44.1 + 3.8) |
+| 2026-12-19 | b37ef6c | `make test`, clean clone, 2 cores: three cells drawn, no benches, no characteriser, no block | `git clone -q . /tmp/bench && cd /tmp/bench && /usr/bin/time taskset -c 0,1 env HOME=$(mktemp -d) make test` | 27.4 s | 42.6 s (39.2 + 3.4) |
+| 2026-12-19 | 96961ef | the sizing study, both adders side by side, 8 cores free (the Sizing study names this commit) | `rm -rf build/sizing && time make -j2 sizing` | 7 min 33 s (HLM4 453 s, 207 runs; Hybrid 335 s, 172 runs) | 13.4 min (12.5 + 0.9) |
+| 2026-12-19 | 3ff2848 (run on the tree just before that commit; the tables of the First P/N step search) | first P/N step search, one cell at a time, 21 steps each | `tclsh sizing/first_step/first_step.tcl CELL` | 18.1 s (inv_st), 33.4 s (xxn2), 39.1 s (ha): the ngspice run times the driver printed | one ngspice thread each |
+
+The study is not part of `make test`. CI runs its unit tests and the one-point repeat, tests/post/sizing_repeat.test, which took about 8 s in the runs above and 25 s since its deck moved to tmax 10 ps (one run of the file alone, `tclsh tests/post/sizing_repeat.test`). The latest `make test` figure is 0.8 core-minutes of the 120; it ended `168 passed, 0 failed` (the earlier one `96 passed, 0 failed`).
