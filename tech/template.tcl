@@ -222,13 +222,24 @@ proc tpl::jumper {yc xs} {
     }
 }
 
+# The track x a li1 column at x reaches over y1..y2: the nearest one if the column covers it, else
+# one on side 1 (right) or -1 (left) by a tab. Above L 0.18 the columns drift off the track grid.
+proc tpl::reach {x y1 y2 side} {
+    set k [expr {($x - 0.23) / 0.46}]
+    set gx [expr {0.23 + 0.46 * round($k)}]
+    if {abs($gx - $x) <= 0.085 + 1e-9} { return $gx }
+    set gx [expr {0.23 + 0.46 * ($side > 0 ? ceil($k) : floor($k))}]
+    rect locali [expr {min($x, $gx) - 0.085}] $y1 [expr {max($x, $gx) + 0.085}] $y2
+    return $gx
+}
+
 # contact columns to the rails
 proc tpl::to_vgnd {x ytop} { li_v $x 0 $ytop }
 proc tpl::to_vpwr {x ybot} { variable H; li_v $x $ybot $H }
 
-# A signal pin: its label on li1 over the box.
-proc tpl::pin {name idx x1 y1 x2 y2 dir} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
+# A signal pin: its label on li1 at the track point (x, y), which the pin's li1 must cover.
+proc tpl::pin {name idx x y dir} {
+    box values [u [expr {$x - 0.02}]] [u [expr {$y - 0.02}]] [u [expr {$x + 0.02}]] [u [expr {$y + 0.02}]]
     label $name c locali
     port make $idx
     port class $dir

@@ -12,7 +12,7 @@
 namespace eval core {}
 
 # Draws the core; wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z).
-# Sets core::y_lo, y_a, y_hi (channel heights) and core::grid(Y), core::grid(Z) (output track x).
+# Sets core::y_lo, y_a, y_hi (channel heights) and core::grid(PIN), the track x of each pin.
 proc core::draw {p0 wn wp nf} {
     variable y_lo; variable y_a; variable y_hi; variable grid
     for {set i 0} {$i <= $nf + 9} {incr i} { set c($i) [tpl::col [expr {$p0 + $i}]]; set g($i) [tpl::gate [expr {$p0 + $i}]] }
@@ -103,11 +103,12 @@ proc core::draw {p0 wn wp nf} {
     if {$nf == 7} { lappend outs 15 -1 Z }
     foreach {i side name} $outs {
         tpl::li_v $c($i) $nlo $phi
-        set k [expr {($c($i) - 0.23) / 0.46}]
-        set gx [expr {0.23 + 0.46 * ($side > 0 ? ceil($k) : floor($k))}]
-        tpl::rect locali [expr {min($c($i), $gx) - 0.085}] 1.105 [expr {max($c($i), $gx) + 0.085}] 1.615
-        set grid($name) $gx
+        set grid($name) [tpl::reach $c($i) 1.105 1.615 $side]
     }
+    # inputs: A on a bar over the track points either side of its column, B on its step
+    set grid(A) [expr {0.23 + 0.46 * floor(($c(3) - 0.23) / 0.46 + 1e-9)}]
+    tpl::li_h 1.53 [expr {$grid(A) - 0.085}] [expr {$grid(A) + 0.545}]
+    set grid(B) [tpl::reach [expr {$c(1) - 0.11}] 1.105 1.615 -1]
 
     # xn: over P's nfets, up in the gap to a wire to the pad at 12; over Q's and F's pfets from 6 to 11
     set xg [expr {$c(4) + 0.38}]
@@ -117,11 +118,12 @@ proc core::draw {p0 wn wp nf} {
     tpl::rect metal1 [expr {$xg - 0.07}] [expr {$y_xn - 0.07}] $c(12) [expr {$y_xn + 0.07}]
     tpl::jumper $y_xn [list $c(12)]
     tpl::jumper $tpl::JP [list $c(6) $c(11)]
-    # xo: over P's pfets, down at 4 to a wire to the high pad at 10; over Q's nfets to 11, and on
-    # to the pad of Z's gates
+    # xo: over P's pfets, down in the gap to a wire to the high pad at 10; over Q's nfets to 11,
+    # and on to the pad of Z's gates
     tpl::jumper $tpl::JP [list $c(0) $c(2) $c(4)]
-    tpl::rect metal1 [expr {$c(4) - 0.07}] [expr {$y_xo - 0.07}] [expr {$c(4) + 0.07}] $tpl::JP
-    tpl::rect metal1 [expr {$c(4) - 0.07}] [expr {$y_xo - 0.07}] $c(10) [expr {$y_xo + 0.07}]
+    tpl::rect metal1 $c(4) [expr {$tpl::JP - 0.07}] [expr {$xg + 0.07}] [expr {$tpl::JP + 0.07}]
+    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$y_xo - 0.07}] [expr {$xg + 0.07}] $tpl::JP
+    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$y_xo - 0.07}] $c(10) [expr {$y_xo + 0.07}]
     tpl::jumper $y_hi [list $c(10)]
     tpl::jumper $tpl::JN [list $c(8) $c(11)]
     if {$nf == 7} {

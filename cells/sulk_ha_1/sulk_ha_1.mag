@@ -451,12 +451,8 @@ rect 885 347 941 381
 rect 207 332 273 337
 rect 207 298 223 332
 rect 257 298 273 332
-rect 223 197 257 298
-rect 885 265 919 347
-rect 411 231 427 265
-rect 461 231 919 265
-rect 953 297 987 313
-rect 1091 297 1125 421
+rect 885 323 919 347
+rect 1091 323 1125 421
 rect 1183 462 1217 471
 rect 1183 405 1217 421
 rect 1295 455 1329 471
@@ -477,13 +473,20 @@ rect 1867 332 1901 421
 rect 1959 455 1993 527
 rect 1959 405 1993 421
 rect 2051 455 2085 471
+rect 223 197 257 298
+rect 857 265 919 323
+rect 411 231 427 265
+rect 461 231 919 265
+rect 953 297 987 313
+rect 1041 297 1167 323
 rect 1759 298 1775 332
 rect 1809 298 1825 332
 rect 1867 298 1993 332
 rect 987 263 1571 297
 rect 1605 263 1621 297
 rect 953 247 987 263
-rect 885 213 919 231
+rect 857 221 919 231
+rect 885 213 919 221
 rect 1047 213 1081 229
 rect 335 163 737 197
 rect 885 179 1047 213
@@ -507,10 +510,6 @@ rect 1047 163 1081 179
 rect 1115 129 1149 263
 rect 1775 213 1809 298
 rect 1959 213 1993 298
-rect 2051 323 2085 421
-rect 2143 455 2177 527
-rect 2143 405 2177 421
-rect 2051 221 2087 323
 rect 1295 163 1697 197
 rect 1775 179 1901 213
 rect 1943 179 1959 213
@@ -539,7 +538,9 @@ rect 1867 116 1901 179
 rect 1867 63 1901 79
 rect 1959 113 1993 129
 rect 1959 17 1993 79
-rect 2051 113 2085 221
+rect 2051 113 2085 421
+rect 2143 455 2177 527
+rect 2143 405 2177 421
 rect 2051 63 2085 79
 rect 2143 113 2177 129
 rect 2143 17 2177 79
@@ -691,9 +692,12 @@ rect 1033 431 1183 459
 rect 1033 428 1045 431
 rect 987 422 1045 428
 rect 1171 428 1183 431
-rect 1217 428 1229 462
-rect 1171 422 1229 428
+rect 1217 459 1229 462
 rect 1375 462 1433 468
+rect 1217 431 1290 459
+rect 1217 428 1229 431
+rect 1171 422 1229 428
+rect 1262 320 1290 431
 rect 1375 428 1387 462
 rect 1421 459 1433 462
 rect 1855 462 1913 468
@@ -704,12 +708,11 @@ rect 1375 422 1433 428
 rect 1855 428 1867 431
 rect 1901 428 1913 462
 rect 1855 422 1913 428
-rect 1186 320 1214 422
 rect 1763 332 1821 338
 rect 1763 320 1775 332
-rect 1186 298 1775 320
+rect 1262 298 1775 320
 rect 1809 298 1821 332
-rect 1186 292 1821 298
+rect 1262 292 1821 298
 rect 211 197 269 203
 rect 211 163 223 197
 rect 257 163 269 197
@@ -788,9 +791,9 @@ rect 2179 -17 2237 17
 rect 2271 -17 2300 17
 rect 0 -48 2300 -17
 << labels >>
-rlabel locali 1091 289 1125 323 0 A
+rlabel locali 1054 302 1062 310 0 A
 port 1 nsew signal input
-rlabel locali 885 231 919 265 0 B
+rlabel locali 870 234 878 242 0 B
 port 2 nsew signal input
 rlabel metal1 0 -48 2300 48 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -800,9 +803,9 @@ rlabel pwell 4 132 24 152 0 VNB
 port 4 nsew ground bidirectional
 rlabel nwell 4 280 24 300 0 VPB
 port 5 nsew power bidirectional
-rlabel locali 131 289 165 323 0 COUT
+rlabel locali 134 302 142 310 0 COUT
 port 7 nsew signal output
-rlabel locali 2053 289 2087 323 0 SUM
+rlabel locali 2066 302 2074 310 0 SUM
 port 8 nsew signal output
 << properties >>
 string GENERATOR make build/mag/sulk_ha_1.mag

@@ -64,13 +64,12 @@ tpl::jumper $y_nd [list $c(2)]
 tpl::li_h $y_b [expr {$c(4) - 0.165}] [expr {[tpl::col [expr {$p0 + 1}]] - 0.025}]
 
 # ports in the kit's order: A B VGND VNB VPB VPWR COUT SUM
-set a [tpl::col [expr {$p0 + 3}]]
-set b [tpl::col [expr {$p0 + 1}]]
-tpl::pin A 1 [expr {$a - 0.085}] 1.445 [expr {$a + 0.085}] 1.615 input
-tpl::pin B 2 [expr {$b - 0.195}] [expr {$y_b - 0.085}] [expr {$b - 0.025}] [expr {$y_b + 0.085}] input
+tpl::pin A 1 $core::grid(A) 1.53 input
+tpl::pin B 2 $core::grid(B) 1.19 input
 tpl::power_pins 3 4 5 6
-tpl::pin COUT 7 [expr {$c(1) - 0.085}] 1.445 [expr {$c(1) + 0.085}] 1.615 output
-tpl::pin SUM 8 [expr {$core::grid(Y) - 0.085}] 1.445 [expr {$core::grid(Y) + 0.085}] 1.615 output
+set cout [tpl::reach $c(1) 1.105 1.615 -1]
+tpl::pin COUT 7 $cout 1.53 output
+tpl::pin SUM 8 $core::grid(Y) 1.53 output
 
 tpl::finish "make build/mag/$cell.mag"
 quit -noprompt

@@ -318,7 +318,7 @@ rect 799 -17 857 17
 rect 891 -17 920 17
 rect 0 -48 920 -17
 << labels >>
-rlabel locali 315 289 349 323 0 A
+rlabel locali 318 302 326 310 0 A
 port 1 nsew signal input
 rlabel metal1 0 -48 920 48 0 VGND
 port 2 nsew ground bidirectional abutment
@@ -328,7 +328,7 @@ rlabel pwell 4 132 24 152 0 VNB
 port 3 nsew ground bidirectional
 rlabel nwell 4 280 24 300 0 VPB
 port 4 nsew power bidirectional
-rlabel locali 499 289 533 323 0 Y
+rlabel locali 502 302 510 310 0 Y
 port 6 nsew signal output
 << properties >>
 string GENERATOR make build/mag/sulk_inv_st_1.mag

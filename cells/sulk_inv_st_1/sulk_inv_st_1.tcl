@@ -57,17 +57,19 @@ tpl::li_v $k5 $nlo $phi
 tpl::li_h $y_yl [expr {$pl - 0.085}] $k5
 tpl::li_h $y_yr $k5 [expr {$pr + 0.085}]
 
-# A: a bar over two track points
-tpl::li_h $y_a [expr {$k3 - 0.085}] [expr {$k4 + 0.035}]
+# A: a bar over two track points from the one left of its pad
+set ga [expr {0.23 + 0.46 * floor(($k3 - 0.23) / 0.46 + 1e-9)}]
+tpl::li_h $y_a [expr {$ga - 0.085}] [expr {$ga + 0.545}]
+set gy [tpl::reach $k5 [expr {$y_yr - 0.085}] [expr {$y_a + 0.085}] 1]
 
 # nx and px
 tpl::jumper $tpl::JN [list $k0 $k2 $k4 $k6]
 tpl::jumper $tpl::JP [list $k2 $k4 $k6 $k8]
 
 # ports in the kit's order: A VGND VNB VPB VPWR Y
-tpl::pin A 1 [expr {$k3 - 0.085}] [expr {$y_a - 0.085}] [expr {$k3 + 0.085}] [expr {$y_a + 0.085}] input
+tpl::pin A 1 $ga $y_a input
 tpl::power_pins 2 3 4 5
-tpl::pin Y 6 [expr {$k5 - 0.085}] [expr {$y_a - 0.085}] [expr {$k5 + 0.085}] [expr {$y_a + 0.085}] output
+tpl::pin Y 6 $gy $y_a output
 
 tpl::finish "make build/mag/sulk_inv_st_1.mag"
 quit -noprompt

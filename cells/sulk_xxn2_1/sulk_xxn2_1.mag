@@ -333,8 +333,7 @@ rect 223 405 257 421
 rect 315 455 349 471
 rect 109 347 165 381
 rect 109 213 143 347
-rect 177 297 211 313
-rect 315 297 349 421
+rect 315 323 349 421
 rect 407 462 441 471
 rect 407 405 441 421
 rect 519 455 553 471
@@ -355,6 +354,8 @@ rect 1091 332 1125 421
 rect 1183 455 1217 527
 rect 1183 405 1217 421
 rect 1275 455 1309 471
+rect 177 297 211 313
+rect 305 297 431 323
 rect 983 298 999 332
 rect 1033 298 1049 332
 rect 1091 298 1217 332
@@ -536,9 +537,12 @@ rect 257 431 407 459
 rect 257 428 269 431
 rect 211 422 269 428
 rect 395 428 407 431
-rect 441 428 453 462
-rect 395 422 453 428
+rect 441 459 453 462
 rect 599 462 657 468
+rect 441 431 514 459
+rect 441 428 453 431
+rect 395 422 453 428
+rect 486 320 514 431
 rect 599 428 611 462
 rect 645 459 657 462
 rect 1079 462 1137 468
@@ -549,12 +553,11 @@ rect 599 422 657 428
 rect 1079 428 1091 431
 rect 1125 428 1137 462
 rect 1079 422 1137 428
-rect 410 320 438 422
 rect 987 332 1045 338
 rect 987 320 999 332
-rect 410 298 999 320
+rect 486 298 999 320
 rect 1033 298 1045 332
-rect 410 292 1045 298
+rect 486 292 1045 298
 rect 1171 197 1229 203
 rect 1171 194 1183 197
 rect 486 166 1183 194
@@ -622,9 +625,9 @@ rect 1535 -17 1593 17
 rect 1627 -17 1656 17
 rect 0 -48 1656 -17
 << labels >>
-rlabel locali 315 289 349 323 0 A
+rlabel locali 318 302 326 310 0 A
 port 1 nsew signal input
-rlabel locali 109 221 143 255 0 B
+rlabel locali 134 234 142 242 0 B
 port 2 nsew signal input
 rlabel metal1 0 -48 1656 48 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -634,9 +637,9 @@ rlabel pwell 4 132 24 152 0 VNB
 port 4 nsew ground bidirectional
 rlabel nwell 4 280 24 300 0 VPB
 port 5 nsew power bidirectional
-rlabel locali 1317 289 1351 323 0 X
+rlabel locali 1330 302 1338 310 0 X
 port 7 nsew signal output
-rlabel locali 1409 289 1443 323 0 X_N
+rlabel locali 1422 302 1430 310 0 X_N
 port 8 nsew signal output
 << properties >>
 string GENERATOR make build/mag/sulk_xxn2_1.mag

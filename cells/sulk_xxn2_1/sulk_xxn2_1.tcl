@@ -13,13 +13,11 @@ tpl::begin $cell {to 16} $ln {5 10}
 core::draw 0 $wn $wp 7
 
 # ports in the kit's order: A B VGND VNB VPB VPWR X X_N
-set a [tpl::col 3]
-set b [tpl::col 1]
-tpl::pin A 1 [expr {$a - 0.085}] 1.445 [expr {$a + 0.085}] 1.615 input
-tpl::pin B 2 [expr {$b - 0.195}] 1.105 [expr {$b - 0.025}] 1.275 input
+tpl::pin A 1 $core::grid(A) 1.53 input
+tpl::pin B 2 $core::grid(B) 1.19 input
 tpl::power_pins 3 4 5 6
-tpl::pin X 7 [expr {$core::grid(Y) - 0.085}] 1.445 [expr {$core::grid(Y) + 0.085}] 1.615 output
-tpl::pin X_N 8 [expr {$core::grid(Z) - 0.085}] 1.445 [expr {$core::grid(Z) + 0.085}] 1.615 output
+tpl::pin X 7 $core::grid(Y) 1.53 output
+tpl::pin X_N 8 $core::grid(Z) 1.53 output
 
 tpl::finish "make build/mag/$cell.mag"
 quit -noprompt

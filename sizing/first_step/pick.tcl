@@ -1,11 +1,13 @@
 # the first P/N step search without a simulator
 
+source [file join [file dirname [file normalize [info script]]] .. limits.tcl]
+
+# every nfet in two fingers of the least drawn width; pfets from twice their least finger to two
+# of the widest the row holds, which keeps r inside the HLM4 paper's rule 2 (1.0 to 1.5)
 namespace eval firststep {
-    variable WN 0.84          ;# every nfet W (um), two 0.42 um fingers
-    variable WP_FLOOR 0.84    ;# twice the least pfet finger
-    # the template's pfet row holds fingers up to 0.60 um, and r stays inside the HLM4 paper's
-    # rule 2 (1.0 to 1.5)
-    variable WP_MAX 1.20
+    variable WN [expr {$limits::FINGERS * $limits::NFET_DRAWN_FINGER}]
+    variable WP_FLOOR [expr {$limits::FINGERS * [dict get $limits::RULE_FINGER p]}]
+    variable WP_MAX [expr {$limits::FINGERS * [dict get $limits::ROW_FINGER p]}]
 }
 
 # The schematic netlist with every pfet W replaced by {wp}.  Every pfet line must carry a W,
