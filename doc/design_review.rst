@@ -98,9 +98,14 @@ letter of the same scale that fits them.
      - ``tests/post/extracted.test`` holds signoff's extracted netlists to the device rules.
    * - DR-13, a cell clean in every drawn check could not be routed
      - L
-     - li1 inner wiring and li1 pins; ``checks/pin_access.tcl``, ``tests/unit/pin_access.test``
-       and ``tests/post/pin_access.test`` (issue "Cells that route").
-     - ``tests/unit/pin_access.test`` and ``tests/post/pin_access.test``.
+     - The three cells redrawn with li1 pins and li1 inner wiring; met1 only on inner nets
+       where li1 cannot cross (Layout, wiring rules). ``checks/pin_access.tcl`` runs OpenROAD's pin
+       access on each cell's LEF in an R0 and an MX row and prints the met1 track blockage. Met1
+       still blocks 37 to 84% of the outer and middle tracks of sulk_xxn2_1 and 27 to 63% of
+       sulk_ha_1's (``plan:layout:met1_blockage``).
+     - ``tests/unit/pin_access.test`` (the pre-redraw sulk_xxn2_1 LEF fails on X and X_N in both
+       orientations; the kit's xor2_1 passes); ``tests/post/pin_access.test`` on every drawn
+       cell. Figures in Layout, sites and met1 track blockage.
    * - DR-14, the shared XOR core holds a wrong output at low supply
      - L
      - Open: the lowest-supply definition adds a recovery test, and step 5 of the sizing study
@@ -143,10 +148,11 @@ letter of the same scale that fits them.
      - None yet.
    * - DR-20, lengths above 0.18 um did not fit the 0.46 um column grid
      - L
-     - The template's contacted pitch is max(0.46, L + 0.28) um and pins reach their grid
-       points by li1; sulk_inv_st_1 drawn at L 0.20, then drawn back at the sizes of
-       ``sizing/sizes.tcl`` (issue "Cells that route").
-     - signoff's drawn checks and ``checks/pin_access.tcl`` on sulk_inv_st_1 at L 0.20.
+     - The template's contacted pitch is max(0.46, L + 0.28) um and pins reach their track
+       points by li1 tabs (``tpl::reach``).
+     - sulk_inv_st_1 at L 0.20 through signoff's drawn checks and the pin-access check at commit
+       b6fafc8 (Layout, length); ``tests/post/template_length.test`` redraws it at L 0.20 and
+       0.50 in every ``make test``.
    * - DR-21, the plan let CI run 120 minutes where 60 are allowed
      - B
      - Open: CI ends within 60 minutes. Each issue that adds benches times one run of each

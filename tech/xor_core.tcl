@@ -1,18 +1,15 @@
-# The Hybrid full-swing XOR/XNOR (module1) with its feedback pair and the inverter of xn, drawn from
-# column p0 on tech/template.tcl. sulk_xxn2_1 and sulk_ha_1 draw it; each adds its other devices.
+namespace eval core {}
+
+# The Hybrid full-swing XOR/XNOR (module1), its feedback pair and the inverter of xn, from column p0:
 #   P  p0+0..4    nfet xn |A| B |A| xn |B| A |B| xn         pfet xo |A| B |A| xo |B| A |B| xo
 #   Q  p0+5..9    nfet n1 |B| VGND |B| n1 |A| xo |A| n1     pfet p1 |B| xn |B| p1 |A| VPWR |A| p1
 #   F  p0+10..14  nfet VGND |xn| xo |xn| VGND |xn| Y |xn| VGND
 #                 pfet VPWR |xo| xn |xo| VPWR |xn| Y |xn| VPWR
-#      p0+15..16  (nf 7) nfet |xo| Z |xo| VGND, pfet |xo| Z |xo| VPWR, Z = !xo
+#      p0+15..16  with nf 7: nfet |xo| Z |xo| VGND, pfet |xo| Z |xo| VPWR
 # B reaches Q's gates on one poly bar from P, and A runs on li1 from P to a pad in Q. P holds xn in
-# its nfet row and xo in its pfet row, Q and F the other way round, so xn and xo change rows on
-# short met1 jumpers: A, B and the outputs stay on li1 and poly.
-
-namespace eval core {}
-
-# Draws the core; wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z).
-# Sets core::y_lo, y_a, y_hi (channel heights) and core::grid(PIN), the track x of each pin.
+# its nfet row and xo in its pfet row, Q and F the other way round, so xn and xo change rows on met1.
+# wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z = !xo). Sets core::y_lo,
+# y_a, y_hi (channel heights) and core::grid(PIN), the track x of each pin.
 proc core::draw {p0 wn wp nf} {
     variable y_lo; variable y_a; variable y_hi; variable grid
     for {set i 0} {$i <= $nf + 9} {incr i} { set c($i) [tpl::col [expr {$p0 + $i}]]; set g($i) [tpl::gate [expr {$p0 + $i}]] }

@@ -1,10 +1,3 @@
-# Half adder, SUM = A^B and COUT = A&B: the core of tech/xor_core.tcl (SUM = !xn) with a NAND and
-# the COUT inverter on its left, gates between the columns:
-#   0..2  nfet VGND |nd| COUT |nd| VGND              pfet VPWR |nd| COUT |nd| VPWR
-#   3..7  nfet n2 |B| VGND |B| n2 |A| nd |A| n2      pfet nd |B| VPWR |B| nd |A| VPWR |A| nd
-# The NAND's A gates share the bar of the core's first A gates; B runs on li1 from the core's B
-# column to a pad between the NAND's B gates. nd changes rows on li1 at column 2, with its nfet
-# contact on a met1 jumper.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. tech xor_core.tcl]
@@ -21,6 +14,11 @@ core::draw $p0 $wn $wp 5
 for {set i 0} {$i <= 8} {incr i} { set c($i) [tpl::col $i]; set g($i) [tpl::gate $i] }
 set half [expr {$tpl::L / 2.0}]
 
+# COUT inverter and NAND left of the core (SUM = !xn):
+#   0..2  nfet VGND |nd| COUT |nd| VGND              pfet VPWR |nd| COUT |nd| VPWR
+#   3..7  nfet n2 |B| VGND |B| n2 |A| nd |A| n2      pfet nd |B| VPWR |B| nd |A| VPWR |A| nd
+# The NAND's A gates share the bar of the core's first A gates; B runs on li1 from the core's B
+# column to a pad between the NAND's B gates. nd's nfet contact joins the rest on met1.
 set row5 {c g c g c g c g c}
 foreach k {n p} w [list $wn $wp] {
     tpl::strip $k 0 $w {c g c g c}

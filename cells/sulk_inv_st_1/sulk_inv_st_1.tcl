@@ -1,8 +1,3 @@
-# Six-transistor Schmitt inverter, Y = !A. Columns k0..k8, gates between them:
-#   nfet  k0 nx |Y| k1 VPWR |Y| k2 nx |A| k3 VGND |A| k4 nx |A| k5 Y |A| k6 nx
-#   pfet                         k2 px |A| k3 VPWR |A| k4 px |A| k5 Y |A| k6 px |Y| k7 VGND |Y| k8 px
-# The nfet feedback device sits where the pfet row is empty and the pfet one where the nfet row is,
-# so their supplies reach the far rail on li1. nx and px are the only nets on met1.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. sizing sizes_of.tcl]
@@ -14,6 +9,11 @@ if {$ln != $lp} { error "sulk_inv_st_1: the layout draws one length, sizes give 
 tpl::begin sulk_inv_st_1 {to 8} $ln
 for {set i 0} {$i <= 8} {incr i} { set k$i [tpl::col $i]; set g$i [tpl::gate $i] }
 
+# columns k0..k8, gates between them:
+#   nfet  k0 nx |Y| k1 VPWR |Y| k2 nx |A| k3 VGND |A| k4 nx |A| k5 Y |A| k6 nx
+#   pfet                         k2 px |A| k3 VPWR |A| k4 px |A| k5 Y |A| k6 px |Y| k7 VGND |Y| k8 px
+# Each feedback device sits where the other row is empty, so its supply reaches the far rail on
+# li1; nx and px link their contacts on met1 over the rows.
 tpl::strip n 0 $wn {c g c g c g c g c g c g c}
 tpl::strip p 2 $wp {c g c g c g c g c g c g c}
 set ntop [expr {$tpl::NBOT + $wn}]

@@ -1,4 +1,3 @@
-# XOR and XNOR, X = A^B and X_N = !(A^B): the core of tech/xor_core.tcl with X = !xn and X_N = !xo.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. tech xor_core.tcl]
@@ -10,6 +9,7 @@ lassign [finger_of $cell {MP1 MP2 MP3 MP4 MP5 MP6 MP7}] wp lp
 if {$ln != $lp} { error "$cell: the layout draws one length, sizes give $ln and $lp" }
 
 tpl::begin $cell {to 16} $ln {5 10}
+# X = !xn, X_N = !xo
 core::draw 0 $wn $wp 7
 
 # ports in the kit's order: A B VGND VNB VPB VPWR X X_N

@@ -8,13 +8,16 @@ so an OpenROAD flow places them beside the kit.
 
 | cell | function | state |
 |---|---|---|
-| `sulk_inv_st_1` | Schmitt inverter | drawn |
-| `sulk_xxn2_1` | XOR and XNOR | drawn |
-| `sulk_ha_1` | half adder | drawn |
+| `sulk_inv_st_1` | Schmitt inverter | drawn, 10 sites |
+| `sulk_xxn2_1` | XOR and XNOR | drawn, 18 sites |
+| `sulk_ha_1` | half adder | drawn, 25 sites |
 | `sulk_fa_hlm4_1` | HLM4 full adder | schematic, sized by the sizing study |
 | `sulk_fa_hyb_1` | Hybrid full adder | schematic, sized by the sizing study |
 
-Every other part of the plan is listed, a row each, in `signoff/pending`.
+Every signal pin of the drawn cells is li1 that OpenROAD's pin access reaches in both row
+orientations; the Layout document gives the template, the wiring rules and each cell's met1
+track blockage beside the kit's. Every other part of the plan is listed, a row each, in
+`signoff/pending`.
 
 Figures come from two kinds of netlist, and each comparison names its kind. The sign-off runs
 its checks and benches on netlists that Magic extracts from the layouts. The sizing study runs
@@ -40,22 +43,25 @@ OPEN while the library is being drawn and prints the list.
 
 ## Tools
 
-All on PATH: `signoff`, Magic 8.3, Netgen, xschem, ngspice, tclsh 8.6 with tcltest and GNU make.
-The sky130A kit must be under `$PDK_ROOT`, which must be set. `.ci/run` installs the Debian
-packages among these and then runs `make test`.
+All on PATH: `signoff`, Magic 8.3, Netgen, xschem, ngspice, OpenROAD, tclsh 8.6 with tcltest
+and GNU make. The sky130A kit must be under `$PDK_ROOT`, and OpenROAD-flow-scripts under
+`$FLOW_HOME` (the pin-access check reads its sky130hd platform); both must be set. `.ci/run`
+installs the Debian packages among these and then runs `make test`.
 
 ## Tree
 
-    cells/CELL/      CELL.sch, CELL.sym (xschem); CELL.cdl (netlisted); CELL.tcl and sizes.tcl
-                     (Magic Tcl that draws the layout); CELL.mag; CELL.lef; CELL.v; cell.tcl
-                     (function, pins, nearest kit cell)
-    tech/            template.tcl (the hd row template and drawing procedures), xschemrc,
-                     spice_options.spice, the Magic scripts that write LEF and GDS
-    checks/          the project's own checks (device rules, pin grid, LEF ports)
+    cells/CELL/      CELL.sch, CELL.sym (xschem); CELL.cdl (netlisted); CELL.tcl (Magic Tcl
+                     that draws the layout); CELL.mag; CELL.lef; CELL.v; cell.tcl (function,
+                     pins, nearest kit cell)
+    tech/            template.tcl (the hd row template and drawing procedures), xor_core.tcl
+                     (the XOR/XNOR core), xschemrc, spice_options.spice, the Magic scripts that
+                     write LEF and GDS
+    checks/          the project's own checks (device rules, pin grid, LEF ports, pin access)
     signoff/         sulk.toml, sulk.limits.toml (locked copy), pending
     sizing/          the sizing study (size.tcl over one ngspice session; report.md, sizes.tcl,
-                     results.csv) and the first P/N step search (sizing/first_step)
+                     results.csv), limits.tcl (width and length limits), sizes_of.tcl (sizes for
+                     the layout scripts) and the first P/N step search (sizing/first_step)
     probes/          one-off simulations that answer review cases (probes/review2)
     tests/           unit/, post/, cases/ (test inputs the project writes; files taken from
                      elsewhere go in fixtures/), misses.txt, the runner
-    doc/             design_review.rst (the review table), benchmarks.md
+    doc/             design_review.rst (the review table), layout.md, benchmarks.md
