@@ -222,6 +222,22 @@ proc tpl::jumper {yc xs} {
     }
 }
 
+# An li1 bar just inside a row, 0.17 clear of the contacts' li1, joining the contacts of the listed
+# columns; returns the bar's centre height.
+proc tpl::bar {kind wf cols} {
+    lassign [stub $kind $wf] lo hi
+    set xs [lmap i $cols { col $i }]
+    if {$kind eq "n"} {
+        set y [expr {$hi + 0.255}]
+        foreach x $xs { li_v $x $lo [expr {$y + 0.085}] }
+    } else {
+        set y [expr {$lo - 0.255}]
+        foreach x $xs { li_v $x [expr {$y - 0.085}] $hi }
+    }
+    li_h $y [expr {[lindex $xs 0] - 0.085}] [expr {[lindex $xs end] + 0.085}]
+    return $y
+}
+
 # The track x a li1 column at x reaches over y1..y2: the nearest one if the column covers it, else
 # one on side 1 (right) or -1 (left) by a tab. Above L 0.18 the columns drift off the track grid.
 proc tpl::reach {x y1 y2 side} {

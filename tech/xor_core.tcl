@@ -35,8 +35,6 @@ proc core::draw {p0 wn wp nf} {
     # met1 wires on the tracks at 0.85 and 1.53
     set y_xn [expr {$nhi + 0.17 + 0.085}]
     set y_xo 1.53
-    set nbar [expr {$nhi + 0.255}]
-    set pbar [expr {$plo - 0.255}]
 
     # poly
     set full {0 1 2 3 5 6 7 8 12 13}
@@ -75,12 +73,9 @@ proc core::draw {p0 wn wp nf} {
     tpl::li_h $y_a [expr {$g(1) - 0.085}] [expr {$c(8) + 0.165}]
 
     # Q: n1 and p1 on bars just inside the rows
-    foreach i {5 7 9} {
-        tpl::li_v $c($i) $nlo [expr {$nbar + 0.085}]
-        tpl::li_v $c($i) [expr {$pbar - 0.085}] $phi
-    }
-    tpl::li_h $nbar [expr {$c(5) - 0.085}] [expr {$c(9) + 0.085}]
-    tpl::li_h $pbar [expr {$c(5) - 0.085}] [expr {$c(9) + 0.085}]
+    set q [lmap i {5 7 9} { expr {$p0 + $i} }]
+    tpl::bar n $wn $q
+    tpl::bar p $wp $q
     tpl::to_vgnd $c(6) $nhi
     tpl::to_vpwr $c(8) $plo
 

@@ -28,8 +28,6 @@ set ntop [expr {$tpl::NBOT + $wn}]
 set pbot [expr {$tpl::PTOP - $wp}]
 lassign [tpl::stub n $wn] nlo nhi
 lassign [tpl::stub p $wp] plo phi
-set nbar [expr {$nhi + 0.255}]
-set pbar [expr {$plo - 0.255}]
 set y_b 1.24
 
 # poly: nd gates with a pad at 2; B gates with a pad at 4; A gates on the core's A bar
@@ -43,12 +41,9 @@ tpl::poly_h $core::y_a [expr {$g(5) - $half}] [expr {[tpl::gate $p0] + $half}]
 foreach i {0 2} { tpl::to_vgnd $c($i) $nhi; tpl::to_vpwr $c($i) $plo }
 tpl::li_v $c(1) $nlo $phi
 # NAND: n2 on a bar over its nfet contacts, nd under its pfet contacts and down column 2
-foreach i {3 5 7} {
-    tpl::li_v $c($i) $nlo [expr {$nbar + 0.085}]
-    tpl::li_v $c($i) [expr {$pbar - 0.085}] $phi
-}
-tpl::li_h $nbar [expr {$c(3) - 0.085}] [expr {$c(7) + 0.085}]
-tpl::li_h $pbar [expr {$c(2) - 0.085}] [expr {$c(7) + 0.085}]
+tpl::bar n $wn {3 5 7}
+set pbar [tpl::bar p $wp {3 5 7}]
+tpl::li_h $pbar [expr {$c(2) - 0.085}] $c(3)
 tpl::to_vgnd $c(4) $nhi
 foreach i {4 6} { tpl::to_vpwr $c($i) $plo }
 tpl::li_v $c(2) [expr {$nhi + 0.17}] $pbar
