@@ -7,11 +7,11 @@ lassign [finger_of sulk_inv_st_1 {MP1 MP2 MP3}] wp lp
 if {$ln != $lp} { error "sulk_inv_st_1: the layout draws one length, sizes give $ln and $lp" }
 
 tpl::begin sulk_inv_st_1 {to 8} $ln
-for {set i 0} {$i <= 8} {incr i} { set k$i [tpl::col $i]; set g$i [tpl::gate $i] }
+for {set i 0} {$i <= 8} {incr i} { set c($i) [tpl::col $i]; set g($i) [tpl::gate $i] }
 
-# columns k0..k8, gates between them:
-#   nfet  k0 nx |Y| k1 VPWR |Y| k2 nx |A| k3 VGND |A| k4 nx |A| k5 Y |A| k6 nx
-#   pfet                         k2 px |A| k3 VPWR |A| k4 px |A| k5 Y |A| k6 px |Y| k7 VGND |Y| k8 px
+# columns 0..8, gates between them:
+#   nfet  0 nx |Y| 1 VPWR |Y| 2 nx |A| 3 VGND |A| 4 nx |A| 5 Y |A| 6 nx
+#   pfet                      2 px |A| 3 VPWR |A| 4 px |A| 5 Y |A| 6 px |Y| 7 VGND |Y| 8 px
 # Each feedback device sits where the other row is empty, so its supply reaches the far rail on
 # li1; nx and px link their contacts on met1 over the rows.
 tpl::strip n 0 $wn {c g c g c g c g c g c g c}
@@ -28,43 +28,43 @@ set y_a  [expr {min(1.53, $pbot - 0.19 - 0.085)}]
 set half [expr {$tpl::L / 2.0}]
 
 # Y gates of the nfet feedback: a pad on g1 above the nfet row
-set pl [expr {$g1 + 0.01}]
+set pl [expr {$g(1) + 0.01}]
 tpl::pcon $pl $y_yl v
-tpl::rect poly [expr {$g0 - $half}] [expr {$y_yl - 0.165}] [expr {$pl + 0.135}] [expr {$y_yl + 0.165}]
-foreach g [list $g0 $g1] { tpl::poly_v $g [expr {$ntop + 0.13}] $y_yl }
+tpl::rect poly [expr {$g(0) - $half}] [expr {$y_yl - 0.165}] [expr {$pl + 0.135}] [expr {$y_yl + 0.165}]
+foreach g [list $g(0) $g(1)] { tpl::poly_v $g [expr {$ntop + 0.13}] $y_yl }
 
 # A gates, full height, joined under the A pin
-foreach g [list $g2 $g3 $g4 $g5] { tpl::poly_v $g [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
-tpl::poly_h $y_a [expr {$g2 - $half}] [expr {$g5 + $half}]
-tpl::pcon $k3 $y_a h
+foreach g [list $g(2) $g(3) $g(4) $g(5)] { tpl::poly_v $g [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
+tpl::poly_h $y_a [expr {$g(2) - $half}] [expr {$g(5) + $half}]
+tpl::pcon $c(3) $y_a h
 
 # Y gates of the pfet feedback: a pad on g6 below the pfet row
-set pr [expr {$g6 - 0.03}]
+set pr [expr {$g(6) - 0.03}]
 tpl::pcon $pr $y_yr v
-tpl::rect poly [expr {$pr - 0.135}] [expr {$y_yr - 0.165}] [expr {$g7 + $half}] [expr {$y_yr + 0.165}]
-foreach g [list $g6 $g7] { tpl::poly_v $g $y_yr [expr {$pbot - 0.13}] }
+tpl::rect poly [expr {$pr - 0.135}] [expr {$y_yr - 0.165}] [expr {$g(7) + $half}] [expr {$y_yr + 0.165}]
+foreach g [list $g(6) $g(7)] { tpl::poly_v $g $y_yr [expr {$pbot - 0.13}] }
 
 # supplies: VPWR of MN3 beside its column, VGND of MP3 beside its column
-tpl::rect locali [expr {$k1 - 0.185}] $nlo [expr {$k1 + 0.085}] $nhi
-tpl::rect locali [expr {$k1 - 0.185}] [expr {$nhi - 0.17}] [expr {$k1 - 0.015}] $tpl::H
-tpl::to_vgnd $k3 $nhi
-tpl::to_vpwr $k3 $plo
-tpl::rect locali [expr {$k7 - 0.085}] $plo [expr {$k7 + 0.185}] $phi
-tpl::rect locali [expr {$k7 + 0.015}] 0 [expr {$k7 + 0.185}] [expr {$plo + 0.17}]
+tpl::rect locali [expr {$c(1) - 0.185}] $nlo [expr {$c(1) + 0.085}] $nhi
+tpl::rect locali [expr {$c(1) - 0.185}] [expr {$nhi - 0.17}] [expr {$c(1) - 0.015}] $tpl::H
+tpl::to_vgnd $c(3) $nhi
+tpl::to_vpwr $c(3) $plo
+tpl::rect locali [expr {$c(7) - 0.085}] $plo [expr {$c(7) + 0.185}] $phi
+tpl::rect locali [expr {$c(7) + 0.015}] 0 [expr {$c(7) + 0.185}] [expr {$plo + 0.17}]
 
 # Y: the output column and both feedback pads
-tpl::li_v $k5 $nlo $phi
-tpl::li_h $y_yl [expr {$pl - 0.085}] $k5
-tpl::li_h $y_yr $k5 [expr {$pr + 0.085}]
+tpl::li_v $c(5) $nlo $phi
+tpl::li_h $y_yl [expr {$pl - 0.085}] $c(5)
+tpl::li_h $y_yr $c(5) [expr {$pr + 0.085}]
 
 # A: a bar over two track points from the one left of its pad
-set ga [expr {0.23 + 0.46 * floor(($k3 - 0.23) / 0.46 + 1e-9)}]
+set ga [expr {0.23 + 0.46 * floor(($c(3) - 0.23) / 0.46 + 1e-9)}]
 tpl::li_h $y_a [expr {$ga - 0.085}] [expr {$ga + 0.545}]
-set gy [tpl::reach $k5 [expr {$y_yr - 0.085}] [expr {$y_a + 0.085}] 1]
+set gy [tpl::reach $c(5) [expr {$y_yr - 0.085}] [expr {$y_a + 0.085}] 1]
 
 # nx and px
-tpl::jumper $tpl::JN [list $k0 $k2 $k4 $k6]
-tpl::jumper $tpl::JP [list $k2 $k4 $k6 $k8]
+tpl::jumper $tpl::JN [list $c(0) $c(2) $c(4) $c(6)]
+tpl::jumper $tpl::JP [list $c(2) $c(4) $c(6) $c(8)]
 
 # ports in the kit's order: A VGND VNB VPB VPWR Y
 tpl::pin A 1 $ga $y_a input
