@@ -39,20 +39,26 @@ built: tools $(MAG) $(LEF) $(GDS) $(VLOG) $(CDL)
 $(foreach c,$(CELLS),$(eval build/mag/$(c).mag: cells/$(c)/$(c).tcl))
 build/mag/%.mag: tech/template.tcl tech/xor_core.tcl sizing/sizes.tcl sizing/sizes_of.tcl sizing/limits.tcl | tools
 	@mkdir -p build/mag build/log
+	@rm -f $@
 	$(MAGIC) cells/$*/$*.tcl > build/log/mag_$*.log 2>&1 || { cat build/log/mag_$*.log; exit 1; }
+	@! grep -n '^Error' build/log/mag_$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "no $@ written; see build/log/mag_$*.log" >&2; exit 1; }
 
 # LEF and GDS from the committed layout
 $(foreach c,$(CELLS),$(eval build/lef/$(c).lef: cells/$(c)/$(c).mag))
 build/lef/%.lef: tech/lef_write.tcl | tools
 	@mkdir -p build/lef build/log
+	@rm -f $@
 	CELL=$* $(MAGIC) tech/lef_write.tcl > build/log/lef_$*.log 2>&1 || { cat build/log/lef_$*.log; exit 1; }
+	@! grep -n '^Error' build/log/lef_$*.log || { rm -f $@; exit 1; }
 	@grep -q "^END $*" $@ || { echo "no macro $* in $@" >&2; exit 1; }
 
 $(foreach c,$(CELLS),$(eval build/gds/$(c).gds: cells/$(c)/$(c).mag))
 build/gds/%.gds: tech/gds_write.tcl | tools
 	@mkdir -p build/gds build/log
+	@rm -f $@
 	CELL=$* $(MAGIC) tech/gds_write.tcl > build/log/gds_$*.log 2>&1 || { cat build/log/gds_$*.log; exit 1; }
+	@! grep -n '^Error' build/log/gds_$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "no $@ written" >&2; exit 1; }
 
 # functional Verilog from the cell's definition

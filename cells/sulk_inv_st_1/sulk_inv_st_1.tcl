@@ -31,10 +31,10 @@ set half [expr {$tpl::L / 2.0}]
 set pl [expr {$g(1) + 0.01}]
 tpl::pcon $pl $y_yl v
 tpl::rect poly [expr {$g(0) - $half}] [expr {$y_yl - 0.165}] [expr {$pl + 0.135}] [expr {$y_yl + 0.165}]
-foreach g [list $g(0) $g(1)] { tpl::poly_v $g [expr {$ntop + 0.13}] $y_yl }
+foreach x [list $g(0) $g(1)] { tpl::poly_v $x [expr {$ntop + 0.13}] $y_yl }
 
 # A gates, full height, joined under the A pin
-foreach g [list $g(2) $g(3) $g(4) $g(5)] { tpl::poly_v $g [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
+foreach x [list $g(2) $g(3) $g(4) $g(5)] { tpl::poly_v $x [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
 tpl::poly_h $y_a [expr {$g(2) - $half}] [expr {$g(5) + $half}]
 tpl::pcon $c(3) $y_a h
 
@@ -42,7 +42,7 @@ tpl::pcon $c(3) $y_a h
 set pr [expr {$g(6) - 0.03}]
 tpl::pcon $pr $y_yr v
 tpl::rect poly [expr {$pr - 0.135}] [expr {$y_yr - 0.165}] [expr {$g(7) + $half}] [expr {$y_yr + 0.165}]
-foreach g [list $g(6) $g(7)] { tpl::poly_v $g $y_yr [expr {$pbot - 0.13}] }
+foreach x [list $g(6) $g(7)] { tpl::poly_v $x $y_yr [expr {$pbot - 0.13}] }
 
 # supplies: VPWR of MN3 beside its column, VGND of MP3 beside its column
 tpl::rect locali [expr {$c(1) - 0.185}] $nlo [expr {$c(1) + 0.085}] $nhi
