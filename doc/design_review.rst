@@ -191,3 +191,8 @@ letter of the same scale that fits them.
        (``plan:block:path_check``).
      - Second review probes, case 3 (``tclsh probes/review2/review2.tcl all`` and
        ``loadref``).
+   * - Found while redrawing: a layout script that stopped with a Tcl error left the old
+       ``build/mag`` view in place, and ``make`` passed
+     - O
+     - Each Magic rule removes its target first and fails when Magic's log holds an error.
+     - ``tests/unit/make_rules.test`` (fails with the rule as it was).
