@@ -1,2 +1,2 @@
-* The project's one gmin floor (architecture section 5); signoff/sulk.toml [spice] options carries the same value.
-.option gmin=1e-15
+* the project's one gmin floor, the value of [spice] options in signoff/sulk.toml
+.option gmin=1e-17
