@@ -62,3 +62,20 @@ proc finger_of {cell devices} {
     }
     return [list $finger $l0]
 }
+
+# {W/2 {L ...}} of device groups drawn in one diffusion row: every device the same W, each group
+# one L
+proc row_of {cell groups} {
+    set w ""
+    set lengths {}
+    foreach group $groups {
+        lassign [finger_of $cell $group] wf l
+        if {$w ne "" && $wf != $w} {
+            error "row_of: $cell [lindex $group 0] has finger W $wf um, the row's is $w um"
+        }
+        set w $wf
+        lappend lengths $l
+    }
+    if {$w eq ""} { error "row_of: $cell: no group named" }
+    return [list $w $lengths]
+}

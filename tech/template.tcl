@@ -24,7 +24,8 @@ namespace eval tpl {
     variable W      0
     variable NAME   ""
     variable L      0.15
-    variable PITCH  0.46
+    variable LEN    {n 0.15 p 0.15}
+    variable GL     {}
     variable BREAKS {}
     variable PCONS  {}
 }
@@ -39,24 +40,43 @@ proc tpl::rect {layer x1 y1 x2 y2} {
 # contacted gate pitch: licon 0.17, 0.055 licon to gate on both sides
 proc tpl::pitch_for {l} { return [expr {max(0.46, $l + 0.28)}] }
 
-# columns and gates
+# gate lengths: the cell's {n LN p LP}, and GL for the gates drawn at other lengths
+proc tpl::glen {i kind} {
+    variable GL; variable LEN
+    if {[dict exists $GL $i $kind]} { return [dict get $GL $i $kind] }
+    return [dict get $LEN $kind]
+}
+# the poly across the channel of gate i, as wide as its longer device
+proc tpl::gwidth {i} { return [expr {max([glen $i n], [glen $i p])}] }
+
+# columns and gates; the contacted pitch of each gate sets the columns, a break sets GAP
 proc tpl::col {i} {
-    variable X0; variable PITCH; variable BREAKS; variable GAP
-    set x [expr {$X0 + $i * $PITCH}]
-    foreach b $BREAKS { if {$i >= $b} { set x [expr {$x + $GAP - $PITCH}] } }
+    variable X0; variable BREAKS; variable GAP
+    set x $X0
+    for {set j 0} {$j < $i} {incr j} {
+        set x [expr {$x + ([expr {$j + 1}] in $BREAKS ? $GAP : [pitch_for [gwidth $j]])}]
+    }
     return $x
 }
 proc tpl::gate {i} { return [expr {([col $i] + [col [expr {$i + 1}]]) / 2.0}] }
+# poly edge of gate i on side -1 (left) or 1 (right)
+proc tpl::gedge {i side} { return [expr {[gate $i] + $side * [gwidth $i] / 2.0}] }
+proc tpl::gate_v {i y1 y2} { rect poly [gedge $i -1] $y1 [gedge $i 1] $y2 }
 
-# The cell's frame: gate length l, diffusion breaks before the listed columns, and a width of sites
-# unithd sites, or with sites {to N} the least that holds columns 0 .. N.
-proc tpl::begin {name sites {l 0.15} {breaks {}}} {
-    variable H; variable SITE; variable W; variable NAME; variable L; variable PITCH
+# The cell's frame. l is the gate length, or {n LN p LP}; gl gives the gates of other lengths
+# (gate -> {n L p L}); breaks lists the columns that start a new diffusion island. The width is
+# sites unithd sites, or with sites {to N} the least that holds columns 0 .. N.
+proc tpl::begin {name sites {l 0.15} {breaks {}} {gl {}}} {
+    variable H; variable SITE; variable W; variable NAME; variable L; variable LEN; variable GL
     variable NWELL; variable RAIL_M1; variable RAIL_LI; variable BREAKS; variable PCONS
-    if {$l < 0.15 - 1e-9 || $l > 0.50 + 1e-9} { error "tpl::begin: L $l outside 0.15 .. 0.50 um" }
+    if {[llength $l] == 1} { set l [list n $l p $l] }
+    foreach v [concat [dict values $l] {*}[lmap {i d} $gl { dict values $d }]] {
+        if {$v < 0.15 - 1e-9 || $v > 0.50 + 1e-9} { error "tpl::begin: L $v outside 0.15 .. 0.50 um" }
+    }
     set NAME $name
-    set L $l
-    set PITCH [pitch_for $l]
+    set LEN $l
+    set GL $gl
+    set L [expr {max([dict get $l n], [dict get $l p])}]
     set BREAKS $breaks
     set PCONS {}
     if {[lindex $sites 0] eq "to"} { set sites [sites_for [lindex $sites 1]] }
@@ -93,7 +113,7 @@ proc tpl::sites_for {last} {
 # A diffusion strip of kind n or p from column i0, finger width wf; items alternate c (contact)
 # and g (gate), starting and ending with c. Returns the column of every contact.
 proc tpl::strip {kind i0 wf items} {
-    variable NBOT; variable PTOP; variable L
+    variable NBOT; variable PTOP
     if {$kind eq "n"} {
         set y1 $NBOT; set y2 [expr {$NBOT + $wf}]
         set diff ndiff; set cont ndiffc; set fet scnmos
@@ -122,7 +142,7 @@ proc tpl::strip {kind i0 wf items} {
                 # the channel as the standard-cell device type alone: poly over diffusion would be
                 # Magic's plain nmos/pmos, held to the 0.42 um minimum
                 set x [gate $i]
-                set h [expr {$L / 2.0}]
+                set h [expr {[glen $i $kind] / 2.0}]
                 box values [u [expr {$x - $h}]] [u $y1] [u [expr {$x + $h}]] [u $y2]
                 erase $diff
                 paint $fet

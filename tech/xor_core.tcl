@@ -10,10 +10,29 @@ namespace eval core {}
 # its nfet row and xo in its pfet row, Q and F the other way round, so xn and xo change rows on met1.
 # wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z = !xo). Sets core::y_lo,
 # y_a, y_hi (channel heights) and core::grid(PIN), the track x of each pin.
+# {wn wp gl}: finger widths and the gate lengths (tpl::begin's gl) of the core in cell from column
+# p0, a length a role: pass, stack under B, stack under A, feedback, inverters
+proc core::sizes {cell p0 nf} {
+    set ng {{MN4 MN5} MN2 MN1 MN3 MN6}
+    set pg {{MP1 MP2} MP4 MP3 MP5 MP6}
+    if {$nf == 7} { lappend ng MN7; lappend pg MP7 }
+    lassign [row_of $cell $ng] wn lns
+    lassign [row_of $cell $pg] wp lps
+    set gl {}
+    foreach gates {{0 1 2 3} {5 6} {7 8} {10 11} {12 13} {14 15}} ln $lns lp $lps {
+        if {$ln eq ""} break
+        foreach i $gates { dict set gl [expr {$p0 + $i}] [list n $ln p $lp] }
+    }
+    return [list $wn $wp $gl]
+}
+
+# poly edge of the core's gate i on side -1 or 1
+proc core::e {i side} { variable P0; return [tpl::gedge [expr {$P0 + $i}] $side] }
+
 proc core::draw {p0 wn wp nf} {
-    variable y_lo; variable y_a; variable y_hi; variable grid
+    variable y_lo; variable y_a; variable y_hi; variable grid; variable P0
+    set P0 $p0
     for {set i 0} {$i <= $nf + 9} {incr i} { set c($i) [tpl::col [expr {$p0 + $i}]]; set g($i) [tpl::gate [expr {$p0 + $i}]] }
-    set half [expr {$tpl::L / 2.0}]
 
     set row5 {c g c g c g c g c}
     foreach k {n p} w [list $wn $wp] {
@@ -39,24 +58,24 @@ proc core::draw {p0 wn wp nf} {
     # poly
     set full {0 1 2 3 5 6 7 8 12 13}
     if {$nf == 7} { lappend full 14 15 }
-    foreach i $full { tpl::poly_v $g($i) $gn $gp }
-    tpl::rect poly [expr {$g(2) - $half}] [expr {$y_lo - 0.135}] [expr {$g(6) + $half}] [expr {$y_lo + 0.135}]
+    foreach i $full { tpl::gate_v [expr {$p0 + $i}] $gn $gp }
+    tpl::rect poly [e 2 -1] [expr {$y_lo - 0.135}] [e 6 1] [expr {$y_lo + 0.135}]
     set xb [expr {$g(2) + 0.01}]
     tpl::pcon $xb $y_lo v
-    tpl::poly_h $y_a [expr {$g(0) - $half}] [expr {$g(1) + $half}]
+    tpl::poly_h $y_a [e 0 -1] [e 1 1]
     tpl::pcon $g(1) $y_a v
     tpl::pcon $c(8) $y_a h
     # split gates of the feedback pair: nfet parts xn, pfet parts xo
     foreach i {10 11} {
-        tpl::poly_v $g($i) $gn [expr {$y_lo + 0.135}]
-        tpl::poly_v $g($i) [expr {$y_hi - 0.135}] $gp
+        tpl::gate_v [expr {$p0 + $i}] $gn [expr {$y_lo + 0.135}]
+        tpl::gate_v [expr {$p0 + $i}] [expr {$y_hi - 0.135}] $gp
     }
-    tpl::poly_h $y_hi [expr {$c(10) - 0.165}] [expr {$g(11) + $half}]
+    tpl::poly_h $y_hi [expr {$c(10) - 0.165}] [e 11 1]
     tpl::pcon $c(10) $y_hi h
-    tpl::poly_h $y_lo [expr {$g(10) - $half}] [expr {$g(13) + $half}]
+    tpl::poly_h $y_lo [e 10 -1] [e 13 1]
     tpl::pcon $c(12) $y_lo h
     if {$nf == 7} {
-        tpl::poly_h $y_lo [expr {$g(14) - $half}] [expr {$c(16) + 0.165}]
+        tpl::poly_h $y_lo [e 14 -1] [expr {$c(16) + 0.165}]
         tpl::pcon $c(16) $y_lo h
     }
 

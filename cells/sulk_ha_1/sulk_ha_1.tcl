@@ -4,15 +4,17 @@ source [file join $here .. .. tech xor_core.tcl]
 source [file join $here .. .. sizing sizes_of.tcl]
 
 set cell sulk_ha_1
-lassign [finger_of $cell {MN1 MN2 MN3 MN4 MN5 MN6 MN8 MN9 MN10}] wn ln
-lassign [finger_of $cell {MP1 MP2 MP3 MP4 MP5 MP6 MP8 MP9 MP10}] wp lp
-if {$ln != $lp} { error "$cell: the layout draws one length, sizes give $ln and $lp" }
-
 set p0 8
-tpl::begin $cell {to 22} $ln {3 8 13 18}
+lassign [core::sizes $cell $p0 5] wn wp gl
+lassign [row_of $cell {MN10 MN9 MN8}] wn_own lns
+lassign [row_of $cell {MP10 MP9 MP8}] wp_own lps
+if {$wn_own != $wn || $wp_own != $wp} { error "$cell: the NAND and COUT inverter are drawn at the core's finger widths" }
+foreach gates {{0 1} {3 4} {5 6}} ln $lns lp $lps {
+    foreach i $gates { dict set gl $i [list n $ln p $lp] }
+}
+tpl::begin $cell {to 22} [dict get $gl 0] {3 8 13 18} $gl
 core::draw $p0 $wn $wp 5
 for {set i 0} {$i <= 8} {incr i} { set c($i) [tpl::col $i]; set g($i) [tpl::gate $i] }
-set half [expr {$tpl::L / 2.0}]
 
 # COUT inverter and NAND left of the core (SUM = !xn):
 #   0..2  nfet VGND |nd| COUT |nd| VGND              pfet VPWR |nd| COUT |nd| VPWR
@@ -31,11 +33,11 @@ lassign [tpl::stub p $wp] plo phi
 set y_b 1.24
 
 # poly: nd gates with a pad at 2; B gates with a pad at 4; A gates on the core's A bar
-foreach i {0 1 3 4 5 6} { tpl::poly_v $g($i) [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
-tpl::poly_h $core::y_hi [expr {$g(0) - $half}] $c(2)
+foreach i {0 1 3 4 5 6} { tpl::gate_v $i [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
+tpl::poly_h $core::y_hi [tpl::gedge 0 -1] $c(2)
 tpl::pcon $c(2) $core::y_hi h
 tpl::pcon $c(4) $y_b h
-tpl::poly_h $core::y_a [expr {$g(5) - $half}] [expr {[tpl::gate $p0] + $half}]
+tpl::poly_h $core::y_a [tpl::gedge 5 -1] [tpl::gedge $p0 1]
 
 # COUT inverter
 foreach i {0 2} { tpl::to_vgnd $c($i) $nhi; tpl::to_vpwr $c($i) $plo }

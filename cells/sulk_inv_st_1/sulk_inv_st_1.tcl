@@ -2,11 +2,13 @@ set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. sizing sizes_of.tcl]
 
-lassign [finger_of sulk_inv_st_1 {MN1 MN2 MN3}] wn ln
-lassign [finger_of sulk_inv_st_1 {MP1 MP2 MP3}] wp lp
-if {$ln != $lp} { error "sulk_inv_st_1: the layout draws one length, sizes give $ln and $lp" }
-
-tpl::begin sulk_inv_st_1 {to 8} $ln
+lassign [row_of sulk_inv_st_1 {{MN1 MN2} MN3}] wn lns
+lassign [row_of sulk_inv_st_1 {{MP1 MP2} MP3}] wp lps
+lassign $lns ln lnf
+lassign $lps lp lpf
+# the feedback devices' gates take their own lengths
+set gl [dict create 0 [list n $lnf p $lnf] 1 [list n $lnf p $lnf] 6 [list n $lpf p $lpf] 7 [list n $lpf p $lpf]]
+tpl::begin sulk_inv_st_1 {to 8} [list n $ln p $lp] {} $gl
 for {set i 0} {$i <= 8} {incr i} { set c($i) [tpl::col $i]; set g($i) [tpl::gate $i] }
 
 # columns 0..8, gates between them:
@@ -25,24 +27,23 @@ lassign [tpl::stub p $wp] plo phi
 set y_yl [expr {max(1.00, $ntop + 0.19 + 0.085)}]
 set y_yr 1.16
 set y_a  [expr {min(1.53, $pbot - 0.19 - 0.085)}]
-set half [expr {$tpl::L / 2.0}]
 
 # Y gates of the nfet feedback: a pad on g1 above the nfet row
 set pl [expr {$g(1) + 0.01}]
 tpl::pcon $pl $y_yl v
-tpl::rect poly [expr {$g(0) - $half}] [expr {$y_yl - 0.165}] [expr {$pl + 0.135}] [expr {$y_yl + 0.165}]
-foreach x [list $g(0) $g(1)] { tpl::poly_v $x [expr {$ntop + 0.13}] $y_yl }
+tpl::rect poly [tpl::gedge 0 -1] [expr {$y_yl - 0.165}] [expr {$pl + 0.135}] [expr {$y_yl + 0.165}]
+foreach i {0 1} { tpl::gate_v $i [expr {$ntop + 0.13}] $y_yl }
 
 # A gates, full height, joined under the A pin
-foreach x [list $g(2) $g(3) $g(4) $g(5)] { tpl::poly_v $x [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
-tpl::poly_h $y_a [expr {$g(2) - $half}] [expr {$g(5) + $half}]
+foreach i {2 3 4 5} { tpl::gate_v $i [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
+tpl::poly_h $y_a [tpl::gedge 2 -1] [tpl::gedge 5 1]
 tpl::pcon $c(3) $y_a h
 
 # Y gates of the pfet feedback: a pad on g6 below the pfet row
 set pr [expr {$g(6) - 0.03}]
 tpl::pcon $pr $y_yr v
-tpl::rect poly [expr {$pr - 0.135}] [expr {$y_yr - 0.165}] [expr {$g(7) + $half}] [expr {$y_yr + 0.165}]
-foreach x [list $g(6) $g(7)] { tpl::poly_v $x $y_yr [expr {$pbot - 0.13}] }
+tpl::rect poly [expr {$pr - 0.135}] [expr {$y_yr - 0.165}] [tpl::gedge 7 1] [expr {$y_yr + 0.165}]
+foreach i {6 7} { tpl::gate_v $i $y_yr [expr {$pbot - 0.13}] }
 
 # supplies: VPWR of MN3 beside its column, VGND of MP3 beside its column
 tpl::rect locali [expr {$c(1) - 0.185}] $nlo [expr {$c(1) + 0.085}] $nhi

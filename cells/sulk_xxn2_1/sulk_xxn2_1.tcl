@@ -4,11 +4,8 @@ source [file join $here .. .. tech xor_core.tcl]
 source [file join $here .. .. sizing sizes_of.tcl]
 
 set cell sulk_xxn2_1
-lassign [finger_of $cell {MN1 MN2 MN3 MN4 MN5 MN6 MN7}] wn ln
-lassign [finger_of $cell {MP1 MP2 MP3 MP4 MP5 MP6 MP7}] wp lp
-if {$ln != $lp} { error "$cell: the layout draws one length, sizes give $ln and $lp" }
-
-tpl::begin $cell {to 16} $ln {5 10}
+lassign [core::sizes $cell 0 7] wn wp gl
+tpl::begin $cell {to 16} [dict get $gl 0] {5 10} $gl
 # X = !xn, X_N = !xo
 core::draw 0 $wn $wp 7
 

@@ -85,6 +85,18 @@ test sizes_of-unequal-l-ab {unequal L, the odd device last} -body {
 test sizes_of-unequal-l-ba {unequal L, the odd device first} -body {
     $i eval {finger_of t {MN3 MN4}}
 } -returnCodes error -match glob -result {*t MN4 draws W 0.84 L 0.15, unlike MN3*}
+test sizes_of-row {groups of one row: one finger W, a length a group} -body {
+    $i eval {row_of t {{MN1 MN4} MN3}}
+} -result {0.42 {0.15 0.18}}
+test sizes_of-row-w-ab {a row whose last group is wider is an error} -body {
+    $i eval {row_of t {MN1 MN2}}
+} -returnCodes error -match glob -result {*t MN2 has finger W 0.43 um, the row's is 0.42 um*}
+test sizes_of-row-w-ba {a row whose first group is wider is an error} -body {
+    $i eval {row_of t {MN2 MN1}}
+} -returnCodes error -match glob -result {*t MN1 has finger W 0.42 um, the row's is 0.43 um*}
+test sizes_of-row-empty {a row with no group is an error} -body {
+    $i eval {row_of t {}}
+} -returnCodes error -match glob -result {*no group named*}
 test sizes_of-not-mos {a device that is neither MN nor MP is an error} -body {
     $i eval {finger_of t {XM1}}
 } -returnCodes error -match glob -result {*not an MN or MP device*}
