@@ -15,8 +15,10 @@ rails as the kit's LEF does: met1 only, `SHAPE ABUTMENT`, with the rails' li1 in
 
 Devices sit in two rows, nfets rising from y 0.27 um and pfets hanging from y 2.485 um, every
 device in two equal fingers. Contact columns are numbered from x 0.28 um, and gates sit midway
-between them. The contacted pitch is max(0.46, L + 0.28) um, so any length from 0.15 to
-0.50 um can be drawn. Above L 0.18 um the columns drift off the 0.46 um track grid, and a pin
+between them. Each gate has its own length in each row, from 0.15 to 0.50 um, and the contacted
+pitch at a gate is max(0.46, L + 0.28) um for the longer of its two devices. The layout scripts
+take one finger width a row and one length a role (pass, stack, feedback, inverter) from
+`sizing/sizes.tcl` (`row_of` in `sizing/sizes_of.tcl`). Above L 0.18 um the columns drift off the 0.46 um track grid, and a pin
 then reaches a track point by an li1 tab (`tpl::reach`). Where two diffusion islands meet, the
 contacts are 0.56 um apart.
 
@@ -75,6 +77,15 @@ drc,lvs,lef,abutment,pex,original -v` passed every item of the cell: drc (no vio
 (57 side-by-side junctions in 12 rows), lvs (6 devices and 6 ports match, every device at
 l=0.2), pex (5.915 fF of wiring), lef and original. The pin-access check gave A and Y one access
 point each in R0 and MX. The cell kept its 10 sites. It was then drawn back at the committed
-sizes. `tests/post/template_length.test` redraws the cell at L 0.20 and 0.50 um in every
-`make test`, runs Magic's full DRC and the pin-access check, and holds that L 0.51 and 0.145 um
-are refused.
+sizes.
+
+At commit 388c376, with a length a role in `sizing/sizes.tcl` (in sulk_xxn2_1 and sulk_ha_1 the
+pass nfets at 0.50, the feedback nfet at 0.18 and pfet at 0.25, the stack and inverter devices
+between 0.18 and 0.35 um; in sulk_inv_st_1 the nfet feedback device at 0.50, the pfet one at 0.25
+and the main nfets at 0.18 um), the schematics resized and the three cells rebuilt, the same
+signoff command passed every item of the three cells (lvs: 6, 14 and 18 devices match), and
+every pin had an access point in both orientations. The cells took 11, 22 and 29 sites.
+
+`tests/post/template_length.test` redraws sulk_inv_st_1 at L 0.20 and 0.50 um and sulk_xxn2_1
+with a length a role in every `make test`, runs Magic's full DRC and the pin-access check, and
+holds that L 0.51 and 0.145 um are refused.
