@@ -11,22 +11,9 @@ Aguirre-Hernandez and Linares-Aranda, "CMOS full-adders for energy-efficient ari
 IEEE TVLSI 2011 (the Hybrid adder is the HLM4 paper's Fig. 2(a)). Rebuilt from the HLM4 paper's
 description (section "Circuit design", feature 1); the figures are not in the text copy.
 Plus a NAND2 (MP8 MP9 MN8 MN9) and output inverters MP6/MN6 (SUM = !xn), MP10/MN10 (COUT = !nd).
-All devices L=0.15 nf=1 (W is the total; layout folds it in two fingers).
-nfet sky130_fd_pr__nfet_01v8 W=0.84 (two 0.42 fingers) body VNB; pfet sky130_fd_pr__pfet_01v8_hvt W=WP body VPB.
-P/N ratio, first step search (sizing/first_step/README.md; tclsh sizing/first_step/first_step.tcl sulk_ha_1):
-every pfet W = WP = r*0.84 on a 0.01 um grid, floor 0.84; r = 1.0 to 3.0 by 0.1, all simulated; tt, 1.80 V, 25 C, gmin 1e-15.
-Rule: the best-balanced working step with WP <= 1.20 (r 1.0 to 1.4); a tie goes to the smaller WP. Cap 1.20 for two reasons:
-the layout template's pfet row holds fingers (WP/2) up to 0.60 um with the middle-band routing the cells use,
-and it keeps r inside the HLM4 paper's rule 2 (P/N width ratio 1.0 to 1.5, section on sizing).
-Figure per step, r: worst rise / worst fall 50% delay in ps (10 fF loads, 100 ps input ramps, all 12 transitions; all 4 vectors full-swing at every step):
-1.0 179.9/227.8, 1.1 172.1/221.0, 1.2 165.1/214.8, 1.3 159.6/209.5, 1.4 154.6/204.5, 1.5 151.1/200.7, 1.6 148.1/197.4,
-1.7 145.3/194.2, 1.8 143.4/191.7, 1.9 141.8/189.2, 2.0 140.6/187.2, 2.1 139.7/185.4, 2.2 138.8/183.6, 2.3 138.2/182.2,
-2.4 137.8/180.7, 2.5 137.5/179.5, 2.6 137.3/178.4, 2.7 137.2/177.3, 2.8 137.1/176.4, 2.9 137.2/175.5, 3.0 137.3/174.7
-Chosen: r = 1.0, WP = 0.84: worst rise 179.9 ps / worst fall 227.8 ps = 0.790.
-The best balance over the whole range 1.0 to 3.0 is the pick itself, r = 1.0 at the floor (fall slower at every step; balance worsens as r grows up to 1.8).
-Superseded by the sizing study (sizing/report.md, sizing/sizes.tcl): module1 (MP1-MP5, MN1-MN5) takes the HLM4 study's module1,
-nfet 0.84, pfet 1.18 (r = 1.4). The NAND and inverter pfets (MP6, MP8, MP9, MP10) take the same 1.18, so that the layout keeps
-one pfet finger width (0.59) a row; by the first step table above this trades balance 0.790 -> 0.756 for delays 179.9/227.8 -> 154.6/204.5 ps.} -400 -760 0 0 0.3 0.3 {}
+W and L of every device come from sizing/sizes.tcl, written here by sizing/apply_sizes.tcl; each W is the
+total of two layout fingers. nfets sky130_fd_pr__nfet_01v8, body VNB; pfets sky130_fd_pr__pfet_01v8_hvt, body VPB.
+The widths follow the First P/N step search and the Sizing study.} -400 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -300 -320 0 0 {name=p3 lab=VGND}

@@ -7,20 +7,9 @@ S {}
 E {}
 T {sulk_inv_st_1: Y = !A, six-transistor Schmitt inverter, both feedback devices
 (MN3 nfet feedback: drain VPWR, gate Y, source nx; MP3 pfet feedback: drain VGND, gate Y, source px).
-All devices L=0.15 nf=1 (W is the total; layout folds it in two fingers).
-nfet sky130_fd_pr__nfet_01v8 W=0.84 (two 0.42 fingers) body VNB; pfet sky130_fd_pr__pfet_01v8_hvt W=WP body VPB.
-P/N ratio, first step search (sizing/first_step/README.md; tclsh sizing/first_step/first_step.tcl sulk_inv_st_1):
-every pfet W = WP = r*0.84 on a 0.01 um grid, floor 0.84; r = 1.0 to 3.0 by 0.1, all simulated; tt, 1.80 V, 25 C, gmin 1e-15.
-Rule: the best-balanced working step with WP <= 1.20 (r 1.0 to 1.4); a tie goes to the smaller WP. Cap 1.20 for two reasons:
-the layout template's pfet row holds fingers (WP/2) up to 0.60 um with the middle-band routing the cells use,
-and it keeps r inside the HLM4 paper's rule 2 (P/N width ratio 1.0 to 1.5, section on sizing).
-Figure per step, r: (VT+ + VT-)/2 - VDD/2 in mV / hyst_frac (slow input ramp, VT at Y = VDD/2):
-1.0 -40.1/0.307, 1.1 -40.0/0.307, 1.2 -40.1/0.307, 1.3 -39.5/0.307, 1.4 -38.9/0.307, 1.5 -38.8/0.307, 1.6 -37.7/0.307,
-1.7 -37.5/0.307, 1.8 -37.0/0.307, 1.9 -36.5/0.307, 2.0 -35.8/0.307, 2.1 -35.8/0.307, 2.2 -35.2/0.306, 2.3 -34.6/0.307,
-2.4 -34.4/0.307, 2.5 -33.8/0.307, 2.6 -33.5/0.307, 2.7 -33.1/0.307, 2.8 -33.2/0.306, 2.9 -32.1/0.306, 3.0 -31.9/0.306
-Chosen: r = 1.4, WP = 1.18: centre -38.9 mV, hyst_frac 0.307 (VT+ 1.1372 V, VT- 0.5850 V).
-The best balance over the whole range 1.0 to 3.0 is at r = 3.0 (WP 2.52), past the cap and at the top of the range (balance still improving there): the pick sits at the cap.
-The window centre hardly moves with r: all three pfets scale together, so VT- (MP1:MP3) barely shifts.} -400 -760 0 0 0.3 0.3 {}
+W and L of every device come from sizing/sizes.tcl, written here by sizing/apply_sizes.tcl; each W is the
+total of two layout fingers. nfets sky130_fd_pr__nfet_01v8, body VNB; pfets sky130_fd_pr__pfet_01v8_hvt, body VPB.
+The widths follow the First P/N step search and the Sizing study.} -400 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -300 -360 0 0 {name=p2 lab=VGND}
 C {devices/iopin.sym} -300 -320 0 0 {name=p3 lab=VNB}

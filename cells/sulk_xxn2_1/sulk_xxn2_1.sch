@@ -11,19 +11,9 @@ Aguirre-Hernandez and Linares-Aranda, "CMOS full-adders for energy-efficient ari
 IEEE TVLSI 2011 (the Hybrid adder is the HLM4 paper's Fig. 2(a)). Rebuilt from the HLM4 paper's
 description (section "Circuit design", feature 1); the figures are not in the text copy.
 Restoring output inverters MP6/MN6 (X = !xn) and MP7/MN7 (X_N = !xo): the pass network never drives a pin.
-All devices L=0.15 nf=1 (W is the total; layout folds it in two fingers).
-nfet sky130_fd_pr__nfet_01v8 W=0.84 (two 0.42 fingers) body VNB; pfet sky130_fd_pr__pfet_01v8_hvt W=WP body VPB.
-P/N ratio, first step search (sizing/first_step/README.md; tclsh sizing/first_step/first_step.tcl sulk_xxn2_1):
-every pfet W = WP = r*0.84 on a 0.01 um grid, floor 0.84; r = 1.0 to 3.0 by 0.1, all simulated; tt, 1.80 V, 25 C, gmin 1e-15.
-Rule: the best-balanced working step with WP <= 1.20 (r 1.0 to 1.4); a tie goes to the smaller WP. Cap 1.20 for two reasons:
-the layout template's pfet row holds fingers (WP/2) up to 0.60 um with the middle-band routing the cells use,
-and it keeps r inside the HLM4 paper's rule 2 (P/N width ratio 1.0 to 1.5, section on sizing).
-Figure per step, r: worst rise / worst fall 50% delay in ps (10 fF loads, 100 ps input ramps, all 12 transitions; all 4 vectors full-swing at every step):
-1.0 311.7/232.6, 1.1 297.4/225.4, 1.2 284.2/218.9, 1.3 273.4/213.3, 1.4 263.3/208.1, 1.5 255.7/204.1, 1.6 249.1/200.6,
-1.7 242.6/197.2, 1.8 237.7/194.6, 1.9 232.8/191.9, 2.0 228.9/189.8, 2.1 225.5/187.9, 2.2 222.1/186.0, 2.3 219.3/184.5,
-2.4 216.6/182.9, 2.5 214.4/181.6, 2.6 212.3/180.5, 2.7 210.3/179.3, 2.8 208.7/178.3, 2.9 207.0/177.3, 3.0 205.6/176.5
-Chosen: r = 1.4, WP = 1.18: worst rise 263.3 ps / worst fall 208.1 ps = 1.265.
-The best balance over the whole range 1.0 to 3.0 is at r = 3.0 (WP 2.52), past the cap and at the top of the range (balance still improving there): the pick sits at the cap.} -400 -760 0 0 0.3 0.3 {}
+W and L of every device come from sizing/sizes.tcl, written here by sizing/apply_sizes.tcl; each W is the
+total of two layout fingers. nfets sky130_fd_pr__nfet_01v8, body VNB; pfets sky130_fd_pr__pfet_01v8_hvt, body VPB.
+The widths follow the First P/N step search and the Sizing study.} -400 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -300 -320 0 0 {name=p3 lab=VGND}

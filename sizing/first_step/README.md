@@ -1,68 +1,83 @@
 # First P/N step search
 
-One r per cell: every nfet W = 0.84 um (two 0.42 um fingers, the least nfet finger the project
-draws, see checks/device_rules.tcl), every pfet W = WP = r * 0.84 um, rounded to
-0.01 um (so a finger, WP/2, is a multiple of 0.005 um), never below 0.84 um; r = 1.0 to 3.0 by
-0.1, every step simulated and listed. tt, 1.80 V, 25 C, models from `sky130.lib.spice tt`, gmin
-from tech/spice_options.spice (checked in ngspice's own option listing), the schematic netlist
-build/cdl/CELL.cdl with each pfet's W replaced by `{wp}` (the driver stops if an nfet is not
-0.84). One ngspice process (one thread) a cell runs every step: `alterparam wp=..`, `reset`, one
-analysis, measures.
+The first step search sets one P/N width ratio r for each of sulk_inv_st_1, sulk_xxn2_1 and
+sulk_ha_1. Every nfet is 0.84 um, two 0.42 um fingers, which is the narrowest nfet finger the
+project draws (sizing/limits.tcl). Every pfet is WP = r * 0.84 um, rounded to 0.01 um so that a
+finger (WP/2) is a multiple of 0.005 um, and never below 0.84 um. r runs from 1.0 to 3.0 in steps
+of 0.1, and every step is simulated and listed.
 
-Only steps with WP <= 1.20 um (WP_MAX in pick.tcl) can be picked, for two reasons:
-- the layout template's pfet row holds fingers (WP/2) up to 0.60 um with the middle-band
-  routing the cells use (not checked here);
-- it keeps r inside rule 2 of the HLM4 paper's sizing section (P/N width ratio 1.0 to 1.5,
-  searched in 0.1 steps).
+The cells are simulated at tt, 1.80 V and 25 C, with models from `sky130.lib.spice tt` and the
+gmin of tech/spice_options.spice. The driver reads the gmin back from ngspice's own option
+listing and stops if it differs. The netlist is the schematic netlist build/cdl/CELL.cdl with
+each pfet W replaced by `{wp}`, and the driver stops if an nfet is not 0.84 um. One ngspice
+process on one thread runs every step of a cell with `alterparam wp=...`, `reset`, one analysis
+and its measures.
 
-So the pickable steps are r = 1.0 .. 1.4 (WP 0.84, 0.92, 1.01, 1.09, 1.18). The wider steps stay
-in the tables, marked "WP > 1.20, not pickable", and each table's last line says where the best
-balance of the whole 1.0 .. 3.0 range lies, so it shows whether the pick sits at the cap.
+Only steps with WP at most 1.20 um (WP_MAX in pick.tcl) can be picked, which leaves r = 1.0 to
+1.4 (WP 0.84, 0.92, 1.01, 1.09 and 1.18 um). The layout template's pfet row holds fingers up to
+0.60 um with the middle-band routing the cells use, which this search does not check. The cap
+also keeps r inside rule 2 of the sizing section of the HLM4 paper ("A hybrid-logic full adder
+on the M4 structure"), a P/N width ratio of 1.0 to 1.5 searched in steps of 0.1. The wider steps
+stay in the tables, marked "WP > 1.20, not pickable". The last line of each table gives the best
+balance over the whole range, so it shows whether the pick sits at the cap.
 
 ```
 make build/cdl/sulk_inv_st_1.cdl build/cdl/sulk_xxn2_1.cdl build/cdl/sulk_ha_1.cdl   # mk/cdl.mk
-tclsh sizing/first_step/first_step.tcl sulk_inv_st_1        # about 18 s
-tclsh sizing/first_step/first_step.tcl sulk_xxn2_1          # about 33 s
-tclsh sizing/first_step/first_step.tcl sulk_ha_1            # about 39 s
-tclsh sizing/first_step/first_step.tcl sulk_inv_st_1 -slow 10   # the ramp check below
-tclsh sizing/first_step/dc_probe.tcl                        # why not `dc` (below)
-tclsh tests/unit/first_step_pick.test                       # tcltest of pick.tcl (make test runs it)
+tclsh sizing/first_step/first_step.tcl sulk_inv_st_1
+tclsh sizing/first_step/first_step.tcl sulk_xxn2_1
+tclsh sizing/first_step/first_step.tcl sulk_ha_1
+tclsh sizing/first_step/first_step.tcl sulk_inv_st_1 -slow 10   # ramp check
+tclsh sizing/first_step/dc_probe.tcl                            # dc sweep probe
+tclsh tests/unit/first_step_pick.test                           # pick.tcl tests, part of make test
 ```
 
-Each run writes build/first_step/CELL/ (deck.cir, ngspice.log, table.md). The tables below are
-those table.md files, from the commands above.
+The commands are run from the top of the repository. A run of first_step.tcl writes
+build/first_step/CELL/ (cell.spice, deck.cir, ngspice.log and table.md), or
+build/first_step/CELL_slowN/ with `-slow N`, and dc_probe.tcl writes build/first_step/dc_probe/.
+decks.tcl builds the decks, and pick.tcl holds the parsing, the WP of each step, the cap, the
+balance and the pick, with no simulator.
 
-Files: first_step.tcl (driver), decks.tcl (the decks), pick.tcl (parsing, WP per step, the cap,
-balance, pick; no simulator), dc_probe.tcl; the tests of pick.tcl are tests/unit/first_step_pick.test.
+Every command above the tests was run, one after another, at commit 7907cd2 on a clean tree
+with gmin 1e-17, which first_step.tcl checked and printed. The tables below are the table.md files
+of the three first_step.tcl runs without `-slow`. The driver timed the ngspice runs at 19.0 s for
+sulk_inv_st_1, 32.8 s for sulk_xxn2_1, 34.9 s for sulk_ha_1 and 15.8 s for the ramp check,
+against 18.1, 33.4 and 39.1 s for the three cells at gmin 1e-15.
 
 ## Criteria
 
-- sulk_inv_st_1: VT+ (Y falls through VDD/2, input rising) and VT- (Y rises, input falling).
-  Balance: |(VT+ + VT-)/2 - VDD/2| least. hyst_frac = (VT+ - VT-)/VDD.
-- sulk_xxn2_1, sulk_ha_1: 10 fF on each output, 100 ps input ramps, a walk through all 12
-  ordered transitions of the 4 vectors (N = 2A + B: 0 1 0 2 0 3 1 2 1 3 2 3 0, 2 ns a vector).
-  Delay: input 50% to output 50%, every toggling output. Balance: |rise - fall| / (rise + fall)
-  of the worst rise and the worst fall least. Each output is sampled 0.5 ns before every edge
-  and must be within 10% of its rail ("worst output error" is the largest distance from the
-  rail, over all 13 samples and both outputs).
-- A step that does not work (wrong output, no crossing, no hysteresis) stays in the table,
-  marked, and is never picked; a tie goes to the smaller WP. The whole-range line uses the same
-  rule over every working step, the cap aside.
+| cell | measured | balance (least is best) |
+|---|---|---|
+| sulk_inv_st_1 | VT+ (Y falls through VDD/2 as A rises), VT- (Y rises through VDD/2 as A falls), hyst_frac = (VT+ - VT-)/VDD | abs((VT+ + VT-)/2 - VDD/2) |
+| sulk_xxn2_1, sulk_ha_1 | worst rise and worst fall delay, input 50% to output 50%, over every toggling output | abs(rise - fall) / (rise + fall) |
+
+The logic cells drive 10 fF on each output from 100 ps input ramps. The inputs walk through all
+12 ordered transitions of the four vectors (N = 2A + B, in the order 0 1 0 2 0 3 1 2 1 3 2 3 0,
+2 ns a vector). Each output is sampled 0.5 ns before every edge and must be within 10% of its
+rail. The worst output error in the tables is the largest distance from the rail over all 13
+samples and both outputs.
+
+A step that does not work (a wrong output, a missing crossing or no hysteresis) stays in the
+table, marked, and is never picked. A tie goes to the smaller WP. The whole-range line applies
+the same rule to every working step, without the cap.
 
 ## Why a slow ramp and not `dc` for the Schmitt inverter
 
-ngspice's `dc va 0 1.8 0.001` on sulk_inv_st_1 jumps between the cell's three equilibria
-inside the window: `tclsh sizing/first_step/dc_probe.tcl` (WP 1.18, nfets 0.84, as drawn now)
-printed 56 gmin-stepping restarts and 12 jumps of Y each way, between A = 0.58 and 0.72 V,
-among them onto the unstable middle branch (Y about 0.46 to 0.56 V). When Newton fails at a
-sweep point, ngspice restarts the operating point from scratch and lands on any equilibrium. So
-VT+ and VT- are measured on a transient: A ramps 0 -> 1.8 -> 0 V at 1 mV/us, time step at most
-1 us (at most 1 mV a step). An earlier run of this driver (nfets 0.72) with a 1 mV/ns ramp put
-the thresholds 15 to 20 mV wide of the slow ramp: not quasi-static. With `-slow 10` (1 mV/10 us)
-every VT of every step is within 0.7 mV of the table below, every centre within 0.4 mV, and the
-pick is the same (r = 1.4).
-The project's schmitt bench (architecture section 6: "DC sweeps up and down in 1 mV steps")
-will meet the same fault in ngspice.
+ngspice's `dc va 0 1.8 0.001` on sulk_inv_st_1 jumps between the cell's three equilibria inside
+the hysteresis window. When Newton iteration fails at a sweep point, ngspice restarts the
+operating point from scratch and can land on any equilibrium. In the run above,
+`tclsh sizing/first_step/dc_probe.tcl` (the cell as drawn, WP 1.18 um and nfets 0.84 um) printed
+59 gmin-stepping restarts and 12 jumps of Y each way between A = 0.58 and 0.72 V, some of them
+onto the unstable middle branch (Y about 0.46 to 0.56 V). At gmin 1e-15 it printed 56 restarts
+and the same 12 jumps each way.
+
+VT+ and VT- are therefore measured on a transient. A ramps from 0 to 1.8 V and back at 1 mV/us,
+with a time step of at most 1 us, so no step moves A by more than 1 mV. With `-slow 10` the ramp
+is 1 mV per 10 us. In the run above the ramp check moved no VT of any step by more than 0.8 mV and
+no centre by more than 0.6 mV from the sulk_inv_st_1 table, and it picked the same r = 1.4. At
+gmin 1e-15 these bounds were 0.7 mV and 0.4 mV.
+
+The schmitt_SHORT bench of the architecture (section 6, Benches) sweeps DC up and down in 1 mV
+steps, which is the sweep the probe runs, so it will meet the same fault in ngspice.
 
 ## sulk_inv_st_1
 
@@ -70,36 +85,39 @@ will meet the same fault in ngspice.
 
 | r | WP (um) | VT+ (V) | VT- (V) | centre - VDD/2 (mV) | hyst_frac | status |
 |---|---|---|---|---|---|---|
-| 1.0 | 0.84 | 1.1365 | 0.5833 | -40.1 | 0.307 | ok |
-| 1.1 | 0.92 | 1.1365 | 0.5834 | -40.0 | 0.307 | ok |
-| 1.2 | 1.01 | 1.1363 | 0.5836 | -40.1 | 0.307 | ok |
-| 1.3 | 1.09 | 1.1366 | 0.5844 | -39.5 | 0.307 | ok |
-| 1.4 | 1.18 | 1.1372 | 0.5850 | -38.9 | 0.307 | ok **chosen** |
-| 1.5 | 1.26 | 1.1372 | 0.5853 | -38.8 | 0.307 | WP > 1.20, not pickable |
-| 1.6 | 1.34 | 1.1383 | 0.5863 | -37.7 | 0.307 | WP > 1.20, not pickable |
-| 1.7 | 1.43 | 1.1385 | 0.5865 | -37.5 | 0.307 | WP > 1.20, not pickable |
-| 1.8 | 1.51 | 1.1391 | 0.5870 | -37.0 | 0.307 | WP > 1.20, not pickable |
-| 1.9 | 1.60 | 1.1397 | 0.5874 | -36.5 | 0.307 | WP > 1.20, not pickable |
-| 2.0 | 1.68 | 1.1401 | 0.5883 | -35.8 | 0.307 | WP > 1.20, not pickable |
+| 1.0 | 0.84 | 1.1363 | 0.5832 | -40.2 | 0.307 | ok |
+| 1.1 | 0.92 | 1.1363 | 0.5840 | -39.9 | 0.307 | ok |
+| 1.2 | 1.01 | 1.1362 | 0.5844 | -39.7 | 0.307 | ok |
+| 1.3 | 1.09 | 1.1368 | 0.5841 | -39.5 | 0.307 | ok |
+| 1.4 | 1.18 | 1.1373 | 0.5853 | -38.7 | 0.307 | ok **chosen** |
+| 1.5 | 1.26 | 1.1378 | 0.5854 | -38.4 | 0.307 | WP > 1.20, not pickable |
+| 1.6 | 1.34 | 1.1382 | 0.5864 | -37.7 | 0.307 | WP > 1.20, not pickable |
+| 1.7 | 1.43 | 1.1385 | 0.5861 | -37.7 | 0.307 | WP > 1.20, not pickable |
+| 1.8 | 1.51 | 1.1392 | 0.5870 | -36.9 | 0.307 | WP > 1.20, not pickable |
+| 1.9 | 1.60 | 1.1396 | 0.5884 | -36.0 | 0.306 | WP > 1.20, not pickable |
+| 2.0 | 1.68 | 1.1392 | 0.5878 | -36.5 | 0.306 | WP > 1.20, not pickable |
 | 2.1 | 1.76 | 1.1402 | 0.5883 | -35.8 | 0.307 | WP > 1.20, not pickable |
-| 2.2 | 1.85 | 1.1406 | 0.5890 | -35.2 | 0.306 | WP > 1.20, not pickable |
+| 2.2 | 1.85 | 1.1406 | 0.5894 | -35.0 | 0.306 | WP > 1.20, not pickable |
 | 2.3 | 1.93 | 1.1415 | 0.5893 | -34.6 | 0.307 | WP > 1.20, not pickable |
-| 2.4 | 2.02 | 1.1416 | 0.5897 | -34.4 | 0.307 | WP > 1.20, not pickable |
-| 2.5 | 2.10 | 1.1421 | 0.5903 | -33.8 | 0.307 | WP > 1.20, not pickable |
-| 2.6 | 2.18 | 1.1425 | 0.5906 | -33.5 | 0.307 | WP > 1.20, not pickable |
-| 2.7 | 2.27 | 1.1428 | 0.5910 | -33.1 | 0.307 | WP > 1.20, not pickable |
-| 2.8 | 2.35 | 1.1422 | 0.5914 | -33.2 | 0.306 | WP > 1.20, not pickable |
-| 2.9 | 2.44 | 1.1435 | 0.5924 | -32.1 | 0.306 | WP > 1.20, not pickable |
-| 3.0 | 2.52 | 1.1440 | 0.5923 | -31.9 | 0.306 | WP > 1.20, not pickable (best balance of the whole range) |
+| 2.4 | 2.02 | 1.1417 | 0.5900 | -34.2 | 0.306 | WP > 1.20, not pickable |
+| 2.5 | 2.10 | 1.1412 | 0.5901 | -34.4 | 0.306 | WP > 1.20, not pickable |
+| 2.6 | 2.18 | 1.1424 | 0.5905 | -33.6 | 0.307 | WP > 1.20, not pickable |
+| 2.7 | 2.27 | 1.1421 | 0.5910 | -33.4 | 0.306 | WP > 1.20, not pickable |
+| 2.8 | 2.35 | 1.1430 | 0.5913 | -32.8 | 0.307 | WP > 1.20, not pickable |
+| 2.9 | 2.44 | 1.1433 | 0.5919 | -32.4 | 0.306 | WP > 1.20, not pickable |
+| 3.0 | 2.52 | 1.1435 | 0.5920 | -32.2 | 0.306 | WP > 1.20, not pickable (best balance of the whole range) |
 
-sulk_inv_st_1: chosen r = 1.4, WP = 1.18 um (ngspice run of 18.097 s, gmin 1e-15)
+sulk_inv_st_1: chosen r = 1.4, WP = 1.18 um (ngspice run of 18.965 s, gmin 1e-17)
 sulk_inv_st_1: best balance over the whole range r = 1.0 .. 3.0 (cap aside): r = 3.0, WP = 2.52 um (WP > 1.20, past the cap)
 
-The centre hardly moves: all three pfets scale together, so VT- (set by MP1 against the
-feedback MP3) barely shifts, and VT+ is set by the nfets. The centre rises slowly with r over
-the whole range, so the best balance is at r = 3.0, the top of the range, past the cap; the pick
-(r = 1.4, at the cap) gains 1.2 mV over the floor, and r = 3.0 would gain 7 mV more. Within the
-pickable steps the differences (1.2 mV) are about three times what `-slow 10` moves a centre.
+The centre hardly moves with r. All three pfets scale together, so VT- (set by MP1 against the
+feedback device MP3) barely shifts, and VT+ is set by the nfets. The centre rises slowly over the
+whole range, so the best balance is at r = 3.0, the top of the range and past the cap. The pick
+(r = 1.4, at the cap) is 1.5 mV nearer VDD/2 than the floor, and r = 3.0 would gain 6.5 mV more.
+The 1.5 mV spread of the pickable steps is about 2.5 times the largest centre shift of the ramp
+check. The pick is unchanged from gmin 1e-15, where its centre was -38.9 mV (now -38.7 mV), r =
+3.0 gave -31.9 mV (now -32.2 mV), and the pick gained 1.2 mV over the floor (now 1.5 mV), about
+three times the ramp check's shift (now about 2.5 times).
 
 ## sulk_xxn2_1
 
@@ -129,14 +147,15 @@ pickable steps the differences (1.2 mV) are about three times what `-slow 10` mo
 | 2.9 | 2.44 | 207.0 | X_N 2->0 | 177.3 | X 2->0 | 1.167 | 0.00 | WP > 1.20, not pickable |
 | 3.0 | 2.52 | 205.6 | X_N 2->0 | 176.5 | X 2->0 | 1.165 | 0.00 | WP > 1.20, not pickable (best balance of the whole range) |
 
-sulk_xxn2_1: chosen r = 1.4, WP = 1.18 um (ngspice run of 33.408 s, gmin 1e-15)
+sulk_xxn2_1: chosen r = 1.4, WP = 1.18 um (ngspice run of 32.842 s, gmin 1e-17)
 sulk_xxn2_1: best balance over the whole range r = 1.0 .. 3.0 (cap aside): r = 3.0, WP = 2.52 um (WP > 1.20, past the cap)
 
-Rise is slower at every step and the ratio falls monotonically to 1.165 at r = 3.0: the pick
-sits at the cap (1.265), and the best balance of the whole range is its top, r = 3.0, still
-short of 1. The worst rise is X_N on 2->0 (A falls, B = 0): xo falls through the pass pfet MP1
-(a weak 0) until MN3 (gated by xn) finishes it; the worst fall is X on the same edge (xn rises
-through the series pair MP3, MP4).
+Rise is slower at every step, and the ratio falls steadily to 1.165 at r = 3.0. The pick sits at
+the cap (1.265), and the best balance of the whole range is its top, r = 3.0, still short of 1.
+The worst rise is X_N on 2->0 (A falls, B = 0). There xo falls through the pass pfet MP1, a weak
+0, until MN3 (gated by xn) completes it. The worst fall is X on the same edge, because xn rises
+through the series pair MP3 and MP4. Every figure in the table is the same as at gmin 1e-15, so
+the pick is unchanged.
 
 ## sulk_ha_1
 
@@ -166,26 +185,27 @@ through the series pair MP3, MP4).
 | 2.9 | 2.44 | 137.2 | SUM 0->2 | 175.5 | SUM 2->0 | 0.782 | 0.00 | WP > 1.20, not pickable |
 | 3.0 | 2.52 | 137.3 | SUM 0->2 | 174.7 | SUM 2->0 | 0.786 | 0.00 | WP > 1.20, not pickable |
 
-sulk_ha_1: chosen r = 1.0, WP = 0.84 um (ngspice run of 39.121 s, gmin 1e-15)
+sulk_ha_1: chosen r = 1.0, WP = 0.84 um (ngspice run of 34.937 s, gmin 1e-17)
 sulk_ha_1: best balance over the whole range r = 1.0 .. 3.0 (cap aside): r = 1.0, WP = 0.84 um (the pick)
 
-Fall is slower at every step (SUM on 2->0, xn rising through MP3, MP4); the ratio is nearest 1
-at the floor, r = 1.0 (0.790), falls to 0.748 at r = 1.7 and 1.8 and climbs back only to 0.786
-at r = 3.0. So the best balance of the whole range is the pick itself, at the floor, not at the
-cap.
+Fall is slower at every step (SUM on 2->0, with xn rising through MP3 and MP4). The ratio is
+nearest 1 at the floor, r = 1.0 (0.790), falls to 0.748 at r = 1.7 and 1.8, and climbs back only
+to 0.786 at r = 3.0, so the best balance of the whole range is the pick itself. Every figure in
+the table is the same as at gmin 1e-15, so the pick is unchanged.
 
-Later: the sizing study (sizing/report.md) superseded this pick for sulk_ha_1: module1 takes the
-HLM4 study's pfet 1.18 um, and the cell's other pfets follow so that each layout row keeps one
-finger width (the schematic's note says so; r = 1.4 in the table above).
+sulk_ha_1 is not drawn at this pick. The Sizing study (sizing/report.md) gives module1 (MP1 to
+MP5 and MN1 to MN5) the HLM4 study's pfet of 1.18 um, and the NAND and inverter pfets (MP6, MP8,
+MP9 and MP10) take the same width so that each layout row keeps one pfet finger width. That is
+the r = 1.4 row of the table above.
 
 ## Chosen
 
 | cell | r | WP (um) | figure at the pick | best balance, whole range 1.0 .. 3.0 |
 |---|---|---|---|---|
-| sulk_inv_st_1 | 1.4 | 1.18 | centre -38.9 mV, hyst_frac 0.307 | r = 3.0 (WP 2.52, past the cap): -31.9 mV |
+| sulk_inv_st_1 | 1.4 | 1.18 | centre -38.7 mV, hyst_frac 0.307 | r = 3.0 (WP 2.52, past the cap): -32.2 mV |
 | sulk_xxn2_1 | 1.4 | 1.18 | rise 263.3 ps / fall 208.1 ps = 1.265 | r = 3.0 (WP 2.52, past the cap): 1.165 |
 | sulk_ha_1 | 1.0 | 0.84 | rise 179.9 ps / fall 227.8 ps = 0.790 | r = 1.0, the pick |
 
-Every nfet is 0.84 um. The schematics (cells/CELL/CELL.sch) draw these WP and carry the same
-figures in their note. All three cells work (right, full-swing outputs; hysteresis) at every
-step from 1.0 to 3.0.
+Every nfet is 0.84 um. The schematics of sulk_inv_st_1 and sulk_xxn2_1 (cells/CELL/CELL.sch)
+draw these WP, and sulk_ha_1 draws 1.18 um as described above. All three cells work at every step
+from 1.0 to 3.0, with correct full-swing outputs and, for the Schmitt inverter, hysteresis.
