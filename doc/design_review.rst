@@ -50,9 +50,10 @@ letter of the same scale that fits them.
      - One floor for every simulation: [spice] options in ``signoff/sulk.toml`` and
        ``tech/spice_options.spice``, read by the first step search and the sizing study
        (``sizing/size.tcl`` checks the value in ngspice's own option listing). The value is
-       still 1e-15 (see DR-19). The repeat at a lower floor comes with the leakage bench
+       1e-17 (see DR-19). The repeat at a lower floor comes with the leakage bench
        (``plan:bench:leakage``).
-     - The option listing check in every sizing run.
+     - The option listing check in every sizing run; ``tests/unit/spice_floor.test`` holds
+       the two places equal.
    * - DR-6, one stuck output voided every adder's figures
      - L
      - Open: one bench a cell and kind, samples by FIND ... AT, delays in ``may_fail``.
@@ -143,9 +144,12 @@ letter of the same scale that fits them.
      - None yet.
    * - DR-19, the gmin floor failed the leakage test once lengths grew
      - L
-     - Open: one floor of 1e-17 everywhere, repeated at 1e-19. ``plan:spice:gmin_floor``
-       (issue "Sizing step 5").
-     - None yet.
+     - One floor of 1e-17 in ``signoff/sulk.toml`` and ``tech/spice_options.spice``; the
+       sizing study and the first P/N step search rerun at it (commit 7907cd2) moved the
+       adders' mean leakage by under 0.5 % and no pick. The repeat of the lowest leakage state
+       at 1e-19 comes with the leakage bench (``plan:bench:leakage``).
+     - ``tests/unit/spice_floor.test``; Sizing study and First P/N step search at commit
+       7907cd2.
    * - DR-20, lengths above 0.18 um did not fit the 0.46 um column grid
      - L
      - The template's contacted pitch is max(0.46, L + 0.28) um and pins reach their track
@@ -171,7 +175,8 @@ letter of the same scale that fits them.
        extracted cells: sulk_inv_st_1 1.67 pA against inv_1 0.81 pA, sulk_xxn2_1 4.29 pA
        against xor2_1 + xnor2_1 3.37 pA, sulk_ha_1 5.47 pA against ha_1 4.84 pA; sulk_ha_1's DC
        lowest supply 0.18 V against ha_1's 0.14 V. The adders' schematics 9.84 pA (HLM4) and
-       7.53 pA (Hybrid) against the extracted fa_1's 4.85 pA. ``plan:rows:beat_kit`` and
+       7.53 pA (Hybrid) against the extracted fa_1's 4.85 pA (9.81, 7.51 and 4.83 pA at gmin
+       1e-17, Sizing study at commit 7907cd2). ``plan:rows:beat_kit`` and
        ``plan:sizing:length_leakage_vmin``.
      - Second review probes, case 1 (``tclsh probes/review2/review2.tcl all``); Sizing study,
        step 5 (commit 96961ef).

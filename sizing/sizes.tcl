@@ -1,7 +1,7 @@
-# build/sizing/sizes.tcl made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 9f80dd2 (dirty)), from build/sizing/ADDER/
+# build/sizing/sizes.tcl made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit d1d59db (clean)), from build/sizing/ADDER/
 # dict SIZES: cell -> device -> {W L} (um)
 set SIZES {}
-# build/sizing/hlm4/sizes.tcl made by: tclsh sizing/size.tcl hlm4 (commit 9f80dd2 (dirty))
+# build/sizing/hlm4/sizes.tcl made by: tclsh sizing/size.tcl hlm4 (commit 7907cd2 (clean))
 # W and L (um) of every device of sulk_fa_hlm4_1 at the study's final sizes.
 dict set SIZES sulk_fa_hlm4_1 MP1 {W 1.18 L 0.15}
 dict set SIZES sulk_fa_hlm4_1 MP2 {W 1.18 L 0.15}
@@ -56,7 +56,7 @@ dict set SIZES sulk_ha_1 MN2 {W 0.84 L 0.15}
 dict set SIZES sulk_ha_1 MN3 {W 0.84 L 0.15}
 dict set SIZES sulk_ha_1 MN4 {W 0.84 L 0.15}
 dict set SIZES sulk_ha_1 MN5 {W 0.84 L 0.15}
-# build/sizing/hyb/sizes.tcl made by: tclsh sizing/size.tcl hyb (commit 9f80dd2 (dirty))
+# build/sizing/hyb/sizes.tcl made by: tclsh sizing/size.tcl hyb (commit 7907cd2 (clean))
 # W and L (um) of every device of sulk_fa_hyb_1 at the study's final sizes.
 dict set SIZES sulk_fa_hyb_1 MP1 {W 1.18 L 0.15}
 dict set SIZES sulk_fa_hyb_1 MP2 {W 1.18 L 0.15}

@@ -1,4 +1,4 @@
-<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 9f80dd2 (dirty)), from build/sizing/ADDER/ -->
+<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit d1d59db (clean)), from build/sizing/ADDER/ -->
 # Sizing study (architecture section 8)
 
 Studies: hlm4, hyb. Each part below names the command that made it.
@@ -39,8 +39,8 @@ sky130_fd_sc_hd__fa_1: build/extracted/sky130_fd_sc_hd__fa_1.spice (`signoff ext
 
 | cell | output errors | worst delay (ps) | at | power (uW) | PDP (fJ) | mean leakage (pA) |
 |---|---|---|---|---|---|---|
-| sulk_fa_hlm4_1 | 0 | 879.0 | SUM edge 22 (5->1) | 21.578 | 18.97 | 9.84 |
-| sky130_fd_sc_hd__fa_1 | 0 | 1303.5 | SUM edge 22 (5->1) | 20.556 | 26.79 | 4.85 |
+| sulk_fa_hlm4_1 | 0 | 879.0 | SUM edge 22 (5->1) | 21.578 | 18.97 | 9.81 |
+| sky130_fd_sc_hd__fa_1 | 0 | 1303.5 | SUM edge 22 (5->1) | 20.555 | 26.79 | 4.83 |
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x1.6, m2 x1.0, 18.73 fJ.
 Least PDP of the whole matrix, the layout's limits aside: m1 x1.0, m3 x1.2, 18.03 fJ.
@@ -77,15 +77,15 @@ sky130_fd_sc_hd__fa_1: build/extracted/sky130_fd_sc_hd__fa_1.spice (`signoff ext
 
 | cell | output errors | worst delay (ps) | at | power (uW) | PDP (fJ) | mean leakage (pA) |
 |---|---|---|---|---|---|---|
-| sulk_fa_hyb_1 | 0 | 920.0 | SUM edge 22 (5->1) | 21.727 | 19.99 | 7.53 |
-| sky130_fd_sc_hd__fa_1 | 0 | 1302.1 | SUM edge 22 (5->1) | 20.562 | 26.77 | 4.85 |
+| sulk_fa_hyb_1 | 0 | 920.0 | SUM edge 22 (5->1) | 21.727 | 19.99 | 7.51 |
+| sky130_fd_sc_hd__fa_1 | 0 | 1302.1 | SUM edge 22 (5->1) | 20.562 | 26.77 | 4.83 |
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m3 x1.0, 19.54 fJ.
 Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m2 x1.2, 18.85 fJ.
 
 ## Sizing study: sulk_fa_hlm4_1 (hlm4)
 
-Every table below: `tclsh sizing/size.tcl hlm4`, commit 9f80dd2 (dirty); one ngspice -p process, 207 transient runs, 506.558 s. Bench: the schematic netlist sulk_fa_hlm4_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-15 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
+Every table below: `tclsh sizing/size.tcl hlm4`, commit 7907cd2 (clean); one ngspice -p process, 207 transient runs, 517.02 s. Bench: the schematic netlist sulk_fa_hlm4_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-17 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
 
 ### Step 1: each module alone (the others at nfet 0.84, pfet 0.84)
 
@@ -242,7 +242,7 @@ m3: optimum of 1.0 .. 1.5: r = 1.5 (edge); pick (pickable, works): r = 1.4 (W 0.
 | 2.0 | 0.84 | 1.68 | 637.1 | 710.5 | 0.0545 | 25.19 | no | ok |
 | 2.1 | 0.84 | 1.76 | 618.6 | 717.9 | 0.0743 | 25.24 | no | ok |
 | 2.2 | 0.84 | 1.85 | 599.5 | 726.5 | 0.0958 | 25.29 | no | ok |
-| 2.3 | 0.84 | 1.93 | 584.1 | 734.3 | 0.1139 | 25.3 | no | ok |
+| 2.3 | 0.84 | 1.93 | 584.1 | 734.3 | 0.1139 | 25.31 | no | ok |
 | 2.4 | 0.84 | 2.02 | 568.9 | 743.8 | 0.1332 | 25.35 | no | ok |
 | 2.5 | 0.84 | 2.10 | 556.9 | 750.9 | 0.1483 | 25.4 | no | ok |
 | 2.6 | 0.84 | 2.18 | 544.4 | 757.8 | 0.1639 | 25.46 | no | ok |
@@ -283,9 +283,9 @@ Start: every studied module at its step-1 pick (m1 nfet 0.84 pfet 1.18; m2 nfet 
 | 1.0 | **18.97** | 19.03* | 19.12* | 19.19* | 19.28* | 19.35* |
 | 1.2 | 18.83* | 18.90* | 19.00* | 19.11* | 19.13* | 19.21* |
 | 1.4 | 18.77* | 18.86* | 18.96* | 19.03* | 19.08* | 19.17* |
-| 1.6 | 18.73* | 18.81* | 18.90* | 18.99* | 19.08* | 19.14* |
-| 1.8 | 18.76* | 18.83* | 18.89* | 18.99* | 19.06* | 19.14* |
-| 2.0 | 18.77* | 18.86* | 18.92* | 18.99* | 19.07* | 19.16* |
+| 1.6 | 18.73* | 18.81* | 18.90* | 18.99* | 19.08* | 19.13* |
+| 1.8 | 18.76* | 18.83* | 18.90* | 18.99* | 19.06* | 19.14* |
+| 2.0 | 18.78* | 18.86* | 18.92* | 18.99* | 19.07* | 19.16* |
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x1.6, m2 x1.0, 18.73 fJ.
 Pick m1 x1.0, m2 x1.0: PDP 18.97 fJ against 18.97 fJ before: not lowered.
@@ -294,12 +294,12 @@ Pick m1 x1.0, m2 x1.0: PDP 18.97 fJ against 18.97 fJ before: not lowered.
 
 | m1 \ m3 | 1.0 | 1.2 | 1.4 | 1.6 | 1.8 | 2.0 |
 |---|---|---|---|---|---|---|
-| 1.0 | **18.97** | 18.03* | 18.20* | 18.40* | 18.56* | 18.76* |
+| 1.0 | **18.97** | 18.03* | 18.20* | 18.40* | 18.55* | 18.76* |
 | 1.2 | 18.83* | 18.12* | 18.30* | 18.48* | 18.63* | 18.81* |
 | 1.4 | 18.77* | 18.21* | 18.38* | 18.55* | 18.74* | 18.91* |
 | 1.6 | 18.73* | 18.30* | 18.46* | 18.66* | 18.81* | 18.99* |
 | 1.8 | 18.76* | 18.40* | 18.58* | 18.76* | 18.91* | 19.10* |
-| 2.0 | 18.77* | 18.50* | 18.68* | 18.84* | 18.99* | 19.17* |
+| 2.0 | 18.78* | 18.50* | 18.68* | 18.84* | 18.99* | 19.17* |
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x1.0, m3 x1.2, 18.03 fJ.
 Pick m1 x1.0, m3 x1.0: PDP 18.97 fJ against 18.97 fJ before: not lowered; the iteration stops here.
@@ -335,19 +335,19 @@ sky130_fd_sc_hd__fa_1: build/extracted/sky130_fd_sc_hd__fa_1.spice (`signoff ext
 
 | cell | output errors | worst delay (ps) | at | power (uW) | PDP (fJ) | mean leakage (pA) |
 |---|---|---|---|---|---|---|
-| sulk_fa_hlm4_1 | 0 | 879.0 | SUM edge 22 (5->1) | 21.578 | 18.97 | 9.84 |
-| sky130_fd_sc_hd__fa_1 | 0 | 1303.5 | SUM edge 22 (5->1) | 20.556 | 26.79 | 4.85 |
+| sulk_fa_hlm4_1 | 0 | 879.0 | SUM edge 22 (5->1) | 21.578 | 18.97 | 9.81 |
+| sky130_fd_sc_hd__fa_1 | 0 | 1303.5 | SUM edge 22 (5->1) | 20.555 | 26.79 | 4.83 |
 
-The final sizes simulated again on this second deck (abstol 1e-16, the kit's cell beside): PDP 18.96 fJ against 18.97 fJ in the study (-0.02 %).
+The final sizes simulated again on this second deck (abstol 1e-16, the kit's cell beside): PDP 18.96 fJ against 18.97 fJ in the study (-0.03 %).
 
 | state (A B CIN) | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| sulk_fa_hlm4_1 (pA) | 5.45 | 5.47 | 10.89 | 12.19 | 8.09 | 9.38 | 13.63 | 13.65 |
-| sky130_fd_sc_hd__fa_1 (pA) | 3.10 | 6.18 | 4.02 | 6.19 | 4.01 | 4.02 | 4.08 | 7.19 |
+| sulk_fa_hlm4_1 (pA) | 5.42 | 5.43 | 10.87 | 12.17 | 8.05 | 9.35 | 13.60 | 13.61 |
+| sky130_fd_sc_hd__fa_1 (pA) | 3.08 | 6.17 | 4.01 | 6.17 | 4.00 | 4.01 | 4.07 | 7.17 |
 
 ## Sizing study: sulk_fa_hyb_1 (hyb)
 
-Every table below: `tclsh sizing/size.tcl hyb`, commit 9f80dd2 (dirty); one ngspice -p process, 172 transient runs, 375.7 s. Bench: the schematic netlist sulk_fa_hyb_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-15 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
+Every table below: `tclsh sizing/size.tcl hyb`, commit 7907cd2 (clean); one ngspice -p process, 172 transient runs, 391.292 s. Bench: the schematic netlist sulk_fa_hyb_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-17 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
 
 ### Step 1: each module alone (the others at nfet 0.84, pfet 0.84)
 
@@ -418,19 +418,19 @@ m1: optimum of 1.0 .. 1.5: r = 1.5 (edge); pick (pickable, works): r = 1.4 (W 0.
 | 2.0 | 0.84 | 1.68 | 779.7 | 644.5 | 0.0949 | 25.51 | no | ok |
 | 2.1 | 0.84 | 1.76 | 760.0 | 648.4 | 0.0792 | 25.55 | no | ok |
 | 2.2 | 0.84 | 1.85 | 742.7 | 652.9 | 0.0644 | 25.73 | no | ok |
-| 2.3 | 0.84 | 1.93 | 729.5 | 656.7 | 0.0525 | 25.83 | no | ok |
+| 2.3 | 0.84 | 1.93 | 729.5 | 657.1 | 0.0522 | 25.73 | no | ok |
 | 2.4 | 0.84 | 2.02 | 716.4 | 661.5 | 0.0398 | 25.87 | no | ok |
 | 2.5 | 0.84 | 2.10 | 705.1 | 665.6 | 0.0288 | 25.88 | no | ok |
 | 2.6 | 0.84 | 2.18 | 694.9 | 669.7 | 0.0184 | 25.93 | no | ok |
 | 2.7 | 0.84 | 2.27 | 683.7 | 674.4 | 0.0069 | 26.04 | no | ok |
 | 2.8 | 0.84 | 2.35 | 675.7 | 678.5 | 0.0021 | 26.2 | no | ok; balance point 0.5..4.0 |
 | 2.9 | 0.84 | 2.44 | 667.0 | 683.2 | 0.0120 | 26.21 | no | ok |
-| 3.0 | 0.84 | 2.52 | 660.8 | 688.9 | 0.0209 | 26.28 | no | ok |
+| 3.0 | 0.84 | 2.52 | 660.8 | 687.8 | 0.0200 | 26.28 | no | ok |
 | 3.1 | 0.84 | 2.60 | 655.2 | 691.8 | 0.0271 | 26.43 | no | ok |
 | 3.2 | 0.84 | 2.69 | 649.2 | 696.7 | 0.0353 | 26.52 | no | ok |
 | 3.3 | 0.84 | 2.77 | 643.9 | 700.7 | 0.0422 | 26.56 | no | ok |
 | 3.4 | 0.84 | 2.86 | 639.9 | 705.4 | 0.0487 | 26.56 | no | ok |
-| 3.5 | 0.84 | 2.94 | 636.9 | 710.1 | 0.0544 | 26.7 | no | ok |
+| 3.5 | 0.84 | 2.94 | 636.9 | 707.1 | 0.0522 | 26.7 | no | ok |
 | 3.6 | 0.84 | 3.02 | 632.8 | 713.7 | 0.0601 | 26.63 | no | ok |
 | 3.7 | 0.84 | 3.11 | 630.5 | 718.4 | 0.0652 | 26.72 | no | ok |
 | 3.8 | 0.84 | 3.19 | 628.5 | 722.6 | 0.0696 | 26.78 | no | ok |
@@ -446,7 +446,7 @@ m2: optimum of 1.0 .. 1.5: r = 1.5 (edge); pick (pickable, works): r = 1.4 (W 0.
 | 0.5 | 1.68 | 0.84 | 1153.4 | 652.6 | 0.2773 | 27.54 | no | ok |
 | 0.6 | 1.40 | 0.84 | 1157.8 | 638.1 | 0.2894 | 27.06 | no | ok |
 | 0.7 | 1.20 | 0.84 | 1155.1 | 633.9 | 0.2913 | 26.64 | yes | ok |
-| 0.8 | 1.05 | 0.84 | 1154.0 | 641.3 | 0.2856 | 26.45 | yes | ok |
+| 0.8 | 1.05 | 0.84 | 1153.8 | 641.3 | 0.2855 | 26.45 | yes | ok |
 | 0.9 | 0.93 | 0.84 | 1153.8 | 651.8 | 0.2780 | 26.22 | yes | ok |
 | 1.0 | 0.84 | 0.84 | 1154.5 | 664.9 | 0.2691 | 26.11 | yes | ok |
 | 1.1 | 0.84 | 0.92 | 1069.7 | 655.9 | 0.2398 | 26.14 | yes | ok |
@@ -502,8 +502,8 @@ Start: every studied module at its step-1 pick (m1 nfet 0.84 pfet 1.18; m2 nfet 
 | 1.2 | 19.73* | 20.07* | 20.45* | 20.83* | 21.19* | 21.62* |
 | 1.4 | 19.65* | 19.95* | 20.28* | 20.64* | 20.97* | 21.35* |
 | 1.6 | 19.58* | 19.85* | 20.17* | 20.50* | 20.81* | 21.15* |
-| 1.8 | 19.54* | 19.81* | 20.12* | 20.44* | 20.75* | 21.08* |
-| 2.0 | 19.54* | 19.77* | 20.09* | 20.36* | 20.67* | 20.99* |
+| 1.8 | 19.54* | 19.81* | 20.12* | 20.44* | 20.74* | 21.08* |
+| 2.0 | 19.54* | 19.78* | 20.09* | 20.36* | 20.67* | 20.99* |
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m3 x1.0, 19.54 fJ.
 Pick m1 x1.0, m3 x1.0: PDP 19.99 fJ against 19.99 fJ before: not lowered.
@@ -514,10 +514,10 @@ Pick m1 x1.0, m3 x1.0: PDP 19.99 fJ against 19.99 fJ before: not lowered.
 |---|---|---|---|---|---|---|
 | 1.0 | **19.99** | 19.19* | 19.54* | 19.86* | 20.20* | 20.52* |
 | 1.2 | 19.73* | 19.07* | 19.22* | 19.62* | 19.96* | 20.28* |
-| 1.4 | 19.65* | 18.88* | 19.25* | 19.54* | 19.77* | 20.16* |
+| 1.4 | 19.65* | 18.91* | 19.25* | 19.54* | 19.77* | 20.16* |
 | 1.6 | 19.58* | 19.02* | 19.18* | 19.51* | 19.70* | 20.05* |
-| 1.8 | 19.54* | 18.85* | 19.15* | 19.28* | 19.65* | 19.97* |
-| 2.0 | 19.54* | 18.85* | 19.30* | 19.47* | 19.55* | 20.02* |
+| 1.8 | 19.54* | 18.97* | 19.15* | 19.28* | 19.65* | 19.98* |
+| 2.0 | 19.54* | 18.85* | 19.30* | 19.46* | 19.55* | 20.02* |
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m2 x1.2, 18.85 fJ.
 Pick m1 x1.0, m2 x1.0: PDP 19.99 fJ against 19.99 fJ before: not lowered; the iteration stops here.
@@ -551,12 +551,12 @@ sky130_fd_sc_hd__fa_1: build/extracted/sky130_fd_sc_hd__fa_1.spice (`signoff ext
 
 | cell | output errors | worst delay (ps) | at | power (uW) | PDP (fJ) | mean leakage (pA) |
 |---|---|---|---|---|---|---|
-| sulk_fa_hyb_1 | 0 | 920.0 | SUM edge 22 (5->1) | 21.727 | 19.99 | 7.53 |
-| sky130_fd_sc_hd__fa_1 | 0 | 1302.1 | SUM edge 22 (5->1) | 20.562 | 26.77 | 4.85 |
+| sulk_fa_hyb_1 | 0 | 920.0 | SUM edge 22 (5->1) | 21.727 | 19.99 | 7.51 |
+| sky130_fd_sc_hd__fa_1 | 0 | 1302.1 | SUM edge 22 (5->1) | 20.562 | 26.77 | 4.83 |
 
 The final sizes simulated again on this second deck (abstol 1e-16, the kit's cell beside): PDP 19.98 fJ against 19.99 fJ in the study (-0.03 %).
 
 | state (A B CIN) | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| sulk_fa_hyb_1 (pA) | 5.23 | 5.23 | 7.96 | 10.46 | 6.73 | 9.07 | 7.88 | 7.72 |
-| sky130_fd_sc_hd__fa_1 (pA) | 3.10 | 6.18 | 4.02 | 6.19 | 4.01 | 4.02 | 4.08 | 7.19 |
+| sulk_fa_hyb_1 (pA) | 5.20 | 5.20 | 7.94 | 10.44 | 6.70 | 9.05 | 7.85 | 7.69 |
+| sky130_fd_sc_hd__fa_1 (pA) | 3.08 | 6.17 | 4.01 | 6.17 | 4.00 | 4.01 | 4.07 | 7.17 |
