@@ -29,6 +29,7 @@ schematics, and `make views` renetlists them.
 | measure.tcl | the walk, the meas lines, the parser and the figures of one step |
 | search.tcl | steps, widths drawn, limits and picks |
 | size.tcl | the driver |
+| vmin.tcl | the lowest-supply search with its recovery test (library and command line) |
 
 | test | holds |
 |---|---|
@@ -36,6 +37,9 @@ schematics, and `make views` renetlists them.
 | tests/unit/sizing_search.test | search.tcl |
 | tests/unit/sizing_sizes.test | every schematic against sizing/sizes.tcl |
 | tests/post/sizing_repeat.test | the HLM4 final row of sizing/results.csv, repeated within 2 % |
+| tests/unit/vmin.test | vmin.tcl without a simulator |
+| tests/post/vmin.test | vmin.tcl at one supply: a cell that recovers, one that holds, an output that never settles |
+| tests/post/vmin_repeat.test | vmin.tcl's DC and recovery figures of sulk_xxn2_1 (tt), repeated by a plain deck within one step |
 
 The repeat shares no measuring code with the driver. It writes a plain deck with every W written
 out, its own .meas lines (50 % to 50 % delays by TRIG/TARG from the input that moved, the supply
@@ -72,3 +76,62 @@ to that marker (at most 20000 lines). `destroy all` drops the old plots, without
 slowed from 1 s to 3.5 s. A step repeated with the same widths is taken from a cache. After the
 search the same process sources build/sizing/ADDER/final.cir (the final sizes and the kit's
 fa_1, abstol 1e-16) for step 5.
+
+## Lowest supply
+
+`sizing/vmin.tcl` finds a cell's lowest supply as the architecture defines it (section 6, the
+vmin bench): the largest of a DC figure, a transient walk figure and a recovery figure, each on
+the 10 mV grid.
+
+```
+tclsh sizing/vmin.tcl sulk_xxn2_1                       # schematic CDL, tt, inputs at 0.1 and 0.9 VDD
+tclsh sizing/vmin.tcl sulk_xxn2_1 -corner ss -rails     # ss, inputs at 0 and VDD
+tclsh sizing/vmin.tcl sulk_xxn2_1 -netlist FILE         # any subcircuit with the cell's ports
+tclsh sizing/vmin.tcl sulk_xxn2_1 -walk-runs 60         # a longer walk search than the five runs
+```
+
+It prints `vmin_dc_v`, `vmin_tran_v`, `vmin_rec_v` and `vmin_v` as `name = number` lines and a
+`run:` line with the folder, the seconds and the run counts. A search that runs out prints no
+figure for itself or anything after it and exits 1. The run folder is build/vmin/CELL_CORNER_1090
+(or `_rails`, and `_NETLIST` for a given netlist) unless `-run DIR` names one; it holds the deck,
+the cell and load netlists, session.log (everything ngspice printed), runs.txt (one line a
+simulation) and result.txt.
+
+The bench is built from cells/CELL/cell.tcl (ports, inputs, functions) and the netlist. VPWR and
+VPB take the searched supply, VGND and VNB ground. Each output drives the input of one kit
+sky130_fd_sc_hd__inv_1, taken from the kit's CDL with its M lines turned into instances of the
+model library's subcircuits. Corners are tt at 25 C and ss at 100 C. Every sample must lie within
+10 % of VDD of its rail.
+
+| search | runs | bound |
+|---|---|---|
+| DC | operating point of every vector, bisection between 1.80 V (must pass) and 0 V | 12 runs |
+| walk | every ordered transition at 10 us a vector, 1 ns ramps, each output sampled 10 ns before the next edge; from the DC figure, down while it passes or up until it passes | 5 transients (`-walk-runs`) |
+| recovery | for every vector, inputs static, each bistable node started at its wrong rail, outputs sampled at 10 us; from the walk figure, up 10 mV until every vector recovers | 180 steps, never above 1.80 V |
+
+The bistable nodes are a table in vmin.tcl: xo and xn for the cells with the XOR core, Y for
+sulk_inv_st_1. They are started by `.ic` without `uic`, so ngspice holds them at the wrong rails
+for the initial operating point and lets go at t = 0. If that operating point fails, ngspice falls
+back to a transient operating point that ignores `.ic`, so every transient also measures these
+nodes at t = 0 and stops with an error when they are more than 1 % of VDD off.
+
+One `ngspice -p` session runs a whole search. Parameters (`vdd`, input levels, start values)
+change by `alterparam` and `reset`. The first operating point is followed by checks of ngspice's
+option listing (gmin equal to tech/spice_options.spice, the corner's temperature) and of
+`num_threads`. An answer with an error line, a failed measure, a missing or repeated value or a
+value that is not a plain number stops the search with an error. The DC search assumes one step
+from failing to passing. A DC run at a supply also depends on which state ngspice's operating
+point lands in when the cell is bistable there.
+
+| proc | returns |
+|---|---|
+| `vmin::bench_of CELL NETLIST CORNER RAILS PDK` | the bench dict (NETLIST `{}` is the schematic) |
+| `vmin::bench INFO TEXT LOAD CORNER RAILS` | the same from cell.tcl's dict, the netlist text and `vmin::kit_subckt`'s load |
+| `vmin::deck BENCH FILES` | the deck text |
+| `vmin::open_bench BENCH DIR PDK OPTIONS`, `vmin::close_bench` | start and stop the session in DIR |
+| `vmin::dc_at`, `vmin::walk_at`, `vmin::rec_at BENCH MV` | 1 if the cell passes at MV millivolts |
+| `vmin::recover_at BENCH MV VECTOR` | `{pass 0/1 worst FRACTION at NAME}` of one recovery run |
+| `vmin::dc_search`, `vmin::walk_search`, `vmin::rec_search` | `{value MV runs/steps N status TEXT}`, value `{}` when out |
+| `vmin::search BENCH DIR PDK OPTIONS` | the four figures in V (`{}` when out), the three searches, status, seconds |
+| `vmin::largest A B C` | the largest of three numbers |
+| `vmin::values TEXT NAMES`, `vmin::verdict RUN TEXT MV` | the parsed answer, and its verdict |
