@@ -29,3 +29,13 @@ $(SIZING_FA):
 sizing-views:
 	@for f in $(SIZING_OUT); do test -f $$f || { echo "sizing-views: no $$f (make sizing first)" >&2; exit 1; }; done
 	cp $(SIZING_OUT) sizing/
+
+# the device map, build/devmap/devices.md, copied to sizing/ by devmap-views
+.PHONY: devmap devmap-views
+
+devmap:
+	tclsh sizing/devmap.tcl
+
+devmap-views:
+	@test -f build/devmap/devices.md || { echo "devmap-views: no build/devmap/devices.md (make devmap first)" >&2; exit 1; }
+	cp build/devmap/devices.md sizing/devices.md

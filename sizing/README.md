@@ -30,6 +30,8 @@ schematics, and `make views` renetlists them.
 | search.tcl | steps, widths drawn, limits and picks |
 | size.tcl | the driver |
 | vmin.tcl | the lowest-supply search with its recovery test (library and command line) |
+| devmap.tcl | the device map of the two core devices (`make devmap`; `make devmap-views` copies its report to devices.md) |
+| devmap_read.tcl | the map's readers: ngspice's answers, model bins, the least of a list |
 
 | test | holds |
 |---|---|
@@ -37,6 +39,8 @@ schematics, and `make views` renetlists them.
 | tests/unit/sizing_search.test | search.tcl |
 | tests/unit/sizing_sizes.test | every schematic against sizing/sizes.tcl |
 | tests/post/sizing_repeat.test | the HLM4 final row of sizing/results.csv, repeated within 2 % |
+| tests/unit/devmap.test | devmap_read.tcl without a simulator, and the kit's bins of one finger |
+| tests/post/devmap_repeat.test | one point of sizing/devices.md (the 0.42 um nfet at L 0.18), repeated by a plain deck within 2 % at gmin 1e-17 and 1e-19 |
 | tests/unit/vmin.test | vmin.tcl without a simulator |
 | tests/post/vmin.test | vmin.tcl at one supply: a cell that recovers, one that holds, an output that never settles |
 | tests/post/vmin_repeat.test | vmin.tcl's DC and recovery figures of sulk_xxn2_1 (tt), repeated by a plain deck within one step |
