@@ -1,6 +1,6 @@
 # Device map
 
-One finger (nf = 1) of each core device over the finger widths the template draws and L from 0.15 to 0.50 um: sky130_fd_pr__nfet_01v8 (pull-downs) and sky130_fd_pr__pfet_01v8_hvt (pull-ups). The drain is the schematics' (0.29 um of diffusion beyond the gate, AD = 0.29 W and PD = 2 (W + 0.29)), and the source takes the same. Off-current is the drain current at Vgs = 0 with |Vds| at the supply, source and body at their rail; on-current has |Vgs| = |Vds| = supply, and the low-supply drive |Vgs| = |Vds| = 0.3 V. Models come from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, the library the sizing study and signoff load, sections tt and ss; each corner runs in one `ngspice -p` session (one thread, gmin 1e-17 from tech/spice_options.spice, checked in ngspice's option listing), biases set by alterparam and reset, temperature by `option temp`. Currents are per finger in pA unless a table says otherwise. Fingers 2 nm either side of every shared bin bound are simulated too (the bin edge table). The sessions took tt 10 s, ss 9 s, ref 28 s on ngspice 45.
+One finger (nf = 1) of each core device over the finger widths the template draws and L from 0.15 to 0.50 um: sky130_fd_pr__nfet_01v8 (pull-downs) and sky130_fd_pr__pfet_01v8_hvt (pull-ups). The drain is the schematics' (0.29 um of diffusion beyond the gate, AD = 0.29 W and PD = 2 (W + 0.29)), and the source takes the same. Off-current is the drain current at Vgs = 0 with |Vds| at the supply, source and body at their rail; on-current has |Vgs| = |Vds| = supply, and the low-supply drive |Vgs| = |Vds| = 0.3 V. Models come from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, the library the sizing study and signoff load, sections tt and ss; each corner runs in one `ngspice -p` session (one thread, gmin 1e-17 from tech/spice_options.spice, checked in ngspice's option listing), biases set by alterparam and reset, temperature by `option temp`. Currents are per finger in pA unless a table says otherwise. Fingers 2 nm either side of every shared bin bound are simulated too (the bin edge table). The sessions took tt 10 s, ss 8 s, ref 29 s on ngspice 45.
 
 ## Model bins
 
@@ -38,7 +38,7 @@ The bin ngspice took; the other bins that hold a finger on a shared bound in par
 | 0.35 | 46 | 46 | 38 (46) | 38 | 38 |
 | 0.50 | 45 (46) | 45 (46) | 37 (38, 45, 46) | 37 (38) | 37 (38) |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt: bin of each finger
 
@@ -53,7 +53,7 @@ The bin ngspice took; the other bins that hold a finger on a shared bound in par
 | 0.35 | 46 | 46 | 38 (46) | 38 | 38 |
 | 0.50 | 45 (46) | 45 (46) | 37 (38, 45, 46) | 37 (38) | 37 (38) |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ## Off-current
 
@@ -68,7 +68,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 0.166 | 0.139 | 0.128 | 0.116 | 0.108 |
 | 0.50 | 0.0962 | 0.0665 | 0.056 | 0.0618 | 0.0676 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 25 C, |Vds| 1.80 V, Vgs 0, per finger (pA)
 
@@ -81,7 +81,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 1.14 | 1.07 | 1.03 | 0.842 | 0.802 |
 | 0.50 | 0.615 | 0.689 | 0.736 | 0.694 | 0.684 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, tt 100 C, |Vds| 1.80 V, Vgs 0, per finger (pA)
 
@@ -94,7 +94,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 9.97 | 8.86 | 8.47 | 8.07 | 7.84 |
 | 0.50 | 6.32 | 5.1 | 4.68 | 5.07 | 5.46 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 100 C, |Vds| 1.80 V, Vgs 0, per finger (pA)
 
@@ -107,7 +107,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 2.28 | 2.3 | 2.31 | 2.16 | 2.13 |
 | 0.50 | 1.74 | 1.9 | 2 | 2 | 2 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, ss 100 C, |Vds| 1.60 V, Vgs 0, per finger (pA)
 
@@ -120,7 +120,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 5.39 | 4.86 | 4.66 | 4.6 | 4.62 |
 | 0.50 | 4.36 | 3.56 | 2.94 | 3.21 | 3.48 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ### sky130_fd_pr__pfet_01v8_hvt, ss 100 C, |Vds| 1.60 V, Vgs 0, per finger (pA)
 
@@ -133,7 +133,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 1.55 | 1.48 | 1.59 | 1.56 | 1.56 |
 | 0.50 | 439000.0 | 1.37 | 1.46 | 1.49 | 1.5 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ### sky130_fd_pr__nfet_01v8, tt 25 C, |Vds| 1.80 V, Vgs 0, per um of width (pA/um)
 
@@ -146,7 +146,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 0.396 | 0.277 | 0.233 | 0.193 | 0.166 |
 | 0.50 | 0.229 | 0.133 | 0.102 | 0.103 | 0.104 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 25 C, |Vds| 1.80 V, Vgs 0, per um of width (pA/um)
 
@@ -159,7 +159,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 2.7 | 2.14 | 1.88 | 1.43 | 1.34 |
 | 0.50 | 1.46 | 1.38 | 1.34 | 1.18 | 1.14 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, tt 100 C, |Vds| 1.80 V, Vgs 0, per um of width (pA/um)
 
@@ -172,7 +172,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 23.7 | 17.7 | 15.4 | 13.5 | 12.1 |
 | 0.50 | 15 | 10.2 | 8.52 | 8.46 | 8.4 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 100 C, |Vds| 1.80 V, Vgs 0, per um of width (pA/um)
 
@@ -185,7 +185,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 5.42 | 4.59 | 4.2 | 3.66 | 3.55 |
 | 0.50 | 4.14 | 3.79 | 3.63 | 3.39 | 3.33 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, ss 100 C, |Vds| 1.60 V, Vgs 0, per um of width (pA/um)
 
@@ -198,7 +198,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 12.8 | 9.72 | 8.47 | 7.67 | 7.1 |
 | 0.50 | 10.4 | 7.13 | 5.34 | 5.35 | 5.36 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ### sky130_fd_pr__pfet_01v8_hvt, ss 100 C, |Vds| 1.60 V, Vgs 0, per um of width (pA/um)
 
@@ -211,7 +211,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 3.68 | 2.95 | 2.89 | 2.65 | 2.6 |
 | 0.50 | 1040000.0 | 2.73 | 2.65 | 2.52 | 2.49 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ## Parts of the off-current
 
@@ -228,7 +228,7 @@ Channel is the model's drain current (subthreshold), GIDL its gate-induced drain
 | 0.35 | 0.166 / 0 / 0.000521 | 0.138 / 0 / 0.000581 | 0.127 / 0 / 0.000619 | 0.115 / 0 / 0.000657 | 0.107 / 0 / 0.000694 |
 | 0.50 | 0.0956 / 0 / 0.000521 | 0.0658 / 0 / 0.000581 | 0.0553 / 0 / 0.000619 | 0.0611 / 0 / 0.000657 | 0.0668 / 0 / 0.000694 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 25 C, |Vds| 1.80 V, Vgs 0: channel / GIDL / junction (pA)
 
@@ -241,7 +241,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 3.67e-5 / 1.13 / 0.000453 | 2.1e-5 / 1.07 / 0.000488 | 1.7e-5 / 1.03 / 0.00051 | 1.36e-5 / 0.842 / 0.000527 | 1.3e-5 / 0.802 / 0.000531 |
 | 0.50 | 2.02e-5 / 0.615 / 0.000453 | 9.59e-6 / 0.689 / 0.000488 | 7.86e-6 / 0.735 / 0.00051 | 5.56e-6 / 0.694 / 0.000527 | 5.14e-6 / 0.683 / 0.000531 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, tt 100 C, |Vds| 1.80 V, Vgs 0: channel / GIDL / junction (pA)
 
@@ -254,7 +254,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 8.94 / 0 / 1.02 | 7.71 / 0 / 1.15 | 7.24 / 0 / 1.22 | 6.76 / 0 / 1.3 | 6.46 / 0 / 1.38 |
 | 0.50 | 5.29 / 0 / 1.02 | 3.96 / 0 / 1.15 | 3.46 / 0 / 1.22 | 3.77 / 0 / 1.3 | 4.08 / 0 / 1.38 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 100 C, |Vds| 1.80 V, Vgs 0: channel / GIDL / junction (pA)
 
@@ -267,7 +267,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 0.0343 / 1.13 / 1.11 | 0.0269 / 1.07 / 1.2 | 0.0251 / 1.03 / 1.25 | 0.0213 / 0.842 / 1.3 | 0.0205 / 0.802 / 1.31 |
 | 0.50 | 0.0159 / 0.615 / 1.11 | 0.00938 / 0.689 / 1.2 | 0.00826 / 0.735 / 1.25 | 0.0068 / 0.694 / 1.3 | 0.00652 / 0.683 / 1.31 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, ss 100 C, |Vds| 1.60 V, Vgs 0: channel / GIDL / junction (pA)
 
@@ -280,7 +280,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 4.36 / 0 / 1.02 | 3.71 / 0 / 1.15 | 3.44 / 0 / 1.22 | 3.3 / 0 / 1.3 | 3.24 / 0 / 1.38 |
 | 0.50 | 3.34 / 0 / 1.02 | 2.42 / 0 / 1.15 | 1.71 / 0 / 1.22 | 1.91 / 0 / 1.3 | 2.11 / 0 / 1.38 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ### sky130_fd_pr__pfet_01v8_hvt, ss 100 C, |Vds| 1.60 V, Vgs 0: channel / GIDL / junction (pA)
 
@@ -293,7 +293,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 0.152 / 0.287 / 1.11 | 0.00946 / 0.269 / 1.2 | 0.0101 / 0.324 / 1.25 | 0.0084 / 0.257 / 1.3 | 0.00806 / 0.243 / 1.31 |
 | 0.50 | 439000.0 / 0.147 / 1.11 | 0.00436 / 0.165 / 1.2 | 0.00443 / 0.199 / 1.25 | 0.00332 / 0.187 / 1.3 | 0.00316 / 0.185 / 1.31 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ### sky130_fd_pr__pfet_01v8_hvt: sized agidl (1e-9)
 
@@ -308,7 +308,7 @@ agidl with its L, W and L W terms at the finger's leff and weff (the card's binu
 | 0.35 | 1.85 | 1.46 | 1.28 | 1.11 | 1.07 |
 | 0.50 | 1 | 0.941 | 0.913 | 0.803 | 0.778 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ## Drive
 
@@ -323,7 +323,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 126 | 147 | 161 | 174 | 188 |
 | 0.50 | 91.8 | 109 | 119 | 131 | 142 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 25 C, |Vgs| = |Vds| = 1.80 V, on-current per finger (uA)
 
@@ -336,7 +336,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 27.3 | 30.6 | 32.8 | 34.6 | 35.1 |
 | 0.50 | 18.8 | 21.5 | 23.5 | 24.8 | 25.1 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8, tt 25 C, |Vgs| = |Vds| = 0.30 V, per finger (pA)
 
@@ -349,7 +349,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 178 | 176 | 177 | 170 | 166 |
 | 0.50 | 122 | 119 | 118 | 125 | 133 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt, tt 25 C, |Vgs| = |Vds| = 0.30 V, per finger (pA)
 
@@ -362,7 +362,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 0.0921 | 0.0602 | 0.0494 | 0.0422 | 0.0408 |
 | 0.50 | 0.0329 | 0.0238 | 0.021 | 0.0172 | 0.0164 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt.
 
 ## Bin edges
 
@@ -401,7 +401,7 @@ Each row takes the two fingers 2 nm either side of a shared bound, one in each b
 | sky130_fd_pr__pfet_01v8_hvt | L 0.25 | W 0.60 | 39 / 38 | +0% | +0% | -1% | +0% | +0% |
 | sky130_fd_pr__pfet_01v8_hvt | L 0.50 | W 0.60 | 38 / 37 | +1% | +0% | +1% | +0% | -0% |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt; ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt; ss: libs.tech/combined/sky130.lib.spice section ss.
 
 ## The kit's other ngspice library
 
@@ -414,7 +414,7 @@ $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice loads the kit's original bi
 | sky130_fd_pr__pfet_01v8_hvt W 0.59 L 0.15 | 29 | 9.88 | 11.7 | 25 | 29 |
 | sky130_fd_pr__pfet_01v8_hvt W 0.59 L 0.25 | 0.3 | 0.191 | 0.232 | 0.249 | 0.296 |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt; ref: libs.tech/ngspice/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt; ref: libs.tech/ngspice/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__nfet_01v8 in the other library, tt 25 C, |Vds| 1.80 V, Vgs 0: off-current (GIDL) per finger (pA)
 
@@ -427,7 +427,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 0.0654 (0) | 0.0558 (0) | 0.0589 (0) | 0.0724 (0) | 0.0811 (0) |
 | 0.50 | 0.0962 (0) | 0.0573 (0) | 0.056 (0) | 0.0728 (0) | 0.0814 (0) |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ref: libs.tech/ngspice/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ref: libs.tech/ngspice/sky130.lib.spice section tt.
 
 ### sky130_fd_pr__pfet_01v8_hvt in the other library, tt 25 C, |Vds| 1.80 V, Vgs 0: off-current (GIDL) per finger (pA)
 
@@ -440,7 +440,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | 0.35 | 1.14 (1.13) | 0.366 (0.366) | 0.188 (0.188) | 0.202 (0.201) | 0.205 (0.205) |
 | 0.50 | 0.615 (0.615) | 0.686 (0.686) | 0.736 (0.735) | 0.789 (0.789) | 0.803 (0.802) |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session ref: libs.tech/ngspice/sky130.lib.spice section tt.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session ref: libs.tech/ngspice/sky130.lib.spice section tt.
 
 ## Findings
 
@@ -450,7 +450,7 @@ Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirt
 | off, tt 100 C | L 0.18 (1.46 pA) | L 0.50 (5.1 pA) | L 0.50 (4.68 pA) | L 0.50 (5.07 pA) | L 0.50 (5.46 pA) |
 | off, ss 100 C | L 0.18 (1.08 pA) | L 0.15 (1.83 pA) | L 0.50 (2.94 pA) | L 0.50 (3.21 pA) | L 0.50 (3.48 pA) |
 
-Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit 73b0bdb, tree dirty (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt; ss: libs.tech/combined/sky130.lib.spice section ss.
+Run devmap: `tclsh sizing/devmap.tcl` (`make devmap`), commit db19fbc, tree clean (git status --short); session tt: libs.tech/combined/sky130.lib.spice section tt; ss: libs.tech/combined/sky130.lib.spice section ss.
 
 For the 0.42 um nfet finger the off-current is least at L 0.18 um at all three corners of the map: at tt 25 C 0.0307 (L 0.15), 0.00334 (L 0.18), 0.0211 (L 0.20), 0.214 (L 0.25), 0.166 (L 0.35), 0.0962 (L 0.50) pA, so the current at L 0.18 um is 9x below L 0.15 um and 6x below L 0.20 um. At tt 100 C the same finger gives 4.09 (L 0.15), 1.46 (L 0.18), 3.02 (L 0.20), 12.9 (L 0.25), 9.97 (L 0.35), 6.32 (L 0.50) pA. The minimum is not general: for W 0.55, 0.60 and 0.65 um the least tt 25 C off-current lies at L 0.50 um and the current peaks near L 0.20 to 0.25 um (W 0.55: 0.0748 (L 0.15), 0.24 (L 0.18), 0.295 (L 0.20), 0.269 (L 0.25), 0.128 (L 0.35), 0.056 (L 0.50) pA). No bin bound makes it: the bound at L 0.18 um moves the tt 25 C off-current by at most 6 %, so the dip is smooth in L (the model's reverse short-channel effect). The off-current also changes steeply with W (at L 0.18 um, 0.00334 pA at W 0.42, 0.0577 pA at W 0.50, 0.24 pA at W 0.55, 0.141 pA at W 0.60, 0.0875 pA at W 0.65).
 
