@@ -201,3 +201,15 @@ letter of the same scale that fits them.
      - O
      - Each Magic rule removes its target first and fails when Magic's log holds an error.
      - ``tests/unit/make_rules.test`` (fails with the rule as it was).
+   * - Found in sizing step 5: the schematic netlists draw each device as one finger of its
+       total W, so ngspice bins it by the total (nfet 0.84, pfet 1.18 um) while the drawn
+       fingers (0.42, 0.59 um) fall in other model bins
+     - L
+     - Open. At tt, inputs at 0.1 and 0.9 VDD, the recovery-tested lowest supply is 0.60 V on
+       the schematics of sulk_xxn2_1 and sulk_ha_1 and 0.98 V on their extracted netlists
+       (sulk_xxn2_1 1.11 V at ss, extracted); sulk_inv_st_1 0.54 V against 0.50 V. The walk and
+       the recovery test decide every one of these, the DC points lie at 0.08 to 0.19 V. Step 5
+       simulates each device as its two fingers. A schematic written with W a finger and m = 2
+       passes signoff's LVS (tried on sulk_inv_st_1). ``plan:sizing:finger_bins``.
+     - ``tclsh sizing/vmin.tcl CELL -corner tt`` on each schematic, and with ``-netlist`` on
+       signoff's extracted netlists, at commit db19fbc.
