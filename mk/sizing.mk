@@ -39,3 +39,22 @@ devmap:
 devmap-views:
 	@test -f build/devmap/devices.md || { echo "devmap-views: no build/devmap/devices.md (make devmap first)" >&2; exit 1; }
 	cp build/devmap/devices.md sizing/devices.md
+
+# sizing step 5 of the small cells, each in its own ngspice session; the half adder takes
+# sulk_xxn2_1's core, so it waits for that cell, and the other two run side by side
+STEP5_CELLS := sulk_xxn2_1 sulk_inv_st_1 sulk_ha_1
+STEP5_OUT := $(STEP5_CELLS:%=build/sizing/step5/%/results.csv)
+STEP5_SRC := sizing/step5.tcl sizing/size.tcl sizing/vmin.tcl sizing/measure.tcl sizing/devmap_read.tcl \
+             sizing/limits.tcl tech/spice_options.spice mk/sizing.mk
+
+.PHONY: step5
+
+step5:
+	$(MAKE) -j3 $(STEP5_OUT)
+
+$(foreach c,$(STEP5_CELLS),$(eval build/sizing/step5/$(c)/results.csv: build/cdl/$(c).cdl cells/$(c)/cell.tcl))
+build/sizing/step5/sulk_ha_1/results.csv: build/sizing/step5/sulk_xxn2_1/results.csv
+
+build/sizing/step5/%/results.csv: $(STEP5_SRC)
+	@mkdir -p build/sizing/step5
+	tclsh sizing/size.tcl -step5 $* > build/sizing/step5/$*.log 2>&1 || { tail -20 build/sizing/step5/$*.log; exit 1; }

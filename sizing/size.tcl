@@ -6,6 +6,11 @@ source [file join $here measure.tcl]
 source [file join $here search.tcl]
 source [file join $here modules.tcl]
 
+if {[lindex $argv 0] eq "-step5"} {
+    source [file join $here step5.tcl]
+    exit [step5::main [lrange $argv 1 end]]
+}
+
 set FLOOR_N [search::um $search::FLOOR_N]
 set FLOOR_P [search::um $search::FLOOR_P]
 
@@ -244,6 +249,31 @@ Each part below names the command that made it.\n"
     } else {
         puts "size.tcl: no $modules::MODULE1_FROM part, so the cells outside the studies are left out"
     }
+    # step 5 of the small cells, where its parts exist
+    source [file join $here step5.tcl]
+    set parts [dict create]
+    set s5 {}
+    foreach c [dict keys $step5::CELLS] {
+        set dir [file join $out step5 $c]
+        set have [lmap f {sizes.tcl report.md} {file exists [file join $dir $f]}]
+        if {$have eq "0 0"} continue
+        if {$have ne "1 1"} {die "step 5 of $c: $dir holds only one of sizes.tcl and report.md"}
+        dict set parts $c [readf [file join $dir sizes.tcl]]
+        lappend s5 $c [readf [file join $dir report.md]]
+    }
+    if {[dict size $parts]} {
+        if {[catch {step5::fold_sizes $siz $parts} siz]} {die $siz}
+        set ans "\n## Answers of step 5 (copied from each cell's part below)\n"
+        set body "\n## Step 5 of the small cells\n"
+        foreach {c r} $s5 {
+            if {[catch {step5::answers_of $r $c} a]} {die $a}
+            append ans "\n### $c\n\n" $a
+            append body "\n" [regsub -all -line {^(#+) } [regsub {^<!--[^\n]*-->\n} $r {}] {##\1 }]
+        }
+        set at [string first "\n## Sizing study: " $rep]
+        if {$at < 0} {set at [string length $rep]}
+        set rep "[string range $rep 0 [expr {$at - 1}]]$ans[string range $rep $at end]$body"
+    }
     writef [file join $out report.md] $rep
     writef [file join $out sizes.tcl] $siz
     writef [file join $out results.csv] $csv
@@ -251,7 +281,7 @@ Each part below names the command that made it.\n"
     exit 0
 }
 
-set usage "usage: tclsh sizing/size.tcl ADDER ?-netlist FILE? ?-quick|-accuracy? | -merge ADDER ... | -cells ADDER ..."
+set usage "usage: tclsh sizing/size.tcl ADDER ?-netlist FILE? ?-quick|-accuracy? | -merge ADDER ... | -cells ADDER ... | -step5 CELL"
 # -accuracy: the base widths under the study's transient settings and under tmax 10 ps
 # -quick: a smoke run of the driver (r = 0.9 .. 1.5, scales 1.0 1.2), never a study
 set cmdline "tclsh sizing/size.tcl [join $argv { }]"

@@ -91,10 +91,13 @@ the 10 mV grid.
 tclsh sizing/vmin.tcl sulk_xxn2_1                       # schematic CDL, tt, inputs at 0.1 and 0.9 VDD
 tclsh sizing/vmin.tcl sulk_xxn2_1 -corner ss -rails     # ss, inputs at 0 and VDD
 tclsh sizing/vmin.tcl sulk_xxn2_1 -netlist FILE         # any subcircuit with the cell's ports
-tclsh sizing/vmin.tcl sulk_xxn2_1 -walk-runs 60         # a longer walk search than the five runs
+tclsh sizing/vmin.tcl sulk_xxn2_1 -walk-runs 60         # more steps up before the bisection
 ```
 
-It prints `vmin_dc_v`, `vmin_tran_v`, `vmin_rec_v` and `vmin_v` as `name = number` lines and a
+The XOR core's walk fails far above its DC figure (0.19 against 0.60 V for sulk_xxn2_1's
+schematic at tt), because every transition that flips X overturns the core's feedback, so the
+walk search goes on by bisection after its five steps up. It prints `vmin_dc_v`, `vmin_tran_v`,
+`vmin_rec_v` and `vmin_v` as `name = number` lines and a
 `run:` line with the folder, the seconds and the run counts. A search that runs out prints no
 figure for itself or anything after it and exits 1. The run folder is build/vmin/CELL_CORNER_1090
 (or `_rails`, and `_NETLIST` for a given netlist) unless `-run DIR` names one; it holds the deck,
@@ -110,7 +113,7 @@ model library's subcircuits. Corners are tt at 25 C and ss at 100 C. Every sampl
 | search | runs | bound |
 |---|---|---|
 | DC | operating point of every vector, bisection between 1.80 V (must pass) and 0 V | 12 runs |
-| walk | every ordered transition at 10 us a vector, 1 ns ramps, each output sampled 10 ns before the next edge; from the DC figure, down while it passes or up until it passes | 5 transients (`-walk-runs`) |
+| walk | every ordered transition at 10 us a vector, 1 ns ramps, each output sampled 10 ns before the next edge; from the DC figure, down while it passes or up until it passes, then a bisection up to 1.80 V | 5 steps (`-walk-runs`), then 10 more runs |
 | recovery | for every vector, inputs static, each bistable node started at its wrong rail, outputs sampled at 10 us; from the walk figure, up 10 mV until every vector recovers | 180 steps, never above 1.80 V |
 
 The bistable nodes are a table in vmin.tcl: xo and xn for the cells with the XOR core, Y for
