@@ -9,7 +9,8 @@ namespace eval core {}
 # B reaches Q's gates on one poly bar from P, and A runs on li1 from P to a pad in Q. P holds xn in
 # its nfet row and xo in its pfet row, Q and F the other way round, so xn and xo change rows on met1.
 # wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z = !xo). Sets core::y_lo,
-# y_a, y_hi (channel heights) and core::grid(PIN), the track x of each pin.
+# y_a, y_hi (channel heights), core::bjog (x of B's step) and core::grid(PIN), the track x of
+# each pin.
 # {wn wp gl}: finger widths and the gate lengths (tpl::begin's gl) of the core in cell from column
 # p0, a length a role: pass, stack under B, stack under A, feedback, inverters
 proc core::sizes {cell p0 nf} {
@@ -30,7 +31,7 @@ proc core::sizes {cell p0 nf} {
 proc core::e {i side} { variable P0; return [tpl::gedge [expr {$P0 + $i}] $side] }
 
 proc core::draw {p0 wn wp nf} {
-    variable y_lo; variable y_a; variable y_hi; variable grid; variable P0
+    variable y_lo; variable y_a; variable y_hi; variable grid; variable P0; variable bjog
     set P0 $p0
     for {set i 0} {$i <= $nf + 9} {incr i} { set c($i) [tpl::col [expr {$p0 + $i}]]; set g($i) [tpl::gate [expr {$p0 + $i}]] }
 
@@ -48,8 +49,11 @@ proc core::draw {p0 wn wp nf} {
     set gp [expr {$pbot - 0.13}]
 
     # pads clear of the diffusion (0.19 from ndiff, 0.235 from pdiff)
-    set y_lo [expr {max(0.98, $nhi + 0.335)}]
-    set y_a  1.40
+    set y_lo [expr {max(0.98, $ntop + 0.275)}]
+    # A's strip in P clears B's below it; in Q it runs between the n1 and p1 bars
+    set y_a [expr {max(1.40, $y_lo + 0.42)}]
+    set y_aq [expr {max(1.40, $nhi + 0.595)}]
+    if {$y_aq > $plo - 0.595 + 1e-9} { error "core::draw: no room for A's strip in Q" }
     set y_hi [expr {min(1.575, $pbot - 0.235 - 0.085)}]
     # met1 wires on the tracks at 0.85 and 1.53
     set y_xn [expr {$nhi + 0.17 + 0.085}]
@@ -64,7 +68,7 @@ proc core::draw {p0 wn wp nf} {
     tpl::pcon $xb $y_lo v
     tpl::poly_h $y_a [e 0 -1] [e 1 1]
     tpl::pcon $g(1) $y_a v
-    tpl::pcon $c(8) $y_a h
+    tpl::pcon $c(8) $y_aq h
     # split gates of the feedback pair: nfet parts xn, pfet parts xo
     foreach i {10 11} {
         tpl::gate_v [expr {$p0 + $i}] $gn [expr {$y_lo + 0.135}]
@@ -79,17 +83,20 @@ proc core::draw {p0 wn wp nf} {
         tpl::pcon $c(16) $y_lo h
     }
 
-    # B: column 1, stepped left under the A pad, and a strip to its pad
+    # B: column 1, stepped left round the A pad, and a strip to its pad
+    set bjog [list [expr {$c(1) - 0.195}] [expr {$c(1) - 0.025}]]
+    lassign $bjog j1 j2
     tpl::rect locali [expr {$c(1) - 0.085}] $nlo [expr {$c(1) + 0.085}] [expr {$y_lo + 0.085}]
-    tpl::rect locali [expr {$c(1) - 0.195}] [expr {$y_lo - 0.085}] [expr {$c(1) - 0.025}] [expr {$y_a + 0.505}]
-    tpl::rect locali [expr {$c(1) - 0.195}] [expr {$y_a + 0.335}] [expr {$c(1) + 0.085}] [expr {$y_a + 0.505}]
+    tpl::rect locali $j1 [expr {$y_lo - 0.085}] $j2 [expr {$y_a + 0.505}]
+    tpl::rect locali $j1 [expr {$y_a + 0.335}] [expr {$c(1) + 0.085}] [expr {$y_a + 0.505}]
     tpl::rect locali [expr {$c(1) - 0.085}] [expr {$y_a + 0.335}] [expr {$c(1) + 0.085}] $phi
-    tpl::li_h $y_lo $c(1) $xb
+    tpl::li_h $y_lo $j1 $xb
     # A: column 3, stepped right round the B pad, and one strip from the P pad to the Q pad
     tpl::rect locali [expr {$c(3) - 0.085}] $nlo [expr {$c(3) + 0.205}] $nhi
-    tpl::rect locali [expr {$c(3) + 0.035}] [expr {$nhi - 0.17}] [expr {$c(3) + 0.205}] [expr {$y_a + 0.085}]
+    tpl::rect locali [expr {$c(3) + 0.035}] [expr {$nhi - 0.17}] [expr {$c(3) + 0.205}] [expr {max($y_a, $y_aq) + 0.085}]
     tpl::rect locali [expr {$c(3) - 0.085}] [expr {$y_a - 0.085}] [expr {$c(3) + 0.085}] $phi
-    tpl::li_h $y_a [expr {$g(1) - 0.085}] [expr {$c(8) + 0.165}]
+    tpl::li_h $y_a [expr {$g(1) - 0.085}] $c(3)
+    tpl::li_h $y_aq [expr {$c(3) + 0.035}] [expr {$c(8) + 0.165}]
 
     # Q: n1 and p1 on bars just inside the rows
     set q [lmap i {5 7 9} { expr {$p0 + $i} }]
@@ -118,8 +125,11 @@ proc core::draw {p0 wn wp nf} {
     }
     # inputs: A on a bar over the track points either side of its column, B on its step
     set grid(A) [expr {0.23 + 0.46 * floor(($c(3) - 0.23) / 0.46 + 1e-9)}]
-    tpl::li_h 1.53 [expr {$grid(A) - 0.085}] [expr {$grid(A) + 0.545}]
-    set grid(B) [tpl::reach [expr {$c(1) - 0.11}] 1.105 1.615 -1]
+    set left [expr {$grid(A) - 0.085}]
+    # a bar closer to the A pad than li1 spacing joins it
+    if {$left - ($g(1) + 0.085) < 0.17 - 1e-9} { set left [expr {$g(1) - 0.085}] }
+    tpl::li_h 1.53 $left [expr {$grid(A) + 0.545}]
+    set grid(B) [tpl::reach [expr {($j1 + $j2) / 2.0}] 1.105 1.615 -1]
 
     # xn: over P's nfets, up in the gap to a wire to the pad at 12; over Q's and F's pfets from 6 to 11
     set xg [expr {$c(4) + 0.38}]

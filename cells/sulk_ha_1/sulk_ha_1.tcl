@@ -30,7 +30,7 @@ set ntop [expr {$tpl::NBOT + $wn}]
 set pbot [expr {$tpl::PTOP - $wp}]
 lassign [tpl::stub n $wn] nlo nhi
 lassign [tpl::stub p $wp] plo phi
-set y_b 1.24
+set y_b [expr {max(1.24, $nhi + 0.595)}]
 
 # poly: nd gates with a pad at 2; B gates with a pad at 4; A gates on the core's A bar
 foreach i {0 1 3 4 5 6} { tpl::gate_v $i [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
@@ -56,7 +56,7 @@ tpl::rect metal1 [expr {$c(2) - 0.07}] [expr {$tpl::JN - 0.07}] $c(6) [expr {$tp
 tpl::rect metal1 [expr {$c(2) - 0.07}] $tpl::JN [expr {$c(2) + 0.07}] $y_nd
 tpl::jumper $y_nd [list $c(2)]
 # B: from the core's B column to the NAND's pad
-tpl::li_h $y_b [expr {$c(4) - 0.165}] [expr {[tpl::col [expr {$p0 + 1}]] - 0.025}]
+tpl::li_h $y_b [expr {$c(4) - 0.165}] [lindex $core::bjog 1]
 
 # ports in the kit's order: A B VGND VNB VPB VPWR COUT SUM
 tpl::pin A 1 $core::grid(A) 1.53 input
