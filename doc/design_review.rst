@@ -109,17 +109,24 @@ letter of the same scale that fits them.
        cell. Figures in Layout, sites and met1 track blockage.
    * - DR-14, the shared XOR core holds a wrong output at low supply
      - L
-     - Open: the lowest-supply definition adds a recovery test, and step 5 of the sizing study
-       sizes the core's feedback devices against its pass devices for it.
-       ``plan:sizing:recovery`` (issue "Sizing step 5") and ``plan:bench:vmin``.
-     - None yet.
+     - ``sizing/vmin.tcl`` finds the lowest supply as the largest of DC, the walk and the
+       recovery test. Step 5 sized the core with it, a length a role: sulk_xxn2_1's
+       recovery-tested lowest supply went from 0.97 to 0.54 V at tt and from 1.05 to 0.39 V at
+       ss (each device as its two fingers), against 0.48 and 0.46 V for xor2_1 and xnor2_1 at
+       tt. Open: the bench and the stated values (``plan:bench:vmin``), the rest of
+       ``plan:sizing:recovery``.
+     - ``tests/unit/vmin.test``, ``tests/post/vmin.test`` (a core that holds fails),
+       ``tests/post/vmin_repeat.test``; Sizing study, step 5 of the small cells.
    * - DR-15, sleep leakage is above the kit's, most at 100 C
      - O
-     - Open: step 5 of the sizing study searches L and bin-interior finger widths, judged at
-       100 C with 25 C beside, the inputs' power counted, the kit's cells from their own
-       schematics in the same session. ``plan:sizing:length_leakage_vmin`` (issue "Sizing step
-       5"), ``plan:rows:beat_kit`` and ``plan:bench:leakage_inputs``.
-     - None yet.
+     - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted, the
+       kit's cells from their CDL in the same session. At tt 100 C sulk_xxn2_1, sulk_ha_1 and
+       sulk_inv_st_1 now leak 30.2, 44.5 and 19.4 pA against 131, 78.3 and 24.3 pA for their
+       kit cells; at 25 C they leak 2.0, 2.0 and 3.2 times as much. Open for the adders and at
+       25 C: ``plan:sizing:length_leakage_vmin``, ``plan:sizing:adders_step5``,
+       ``plan:rows:beat_kit``, ``plan:bench:leakage_inputs``.
+     - Sizing study, step 5 of the small cells; ``tests/post/step5_repeat.test`` repeats
+       sulk_inv_st_1's figure within 2 % at gmin 1e-17 and 1e-19.
    * - DR-16, ``make`` built only the CDL
      - O
      - ``.DEFAULT_GOAL := all`` in the Makefile, because the included ``mk/cdl.mk`` names the
@@ -137,11 +144,10 @@ letter of the same scale that fits them.
        The deck's PDP equals its printed delay times its printed power within 1e-9.
    * - DR-18, step 5's rule could never be met and its fallback was undefined
      - L
-     - Open: an order stated before any run (PDP and delay no worse than the kit's, then the
-       least recovery-tested supply, then the least leakage at 100 C), the ratio range and the
-       XOR/XNOR criterion recorded, the front of leakage against supply drawn.
-       ``plan:sizing:rule`` (issue "Sizing step 5").
-     - None yet.
+     - Each step-5 report states the order before its first run, records the P/N ratio and the
+       XOR/XNOR criterion at the chosen point and lists the front. No point of sulk_inv_st_1
+       meets inv_1's PDP and delay, so its rule ran over every point (``plan:sizing:rule``).
+     - ``tests/unit/step5.test`` (the rule, the front, the bin test).
    * - DR-19, the gmin floor failed the leakage test once lengths grew
      - L
      - One floor of 1e-17 in ``signoff/sulk.toml`` and ``tech/spice_options.spice``; the

@@ -55,8 +55,9 @@ proc core::draw {p0 wn wp nf} {
     set y_aq [expr {max(1.40, $nhi + 0.595)}]
     if {$y_aq > $plo - 0.595 + 1e-9} { error "core::draw: no room for A's strip in Q" }
     set y_hi [expr {min(1.575, $pbot - 0.235 - 0.085)}]
-    # met1 wires on the tracks at 0.85 and 1.53
+    # met1 wires on the tracks at 0.85 and 1.53; xn's mcons 0.17 clear of the rows' li1
     set y_xn [expr {$nhi + 0.17 + 0.085}]
+    set y_xw 0.85
     set y_xo 1.53
 
     # poly
@@ -135,8 +136,8 @@ proc core::draw {p0 wn wp nf} {
     set xg [expr {$c(4) + 0.38}]
     tpl::jumper $tpl::JN [list $c(0) $c(2) $c(4)]
     tpl::rect metal1 $c(4) [expr {$tpl::JN - 0.07}] [expr {$xg + 0.07}] [expr {$tpl::JN + 0.07}]
-    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$tpl::JN - 0.07}] [expr {$xg + 0.07}] [expr {$y_xn + 0.07}]
-    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$y_xn - 0.07}] $c(12) [expr {$y_xn + 0.07}]
+    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$tpl::JN - 0.07}] [expr {$xg + 0.07}] [expr {$y_xw + 0.07}]
+    tpl::rect metal1 [expr {$xg - 0.07}] [expr {$y_xw - 0.07}] $c(12) [expr {$y_xw + 0.07}]
     tpl::jumper $y_xn [list $c(12)]
     tpl::jumper $tpl::JP [list $c(6) $c(11)]
     # xo: over P's pfets, down in the gap to a wire to the high pad at 10; over Q's nfets to 11,

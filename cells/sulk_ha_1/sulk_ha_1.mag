@@ -3,259 +3,259 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1173 -1206 3389 1757
+rect -1174 -1206 3422 1757
 << nwell >>
 rect -38 261 2338 582
 << pwell >>
 rect 0 0 2300 200
 << scnmos >>
-rect 87 54 117 138
-rect 179 54 209 138
-rect 383 54 413 138
-rect 475 54 505 138
-rect 567 54 597 138
-rect 659 54 689 138
-rect 863 54 893 138
-rect 955 54 985 138
-rect 1047 54 1077 138
-rect 1139 54 1169 138
-rect 1343 54 1373 138
-rect 1435 54 1465 138
-rect 1527 54 1557 138
-rect 1619 54 1649 138
-rect 1823 54 1853 138
-rect 1915 54 1945 138
-rect 2007 54 2037 138
-rect 2099 54 2129 138
+rect 86 54 118 150
+rect 178 54 210 150
+rect 382 54 414 150
+rect 474 54 506 150
+rect 566 54 598 150
+rect 658 54 690 150
+rect 860 54 900 150
+rect 956 54 996 150
+rect 1052 54 1092 150
+rect 1148 54 1188 150
+rect 1358 54 1390 150
+rect 1450 54 1482 150
+rect 1542 54 1574 150
+rect 1634 54 1666 150
+rect 1842 54 1874 150
+rect 1942 54 1974 150
+rect 2038 54 2070 150
+rect 2130 54 2162 150
 << scpmoshvt >>
-rect 87 379 117 497
-rect 179 379 209 497
-rect 383 379 413 497
-rect 475 379 505 497
-rect 567 379 597 497
-rect 659 379 689 497
-rect 863 379 893 497
-rect 955 379 985 497
-rect 1047 379 1077 497
-rect 1139 379 1169 497
-rect 1343 379 1373 497
-rect 1435 379 1465 497
-rect 1527 379 1557 497
-rect 1619 379 1649 497
-rect 1823 379 1853 497
-rect 1915 379 1945 497
-rect 2007 379 2037 497
-rect 2099 379 2129 497
+rect 86 379 118 497
+rect 178 379 210 497
+rect 382 379 414 497
+rect 474 379 506 497
+rect 566 379 598 497
+rect 658 379 690 497
+rect 864 379 896 497
+rect 960 379 992 497
+rect 1056 379 1088 497
+rect 1152 379 1184 497
+rect 1358 379 1390 497
+rect 1450 379 1482 497
+rect 1542 379 1574 497
+rect 1634 379 1666 497
+rect 1836 379 1880 497
+rect 1936 379 1980 497
+rect 2038 379 2070 497
+rect 2130 379 2162 497
 << ndiff >>
-rect 27 113 87 138
-rect 27 79 39 113
-rect 73 79 87 113
-rect 27 54 87 79
-rect 117 113 179 138
-rect 117 79 131 113
-rect 165 79 179 113
-rect 117 54 179 79
-rect 209 113 269 138
-rect 209 79 223 113
-rect 257 79 269 113
-rect 209 54 269 79
-rect 323 113 383 138
-rect 323 79 335 113
-rect 369 79 383 113
-rect 323 54 383 79
-rect 413 113 475 138
-rect 413 79 427 113
-rect 461 79 475 113
-rect 413 54 475 79
-rect 505 113 567 138
-rect 505 79 519 113
-rect 553 79 567 113
-rect 505 54 567 79
-rect 597 113 659 138
-rect 597 79 611 113
-rect 645 79 659 113
-rect 597 54 659 79
-rect 689 113 749 138
-rect 689 79 703 113
-rect 737 79 749 113
-rect 689 54 749 79
-rect 803 113 863 138
-rect 803 79 815 113
-rect 849 79 863 113
-rect 803 54 863 79
-rect 893 113 955 138
-rect 893 79 907 113
-rect 941 79 955 113
-rect 893 54 955 79
-rect 985 113 1047 138
-rect 985 79 999 113
-rect 1033 79 1047 113
-rect 985 54 1047 79
-rect 1077 113 1139 138
-rect 1077 79 1091 113
-rect 1125 79 1139 113
-rect 1077 54 1139 79
-rect 1169 113 1229 138
-rect 1169 79 1183 113
-rect 1217 79 1229 113
-rect 1169 54 1229 79
-rect 1283 113 1343 138
-rect 1283 79 1295 113
-rect 1329 79 1343 113
-rect 1283 54 1343 79
-rect 1373 113 1435 138
-rect 1373 79 1387 113
-rect 1421 79 1435 113
-rect 1373 54 1435 79
-rect 1465 113 1527 138
-rect 1465 79 1479 113
-rect 1513 79 1527 113
-rect 1465 54 1527 79
-rect 1557 113 1619 138
-rect 1557 79 1571 113
-rect 1605 79 1619 113
-rect 1557 54 1619 79
-rect 1649 113 1709 138
-rect 1649 79 1663 113
-rect 1697 79 1709 113
-rect 1649 54 1709 79
-rect 1763 113 1823 138
-rect 1763 79 1775 113
-rect 1809 79 1823 113
-rect 1763 54 1823 79
-rect 1853 113 1915 138
-rect 1853 79 1867 113
-rect 1901 79 1915 113
-rect 1853 54 1915 79
-rect 1945 113 2007 138
-rect 1945 79 1959 113
-rect 1993 79 2007 113
-rect 1945 54 2007 79
-rect 2037 113 2099 138
-rect 2037 79 2051 113
-rect 2085 79 2099 113
-rect 2037 54 2099 79
-rect 2129 113 2189 138
-rect 2129 79 2143 113
-rect 2177 79 2189 113
-rect 2129 54 2189 79
+rect 27 119 86 150
+rect 27 85 39 119
+rect 73 85 86 119
+rect 27 54 86 85
+rect 118 119 178 150
+rect 118 85 131 119
+rect 165 85 178 119
+rect 118 54 178 85
+rect 210 119 269 150
+rect 210 85 223 119
+rect 257 85 269 119
+rect 210 54 269 85
+rect 323 119 382 150
+rect 323 85 335 119
+rect 369 85 382 119
+rect 323 54 382 85
+rect 414 119 474 150
+rect 414 85 427 119
+rect 461 85 474 119
+rect 414 54 474 85
+rect 506 119 566 150
+rect 506 85 519 119
+rect 553 85 566 119
+rect 506 54 566 85
+rect 598 119 658 150
+rect 598 85 611 119
+rect 645 85 658 119
+rect 598 54 658 85
+rect 690 119 749 150
+rect 690 85 703 119
+rect 737 85 749 119
+rect 690 54 749 85
+rect 803 119 860 150
+rect 803 85 815 119
+rect 849 85 860 119
+rect 803 54 860 85
+rect 900 119 956 150
+rect 900 85 911 119
+rect 945 85 956 119
+rect 900 54 956 85
+rect 996 119 1052 150
+rect 996 85 1007 119
+rect 1041 85 1052 119
+rect 996 54 1052 85
+rect 1092 119 1148 150
+rect 1092 85 1103 119
+rect 1137 85 1148 119
+rect 1092 54 1148 85
+rect 1188 119 1245 150
+rect 1188 85 1199 119
+rect 1233 85 1245 119
+rect 1188 54 1245 85
+rect 1299 119 1358 150
+rect 1299 85 1311 119
+rect 1345 85 1358 119
+rect 1299 54 1358 85
+rect 1390 119 1450 150
+rect 1390 85 1403 119
+rect 1437 85 1450 119
+rect 1390 54 1450 85
+rect 1482 119 1542 150
+rect 1482 85 1495 119
+rect 1529 85 1542 119
+rect 1482 54 1542 85
+rect 1574 119 1634 150
+rect 1574 85 1587 119
+rect 1621 85 1634 119
+rect 1574 54 1634 85
+rect 1666 119 1725 150
+rect 1666 85 1679 119
+rect 1713 85 1725 119
+rect 1666 54 1725 85
+rect 1779 119 1842 150
+rect 1779 85 1791 119
+rect 1825 85 1842 119
+rect 1779 54 1842 85
+rect 1874 119 1942 150
+rect 1874 85 1891 119
+rect 1925 85 1942 119
+rect 1874 54 1942 85
+rect 1974 119 2038 150
+rect 1974 85 1991 119
+rect 2025 85 2038 119
+rect 1974 54 2038 85
+rect 2070 119 2130 150
+rect 2070 85 2083 119
+rect 2117 85 2130 119
+rect 2070 54 2130 85
+rect 2162 119 2221 150
+rect 2162 85 2175 119
+rect 2209 85 2221 119
+rect 2162 54 2221 85
 << pdiff >>
-rect 27 455 87 497
+rect 27 455 86 497
 rect 27 421 39 455
-rect 73 421 87 455
-rect 27 379 87 421
-rect 117 455 179 497
-rect 117 421 131 455
-rect 165 421 179 455
-rect 117 379 179 421
-rect 209 455 269 497
-rect 209 421 223 455
+rect 73 421 86 455
+rect 27 379 86 421
+rect 118 455 178 497
+rect 118 421 131 455
+rect 165 421 178 455
+rect 118 379 178 421
+rect 210 455 269 497
+rect 210 421 223 455
 rect 257 421 269 455
-rect 209 379 269 421
-rect 323 455 383 497
+rect 210 379 269 421
+rect 323 455 382 497
 rect 323 421 335 455
-rect 369 421 383 455
-rect 323 379 383 421
-rect 413 455 475 497
-rect 413 421 427 455
-rect 461 421 475 455
-rect 413 379 475 421
-rect 505 455 567 497
-rect 505 421 519 455
-rect 553 421 567 455
-rect 505 379 567 421
-rect 597 455 659 497
-rect 597 421 611 455
-rect 645 421 659 455
-rect 597 379 659 421
-rect 689 455 749 497
-rect 689 421 703 455
+rect 369 421 382 455
+rect 323 379 382 421
+rect 414 455 474 497
+rect 414 421 427 455
+rect 461 421 474 455
+rect 414 379 474 421
+rect 506 455 566 497
+rect 506 421 519 455
+rect 553 421 566 455
+rect 506 379 566 421
+rect 598 455 658 497
+rect 598 421 611 455
+rect 645 421 658 455
+rect 598 379 658 421
+rect 690 455 749 497
+rect 690 421 703 455
 rect 737 421 749 455
-rect 689 379 749 421
-rect 803 455 863 497
+rect 690 379 749 421
+rect 803 455 864 497
 rect 803 421 815 455
-rect 849 421 863 455
-rect 803 379 863 421
-rect 893 455 955 497
-rect 893 421 907 455
-rect 941 421 955 455
-rect 893 379 955 421
-rect 985 455 1047 497
-rect 985 421 999 455
-rect 1033 421 1047 455
-rect 985 379 1047 421
-rect 1077 455 1139 497
-rect 1077 421 1091 455
-rect 1125 421 1139 455
-rect 1077 379 1139 421
-rect 1169 455 1229 497
-rect 1169 421 1183 455
-rect 1217 421 1229 455
-rect 1169 379 1229 421
-rect 1283 455 1343 497
-rect 1283 421 1295 455
-rect 1329 421 1343 455
-rect 1283 379 1343 421
-rect 1373 455 1435 497
-rect 1373 421 1387 455
-rect 1421 421 1435 455
-rect 1373 379 1435 421
-rect 1465 455 1527 497
-rect 1465 421 1479 455
-rect 1513 421 1527 455
-rect 1465 379 1527 421
-rect 1557 455 1619 497
-rect 1557 421 1571 455
-rect 1605 421 1619 455
-rect 1557 379 1619 421
-rect 1649 455 1709 497
-rect 1649 421 1663 455
-rect 1697 421 1709 455
-rect 1649 379 1709 421
-rect 1763 455 1823 497
-rect 1763 421 1775 455
-rect 1809 421 1823 455
-rect 1763 379 1823 421
-rect 1853 455 1915 497
-rect 1853 421 1867 455
-rect 1901 421 1915 455
-rect 1853 379 1915 421
-rect 1945 455 2007 497
-rect 1945 421 1959 455
-rect 1993 421 2007 455
-rect 1945 379 2007 421
-rect 2037 455 2099 497
-rect 2037 421 2051 455
-rect 2085 421 2099 455
-rect 2037 379 2099 421
-rect 2129 455 2189 497
-rect 2129 421 2143 455
-rect 2177 421 2189 455
-rect 2129 379 2189 421
+rect 849 421 864 455
+rect 803 379 864 421
+rect 896 455 960 497
+rect 896 421 911 455
+rect 945 421 960 455
+rect 896 379 960 421
+rect 992 455 1056 497
+rect 992 421 1007 455
+rect 1041 421 1056 455
+rect 992 379 1056 421
+rect 1088 455 1152 497
+rect 1088 421 1103 455
+rect 1137 421 1152 455
+rect 1088 379 1152 421
+rect 1184 455 1245 497
+rect 1184 421 1199 455
+rect 1233 421 1245 455
+rect 1184 379 1245 421
+rect 1299 455 1358 497
+rect 1299 421 1311 455
+rect 1345 421 1358 455
+rect 1299 379 1358 421
+rect 1390 455 1450 497
+rect 1390 421 1403 455
+rect 1437 421 1450 455
+rect 1390 379 1450 421
+rect 1482 455 1542 497
+rect 1482 421 1495 455
+rect 1529 421 1542 455
+rect 1482 379 1542 421
+rect 1574 455 1634 497
+rect 1574 421 1587 455
+rect 1621 421 1634 455
+rect 1574 379 1634 421
+rect 1666 455 1725 497
+rect 1666 421 1679 455
+rect 1713 421 1725 455
+rect 1666 379 1725 421
+rect 1779 455 1836 497
+rect 1779 421 1791 455
+rect 1825 421 1836 455
+rect 1779 379 1836 421
+rect 1880 455 1936 497
+rect 1880 421 1891 455
+rect 1925 421 1936 455
+rect 1880 379 1936 421
+rect 1980 455 2038 497
+rect 1980 421 1991 455
+rect 2025 421 2038 455
+rect 1980 379 2038 421
+rect 2070 455 2130 497
+rect 2070 421 2083 455
+rect 2117 421 2130 455
+rect 2070 379 2130 421
+rect 2162 455 2221 497
+rect 2162 421 2175 455
+rect 2209 421 2221 455
+rect 2162 379 2221 421
 << ndiffc >>
-rect 39 79 73 113
-rect 131 79 165 113
-rect 223 79 257 113
-rect 335 79 369 113
-rect 427 79 461 113
-rect 519 79 553 113
-rect 611 79 645 113
-rect 703 79 737 113
-rect 815 79 849 113
-rect 907 79 941 113
-rect 999 79 1033 113
-rect 1091 79 1125 113
-rect 1183 79 1217 113
-rect 1295 79 1329 113
-rect 1387 79 1421 113
-rect 1479 79 1513 113
-rect 1571 79 1605 113
-rect 1663 79 1697 113
-rect 1775 79 1809 113
-rect 1867 79 1901 113
-rect 1959 79 1993 113
-rect 2051 79 2085 113
-rect 2143 79 2177 113
+rect 39 85 73 119
+rect 131 85 165 119
+rect 223 85 257 119
+rect 335 85 369 119
+rect 427 85 461 119
+rect 519 85 553 119
+rect 611 85 645 119
+rect 703 85 737 119
+rect 815 85 849 119
+rect 911 85 945 119
+rect 1007 85 1041 119
+rect 1103 85 1137 119
+rect 1199 85 1233 119
+rect 1311 85 1345 119
+rect 1403 85 1437 119
+rect 1495 85 1529 119
+rect 1587 85 1621 119
+rect 1679 85 1713 119
+rect 1791 85 1825 119
+rect 1891 85 1925 119
+rect 1991 85 2025 119
+rect 2083 85 2117 119
+rect 2175 85 2209 119
 << pdiffc >>
 rect 39 421 73 455
 rect 131 421 165 455
@@ -266,133 +266,139 @@ rect 519 421 553 455
 rect 611 421 645 455
 rect 703 421 737 455
 rect 815 421 849 455
-rect 907 421 941 455
-rect 999 421 1033 455
-rect 1091 421 1125 455
-rect 1183 421 1217 455
-rect 1295 421 1329 455
-rect 1387 421 1421 455
-rect 1479 421 1513 455
-rect 1571 421 1605 455
-rect 1663 421 1697 455
-rect 1775 421 1809 455
-rect 1867 421 1901 455
-rect 1959 421 1993 455
-rect 2051 421 2085 455
-rect 2143 421 2177 455
+rect 911 421 945 455
+rect 1007 421 1041 455
+rect 1103 421 1137 455
+rect 1199 421 1233 455
+rect 1311 421 1345 455
+rect 1403 421 1437 455
+rect 1495 421 1529 455
+rect 1587 421 1621 455
+rect 1679 421 1713 455
+rect 1791 421 1825 455
+rect 1891 421 1925 455
+rect 1991 421 2025 455
+rect 2083 421 2117 455
+rect 2175 421 2209 455
 << poly >>
-rect 87 497 117 523
-rect 179 497 209 523
-rect 383 497 413 523
-rect 475 497 505 523
-rect 567 497 597 523
-rect 659 497 689 523
-rect 863 497 893 523
-rect 955 497 985 523
-rect 1047 497 1077 523
-rect 1139 497 1169 523
-rect 1343 497 1373 523
-rect 1435 497 1465 523
-rect 1527 497 1557 523
-rect 1619 497 1649 523
-rect 1823 497 1853 523
-rect 1915 497 1945 523
-rect 2007 497 2037 523
-rect 2099 497 2129 523
-rect 87 342 117 379
-rect 179 342 209 379
-rect 87 332 273 342
-rect 87 298 223 332
+rect 86 497 118 523
+rect 178 497 210 523
+rect 382 497 414 523
+rect 474 497 506 523
+rect 566 497 598 523
+rect 658 497 690 523
+rect 864 497 896 523
+rect 960 497 992 523
+rect 1056 497 1088 523
+rect 1152 497 1184 523
+rect 1358 497 1390 523
+rect 1450 497 1482 523
+rect 1542 497 1574 523
+rect 1634 497 1666 523
+rect 1836 497 1880 523
+rect 1936 497 1980 523
+rect 2038 497 2070 523
+rect 2130 497 2162 523
+rect 86 342 118 379
+rect 178 342 210 379
+rect 86 332 273 342
+rect 86 298 223 332
 rect 257 298 273 332
-rect 87 288 273 298
-rect 87 138 117 288
-rect 179 138 209 288
-rect 383 275 413 379
-rect 475 275 505 379
-rect 383 265 505 275
-rect 383 231 427 265
-rect 461 231 505 265
-rect 383 221 505 231
-rect 383 138 413 221
-rect 475 138 505 221
-rect 567 307 597 379
-rect 659 307 689 379
-rect 863 307 893 379
-rect 955 313 985 379
-rect 943 307 997 313
-rect 567 297 997 307
-rect 567 263 953 297
-rect 987 263 997 297
-rect 567 253 997 263
-rect 567 138 597 253
-rect 659 138 689 253
-rect 863 138 893 253
-rect 943 247 997 253
-rect 955 138 985 247
-rect 1047 229 1077 379
-rect 1037 223 1091 229
-rect 1139 223 1169 379
-rect 1343 223 1373 379
-rect 1435 223 1465 379
-rect 1037 213 1465 223
-rect 1037 179 1047 213
-rect 1081 179 1465 213
-rect 1037 169 1465 179
-rect 1037 163 1091 169
-rect 1047 138 1077 163
-rect 1139 138 1169 169
-rect 1343 138 1373 169
-rect 1435 138 1465 169
-rect 1527 307 1557 379
-rect 1619 307 1649 379
-rect 1823 342 1853 379
-rect 1915 342 1945 379
-rect 1527 297 1649 307
-rect 1527 263 1571 297
-rect 1605 263 1649 297
-rect 1759 332 1945 342
-rect 1759 298 1775 332
-rect 1809 298 1945 332
-rect 1759 288 1945 298
-rect 1527 253 1649 263
-rect 1527 138 1557 253
-rect 1619 138 1649 253
-rect 2007 223 2037 379
-rect 2099 223 2129 379
-rect 1823 213 2129 223
-rect 1823 179 1959 213
-rect 1993 179 2129 213
-rect 1823 169 2129 179
-rect 1823 138 1853 169
-rect 1915 138 1945 169
-rect 2007 138 2037 169
-rect 2099 138 2129 169
-rect 87 28 117 54
-rect 179 28 209 54
-rect 383 28 413 54
-rect 475 28 505 54
-rect 567 28 597 54
-rect 659 28 689 54
-rect 863 28 893 54
-rect 955 28 985 54
-rect 1047 28 1077 54
-rect 1139 28 1169 54
-rect 1343 28 1373 54
-rect 1435 28 1465 54
-rect 1527 28 1557 54
-rect 1619 28 1649 54
-rect 1823 28 1853 54
-rect 1915 28 1945 54
-rect 2007 28 2037 54
-rect 2099 28 2129 54
+rect 86 288 273 298
+rect 86 150 118 288
+rect 178 150 210 288
+rect 382 281 414 379
+rect 474 281 506 379
+rect 382 271 506 281
+rect 382 237 427 271
+rect 461 237 506 271
+rect 382 227 506 237
+rect 382 150 414 227
+rect 474 150 506 227
+rect 566 316 598 379
+rect 658 316 690 379
+rect 864 353 896 379
+rect 960 353 992 379
+rect 1056 353 1088 379
+rect 1152 353 1184 379
+rect 860 316 900 353
+rect 956 322 996 353
+rect 949 316 1003 322
+rect 566 306 1003 316
+rect 566 272 959 306
+rect 993 272 1003 306
+rect 566 262 1003 272
+rect 566 150 598 262
+rect 658 150 690 262
+rect 860 150 900 262
+rect 949 256 1003 262
+rect 956 150 996 256
+rect 1052 238 1092 353
+rect 1047 232 1101 238
+rect 1148 232 1188 353
+rect 1358 232 1390 379
+rect 1450 232 1482 379
+rect 1047 222 1482 232
+rect 1047 188 1057 222
+rect 1091 188 1482 222
+rect 1047 178 1482 188
+rect 1047 172 1101 178
+rect 1052 150 1092 172
+rect 1148 150 1188 178
+rect 1358 150 1390 178
+rect 1450 150 1482 178
+rect 1542 307 1574 379
+rect 1634 307 1666 379
+rect 1836 342 1880 379
+rect 1936 342 1980 379
+rect 1542 297 1666 307
+rect 1542 263 1587 297
+rect 1621 263 1666 297
+rect 1775 332 1980 342
+rect 1775 298 1791 332
+rect 1825 298 1980 332
+rect 1775 288 1980 298
+rect 1542 253 1666 263
+rect 1542 150 1574 253
+rect 1634 150 1666 253
+rect 2038 232 2070 379
+rect 2130 232 2162 379
+rect 1836 222 2162 232
+rect 1836 188 1991 222
+rect 2025 188 2162 222
+rect 1836 178 2162 188
+rect 1836 176 1880 178
+rect 1936 176 1980 178
+rect 1842 150 1874 176
+rect 1942 150 1974 176
+rect 2038 150 2070 178
+rect 2130 150 2162 178
+rect 86 28 118 54
+rect 178 28 210 54
+rect 382 28 414 54
+rect 474 28 506 54
+rect 566 28 598 54
+rect 658 28 690 54
+rect 860 28 900 54
+rect 956 28 996 54
+rect 1052 28 1092 54
+rect 1148 28 1188 54
+rect 1358 28 1390 54
+rect 1450 28 1482 54
+rect 1542 28 1574 54
+rect 1634 28 1666 54
+rect 1842 28 1874 54
+rect 1942 28 1974 54
+rect 2038 28 2070 54
+rect 2130 28 2162 54
 << polycont >>
 rect 223 298 257 332
-rect 427 231 461 265
-rect 953 263 987 297
-rect 1047 179 1081 213
-rect 1571 263 1605 297
-rect 1775 298 1809 332
-rect 1959 179 1993 213
+rect 427 237 461 271
+rect 959 272 993 306
+rect 1057 188 1091 222
+rect 1587 263 1621 297
+rect 1791 298 1825 332
+rect 1991 188 2025 222
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -423,9 +429,9 @@ rect 2271 527 2300 561
 rect 39 455 73 527
 rect 39 405 73 421
 rect 131 455 165 471
-rect 39 113 73 129
-rect 39 17 73 79
-rect 131 113 165 421
+rect 39 119 73 135
+rect 39 17 73 85
+rect 131 119 165 421
 rect 223 455 257 527
 rect 223 405 257 421
 rect 335 455 369 471
@@ -440,110 +446,114 @@ rect 703 455 737 471
 rect 703 371 737 421
 rect 815 462 849 471
 rect 815 405 849 421
-rect 907 455 941 471
-rect 907 381 941 421
-rect 999 462 1033 471
-rect 999 405 1033 421
-rect 1091 455 1125 471
+rect 911 455 945 471
+rect 911 390 945 421
+rect 1007 462 1041 471
+rect 1007 405 1041 421
+rect 1103 455 1137 471
 rect 223 354 737 371
 rect 207 337 737 354
-rect 885 347 941 381
+rect 889 356 945 390
 rect 207 332 273 337
 rect 207 298 223 332
 rect 257 298 273 332
-rect 885 323 919 347
-rect 1091 323 1125 421
-rect 1183 462 1217 471
-rect 1183 405 1217 421
-rect 1295 455 1329 471
-rect 1295 371 1329 421
-rect 1387 462 1421 471
-rect 1387 405 1421 421
-rect 1479 455 1513 471
-rect 1479 371 1513 421
-rect 1571 455 1605 527
-rect 1571 405 1605 421
-rect 1663 455 1697 471
-rect 1663 371 1697 421
-rect 1775 455 1809 527
-rect 1775 405 1809 421
-rect 1867 462 1901 471
-rect 1295 337 1697 371
-rect 1867 332 1901 421
-rect 1959 455 1993 527
-rect 1959 405 1993 421
-rect 2051 455 2085 471
-rect 223 197 257 298
-rect 857 265 919 323
-rect 411 231 427 265
-rect 461 231 919 265
-rect 953 297 987 313
-rect 1041 297 1167 323
-rect 1759 298 1775 332
-rect 1809 298 1825 332
-rect 1867 298 1993 332
-rect 987 263 1571 297
-rect 1605 263 1621 297
-rect 953 247 987 263
-rect 857 221 919 231
-rect 885 213 919 221
-rect 1047 213 1081 229
-rect 335 163 737 197
-rect 885 179 1047 213
-rect 131 63 165 79
-rect 223 113 257 129
-rect 223 17 257 79
-rect 335 113 369 163
-rect 335 63 369 79
-rect 427 113 461 129
-rect 427 17 461 79
-rect 519 113 553 163
-rect 519 63 553 79
-rect 611 116 645 129
-rect 611 63 645 79
-rect 703 113 737 163
-rect 703 63 737 79
-rect 815 116 849 129
-rect 815 63 849 79
-rect 907 113 941 179
-rect 1047 163 1081 179
-rect 1115 129 1149 263
-rect 1775 213 1809 298
-rect 1959 213 1993 298
-rect 1295 163 1697 197
-rect 1775 179 1901 213
-rect 1943 179 1959 213
-rect 1993 179 2009 213
-rect 907 63 941 79
-rect 999 116 1033 129
-rect 999 63 1033 79
-rect 1091 113 1149 129
-rect 1125 79 1149 113
-rect 1091 63 1149 79
-rect 1183 116 1217 129
-rect 1183 63 1217 79
-rect 1295 113 1329 163
-rect 1295 63 1329 79
-rect 1387 113 1421 129
-rect 1387 17 1421 79
-rect 1479 113 1513 163
-rect 1479 63 1513 79
-rect 1571 116 1605 129
-rect 1571 63 1605 79
-rect 1663 113 1697 163
-rect 1663 63 1697 79
-rect 1775 113 1809 129
-rect 1775 17 1809 79
-rect 1867 116 1901 179
-rect 1867 63 1901 79
-rect 1959 113 1993 129
-rect 1959 17 1993 79
-rect 2051 113 2085 421
-rect 2143 455 2177 527
-rect 2143 405 2177 421
-rect 2051 63 2085 79
-rect 2143 113 2177 129
-rect 2143 17 2177 79
+rect 889 323 923 356
+rect 1103 323 1137 421
+rect 1199 462 1233 471
+rect 1199 405 1233 421
+rect 1311 455 1345 471
+rect 1311 371 1345 421
+rect 1403 462 1437 471
+rect 1403 405 1437 421
+rect 1495 455 1529 471
+rect 1495 371 1529 421
+rect 1587 455 1621 527
+rect 1587 405 1621 421
+rect 1679 455 1713 471
+rect 1679 371 1713 421
+rect 1791 455 1825 527
+rect 1791 405 1825 421
+rect 1891 462 1925 471
+rect 1311 337 1713 371
+rect 1891 332 1925 421
+rect 1991 455 2025 527
+rect 1991 405 2025 421
+rect 2083 455 2117 471
+rect 223 203 257 298
+rect 857 271 923 323
+rect 411 237 427 271
+rect 461 237 923 271
+rect 959 306 993 322
+rect 1041 306 1167 323
+rect 993 297 1167 306
+rect 1775 298 1791 332
+rect 1825 298 1841 332
+rect 1891 298 2025 332
+rect 993 272 1587 297
+rect 959 256 993 272
+rect 1127 263 1587 272
+rect 1621 263 1637 297
+rect 857 222 923 237
+rect 1057 222 1091 238
+rect 857 221 1057 222
+rect 335 169 737 203
+rect 889 188 1057 221
+rect 131 69 165 85
+rect 223 119 257 135
+rect 223 17 257 85
+rect 335 119 369 169
+rect 335 69 369 85
+rect 427 119 461 135
+rect 427 17 461 85
+rect 519 119 553 169
+rect 519 69 553 85
+rect 611 119 645 135
+rect 611 69 645 82
+rect 703 119 737 169
+rect 703 69 737 85
+rect 815 119 849 135
+rect 815 69 849 82
+rect 911 119 945 188
+rect 1057 172 1091 188
+rect 1127 135 1161 263
+rect 1791 222 1825 298
+rect 1991 222 2025 298
+rect 2083 323 2117 421
+rect 2175 455 2209 527
+rect 2175 405 2209 421
+rect 1311 169 1713 203
+rect 1791 188 1925 222
+rect 1975 188 1991 222
+rect 2025 188 2041 222
+rect 2083 221 2179 323
+rect 911 69 945 85
+rect 1007 119 1041 135
+rect 1007 69 1041 82
+rect 1103 119 1161 135
+rect 1137 85 1161 119
+rect 1103 69 1161 85
+rect 1199 119 1233 135
+rect 1199 69 1233 82
+rect 1311 119 1345 169
+rect 1311 69 1345 85
+rect 1403 119 1437 135
+rect 1403 17 1437 85
+rect 1495 119 1529 169
+rect 1495 69 1529 85
+rect 1587 119 1621 135
+rect 1587 69 1621 82
+rect 1679 119 1713 169
+rect 1679 69 1713 85
+rect 1791 119 1825 135
+rect 1791 17 1825 85
+rect 1891 119 1925 188
+rect 1891 69 1925 82
+rect 1991 119 2025 135
+rect 1991 17 2025 85
+rect 2083 119 2117 221
+rect 2083 69 2117 85
+rect 2175 119 2209 135
+rect 2175 17 2209 85
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -598,30 +608,30 @@ rect 2145 527 2179 561
 rect 2237 527 2271 561
 rect 815 455 849 462
 rect 815 428 849 455
-rect 999 455 1033 462
-rect 999 428 1033 455
-rect 1183 455 1217 462
-rect 1183 428 1217 455
-rect 1387 455 1421 462
-rect 1387 428 1421 455
-rect 1867 455 1901 462
-rect 1867 428 1901 455
-rect 1775 298 1809 332
-rect 223 163 257 197
-rect 611 113 645 116
-rect 611 82 645 113
-rect 815 113 849 116
-rect 815 82 849 113
-rect 1959 179 1993 197
-rect 999 113 1033 116
-rect 999 82 1033 113
-rect 1183 113 1217 116
-rect 1183 82 1217 113
-rect 1571 113 1605 116
-rect 1571 82 1605 113
-rect 1959 163 1993 179
-rect 1867 113 1901 116
-rect 1867 82 1901 113
+rect 1007 455 1041 462
+rect 1007 428 1041 455
+rect 1199 455 1233 462
+rect 1199 428 1233 455
+rect 1403 455 1437 462
+rect 1403 428 1437 455
+rect 1891 455 1925 462
+rect 1891 428 1925 455
+rect 1791 298 1825 332
+rect 223 169 257 203
+rect 611 85 645 116
+rect 611 82 645 85
+rect 815 85 849 116
+rect 815 82 849 85
+rect 1991 188 2025 203
+rect 1007 85 1041 116
+rect 1007 82 1041 85
+rect 1199 85 1233 116
+rect 1199 82 1233 85
+rect 1587 85 1621 116
+rect 1587 82 1621 85
+rect 1991 169 2025 188
+rect 1891 85 1925 116
+rect 1891 82 1925 85
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -679,48 +689,51 @@ rect 0 496 2300 527
 rect 803 462 861 468
 rect 803 428 815 462
 rect 849 459 861 462
-rect 987 462 1045 468
-rect 987 459 999 462
-rect 849 431 999 459
+rect 995 462 1053 468
+rect 995 459 1007 462
+rect 849 431 1007 459
 rect 849 428 861 431
 rect 803 422 861 428
-rect 987 428 999 431
-rect 1033 459 1045 462
-rect 1171 462 1229 468
-rect 1171 459 1183 462
-rect 1033 431 1183 459
-rect 1033 428 1045 431
-rect 987 422 1045 428
-rect 1171 428 1183 431
-rect 1217 459 1229 462
-rect 1375 462 1433 468
-rect 1217 431 1290 459
-rect 1217 428 1229 431
-rect 1171 422 1229 428
-rect 1262 320 1290 431
-rect 1375 428 1387 462
-rect 1421 459 1433 462
-rect 1855 462 1913 468
-rect 1855 459 1867 462
-rect 1421 431 1867 459
-rect 1421 428 1433 431
-rect 1375 422 1433 428
-rect 1855 428 1867 431
-rect 1901 428 1913 462
-rect 1855 422 1913 428
-rect 1763 332 1821 338
-rect 1763 320 1775 332
-rect 1262 298 1775 320
-rect 1809 298 1821 332
-rect 1262 292 1821 298
-rect 211 197 269 203
-rect 211 163 223 197
-rect 257 163 269 197
-rect 1947 197 2005 203
-rect 1947 194 1959 197
-rect 211 157 269 163
-rect 1262 166 1959 194
-rect 226 113 254 157
+rect 995 428 1007 431
+rect 1041 459 1053 462
+rect 1187 462 1245 468
+rect 1187 459 1199 462
+rect 1041 431 1199 459
+rect 1041 428 1053 431
+rect 995 422 1053 428
+rect 1187 428 1199 431
+rect 1233 459 1245 462
+rect 1391 462 1449 468
+rect 1233 431 1306 459
+rect 1233 428 1245 431
+rect 1187 422 1245 428
+rect 1278 320 1306 431
+rect 1391 428 1403 462
+rect 1437 459 1449 462
+rect 1879 462 1937 468
+rect 1879 459 1891 462
+rect 1437 431 1891 459
+rect 1437 428 1449 431
+rect 1391 422 1449 428
+rect 1879 428 1891 431
+rect 1925 428 1937 462
+rect 1879 422 1937 428
+rect 1779 332 1837 338
+rect 1779 320 1791 332
+rect 1278 298 1791 320
+rect 1825 298 1837 332
+rect 1278 292 1837 298
+rect 211 203 269 209
+rect 211 169 223 203
+rect 257 169 269 203
+rect 1979 203 2037 209
+rect 1979 184 1991 203
+rect 211 163 269 169
+rect 1278 169 1991 184
+rect 2025 169 2037 203
+rect 1278 163 2037 169
+rect 226 113 254 163
+rect 1278 156 2008 163
 rect 599 116 657 122
 rect 599 113 611 116
 rect 226 85 611 113
@@ -730,38 +743,35 @@ rect 599 76 657 82
 rect 803 116 861 122
 rect 803 82 815 116
 rect 849 113 861 116
-rect 987 116 1045 122
-rect 987 113 999 116
-rect 849 85 999 113
+rect 995 116 1053 122
+rect 995 113 1007 116
+rect 849 85 1007 113
 rect 849 82 861 85
 rect 803 76 861 82
-rect 987 82 999 85
-rect 1033 113 1045 116
-rect 1171 116 1229 122
-rect 1171 113 1183 116
-rect 1033 85 1183 113
-rect 1033 82 1045 85
-rect 987 76 1045 82
-rect 1171 82 1183 85
-rect 1217 113 1229 116
-rect 1262 113 1290 166
-rect 1947 163 1959 166
-rect 1993 163 2005 197
-rect 1947 157 2005 163
-rect 1217 85 1290 113
-rect 1559 116 1617 122
-rect 1217 82 1229 85
-rect 1171 76 1229 82
-rect 1559 82 1571 116
-rect 1605 113 1617 116
-rect 1855 116 1913 122
-rect 1855 113 1867 116
-rect 1605 85 1867 113
-rect 1605 82 1617 85
-rect 1559 76 1617 82
-rect 1855 82 1867 85
-rect 1901 82 1913 116
-rect 1855 76 1913 82
+rect 995 82 1007 85
+rect 1041 113 1053 116
+rect 1187 116 1245 122
+rect 1187 113 1199 116
+rect 1041 85 1199 113
+rect 1041 82 1053 85
+rect 995 76 1053 82
+rect 1187 82 1199 85
+rect 1233 113 1245 116
+rect 1278 113 1306 156
+rect 1233 85 1306 113
+rect 1575 116 1633 122
+rect 1233 82 1245 85
+rect 1187 76 1245 82
+rect 1575 82 1587 116
+rect 1621 113 1633 116
+rect 1879 116 1937 122
+rect 1879 113 1891 116
+rect 1621 85 1891 113
+rect 1621 82 1633 85
+rect 1575 76 1633 82
+rect 1879 82 1891 85
+rect 1925 82 1937 116
+rect 1879 76 1937 82
 rect 0 17 2300 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -805,7 +815,7 @@ rlabel nwell 4 280 24 300 0 VPB
 port 5 nsew power bidirectional
 rlabel locali 134 302 142 310 0 COUT
 port 7 nsew signal output
-rlabel locali 2066 302 2074 310 0 SUM
+rlabel locali 2158 302 2166 310 0 SUM
 port 8 nsew signal output
 << properties >>
 string GENERATOR make build/mag/sulk_ha_1.mag
@@ -816,5 +826,5 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 2300 203
 string MASKHINTS_PSDM 0 271 2300 582
 string MASKHINTS_HVTP 0 250 2300 544
-string MASKHINTS_NPC 0 195 2300 269 203 195 277 352 407 195 481 285 933 159 1101 317 1551 195 1625 317 1755 195 1829 352 1939 159 2013 269
+string MASKHINTS_NPC 0 195 2300 269 203 195 277 352 407 195 481 291 939 168 1111 326 1567 195 1641 317 1771 195 1845 352 1971 168 2045 269
 << end >>

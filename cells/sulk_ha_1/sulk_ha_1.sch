@@ -23,7 +23,7 @@ C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=VPWR}
 C {devices/opin.sym} -120 -160 0 0 {name=p7 lab=COUT}
 C {devices/opin.sym} -120 -120 0 0 {name=p8 lab=SUM}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -400 0 0 {name=MP1
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 160 -400 0 1 {name=l3 sig_type=std_logic lab=VPB}
 N 40 -400 80 -400 {lab=A}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l4 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 -400 0 0 {name=MP2
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l7 sig_type=std_logic lab=VPB}
 N 300 -400 340 -400 {lab=B}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l8 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -400 0 0 {name=MP3
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 680 -400 0 1 {name=l11 sig_type=std_logic lab=VPB}
 N 560 -400 600 -400 {lab=A}
 C {devices/lab_pin.sym} 560 -400 0 0 {name=l12 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -400 0 0 {name=MP4
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 940 -400 0 1 {name=l15 sig_type=std_logic lab=VPB}
 N 820 -400 860 -400 {lab=B}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l16 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 -400 0 0 {name=MP5
-L=0.15
+L=0.22
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1200 -400 0 1 {name=l19 sig_type=std_logic lab=VPB}
 N 1080 -400 1120 -400 {lab=xo}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -400 0 0 {name=MP6
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 1460 -400 0 1 {name=l23 sig_type=std_logic lab=VPB}
 N 1340 -400 1380 -400 {lab=xn}
 C {devices/lab_pin.sym} 1340 -400 0 0 {name=l24 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1660 -400 0 0 {name=MP8
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1720 -400 0 1 {name=l27 sig_type=std_logic lab=VPB}
 N 1600 -400 1640 -400 {lab=A}
 C {devices/lab_pin.sym} 1600 -400 0 0 {name=l28 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -400 0 0 {name=MP9
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1980 -400 0 1 {name=l31 sig_type=std_logic lab=VPB}
 N 1860 -400 1900 -400 {lab=B}
 C {devices/lab_pin.sym} 1860 -400 0 0 {name=l32 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 -400 0 0 {name=MP10
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -158,8 +158,8 @@ C {devices/lab_pin.sym} 2240 -400 0 1 {name=l35 sig_type=std_logic lab=VPB}
 N 2120 -400 2160 -400 {lab=nd}
 C {devices/lab_pin.sym} 2120 -400 0 0 {name=l36 sig_type=std_logic lab=nd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MN1
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 160 -100 0 1 {name=l39 sig_type=std_logic lab=VNB}
 N 40 -100 80 -100 {lab=A}
 C {devices/lab_pin.sym} 40 -100 0 0 {name=l40 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -100 0 0 {name=MN2
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 420 -100 0 1 {name=l43 sig_type=std_logic lab=VNB}
 N 300 -100 340 -100 {lab=B}
 C {devices/lab_pin.sym} 300 -100 0 0 {name=l44 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 0 {name=MN3
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -203,8 +203,8 @@ C {devices/lab_pin.sym} 680 -100 0 1 {name=l47 sig_type=std_logic lab=VNB}
 N 560 -100 600 -100 {lab=xn}
 C {devices/lab_pin.sym} 560 -100 0 0 {name=l48 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -100 0 0 {name=MN4
-L=0.15
-W=0.84
+L=0.20
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -218,8 +218,8 @@ C {devices/lab_pin.sym} 940 -100 0 1 {name=l51 sig_type=std_logic lab=VNB}
 N 820 -100 860 -100 {lab=A}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l52 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -100 0 0 {name=MN5
-L=0.15
-W=0.84
+L=0.20
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -233,8 +233,8 @@ C {devices/lab_pin.sym} 1200 -100 0 1 {name=l55 sig_type=std_logic lab=VNB}
 N 1080 -100 1120 -100 {lab=B}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l56 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MN6
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 1460 -100 0 1 {name=l59 sig_type=std_logic lab=VNB}
 N 1340 -100 1380 -100 {lab=xn}
 C {devices/lab_pin.sym} 1340 -100 0 0 {name=l60 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 -100 0 0 {name=MN8
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -263,8 +263,8 @@ C {devices/lab_pin.sym} 1720 -100 0 1 {name=l63 sig_type=std_logic lab=VNB}
 N 1600 -100 1640 -100 {lab=A}
 C {devices/lab_pin.sym} 1600 -100 0 0 {name=l64 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -100 0 0 {name=MN9
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -278,8 +278,8 @@ C {devices/lab_pin.sym} 1980 -100 0 1 {name=l67 sig_type=std_logic lab=VNB}
 N 1860 -100 1900 -100 {lab=B}
 C {devices/lab_pin.sym} 1860 -100 0 0 {name=l68 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -100 0 0 {name=MN10
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -3,142 +3,142 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -989 1398 2021 1757
-rect -1173 -881 2021 1398
-rect -1173 -1206 1837 -881
+rect -990 1410 2040 1757
+rect -1174 -881 2040 1410
+rect -1174 -1206 1838 -881
 << nwell >>
 rect -38 261 958 582
 << pwell >>
 rect 0 0 920 200
 << scnmos >>
-rect 87 54 117 138
-rect 179 54 209 138
-rect 271 54 301 138
-rect 363 54 393 138
-rect 455 54 485 138
-rect 547 54 577 138
+rect 86 54 118 150
+rect 178 54 210 150
+rect 270 54 302 150
+rect 362 54 394 150
+rect 454 54 486 150
+rect 546 54 578 150
 << scpmoshvt >>
-rect 271 379 301 497
-rect 363 379 393 497
-rect 455 379 485 497
-rect 547 379 577 497
-rect 639 379 669 497
-rect 731 379 761 497
+rect 270 379 302 497
+rect 362 379 394 497
+rect 454 379 486 497
+rect 546 379 578 497
+rect 636 379 680 497
+rect 736 379 780 497
 << ndiff >>
-rect 27 113 87 138
-rect 27 79 39 113
-rect 73 79 87 113
-rect 27 54 87 79
-rect 117 113 179 138
-rect 117 79 131 113
-rect 165 79 179 113
-rect 117 54 179 79
-rect 209 113 271 138
-rect 209 79 223 113
-rect 257 79 271 113
-rect 209 54 271 79
-rect 301 113 363 138
-rect 301 79 315 113
-rect 349 79 363 113
-rect 301 54 363 79
-rect 393 113 455 138
-rect 393 79 407 113
-rect 441 79 455 113
-rect 393 54 455 79
-rect 485 113 547 138
-rect 485 79 499 113
-rect 533 79 547 113
-rect 485 54 547 79
-rect 577 113 637 138
-rect 577 79 591 113
-rect 625 79 637 113
-rect 577 54 637 79
+rect 27 119 86 150
+rect 27 85 39 119
+rect 73 85 86 119
+rect 27 54 86 85
+rect 118 119 178 150
+rect 118 85 131 119
+rect 165 85 178 119
+rect 118 54 178 85
+rect 210 119 270 150
+rect 210 85 223 119
+rect 257 85 270 119
+rect 210 54 270 85
+rect 302 119 362 150
+rect 302 85 315 119
+rect 349 85 362 119
+rect 302 54 362 85
+rect 394 119 454 150
+rect 394 85 407 119
+rect 441 85 454 119
+rect 394 54 454 85
+rect 486 119 546 150
+rect 486 85 499 119
+rect 533 85 546 119
+rect 486 54 546 85
+rect 578 119 637 150
+rect 578 85 591 119
+rect 625 85 637 119
+rect 578 54 637 85
 << pdiff >>
-rect 211 455 271 497
+rect 211 455 270 497
 rect 211 421 223 455
-rect 257 421 271 455
-rect 211 379 271 421
-rect 301 455 363 497
-rect 301 421 315 455
-rect 349 421 363 455
-rect 301 379 363 421
-rect 393 455 455 497
-rect 393 421 407 455
-rect 441 421 455 455
-rect 393 379 455 421
-rect 485 455 547 497
-rect 485 421 499 455
-rect 533 421 547 455
-rect 485 379 547 421
-rect 577 455 639 497
-rect 577 421 591 455
-rect 625 421 639 455
-rect 577 379 639 421
-rect 669 455 731 497
-rect 669 421 683 455
-rect 717 421 731 455
-rect 669 379 731 421
-rect 761 455 821 497
-rect 761 421 775 455
-rect 809 421 821 455
-rect 761 379 821 421
+rect 257 421 270 455
+rect 211 379 270 421
+rect 302 455 362 497
+rect 302 421 315 455
+rect 349 421 362 455
+rect 302 379 362 421
+rect 394 455 454 497
+rect 394 421 407 455
+rect 441 421 454 455
+rect 394 379 454 421
+rect 486 455 546 497
+rect 486 421 499 455
+rect 533 421 546 455
+rect 486 379 546 421
+rect 578 455 636 497
+rect 578 421 591 455
+rect 625 421 636 455
+rect 578 379 636 421
+rect 680 455 736 497
+rect 680 421 691 455
+rect 725 421 736 455
+rect 680 379 736 421
+rect 780 455 837 497
+rect 780 421 791 455
+rect 825 421 837 455
+rect 780 379 837 421
 << ndiffc >>
-rect 39 79 73 113
-rect 131 79 165 113
-rect 223 79 257 113
-rect 315 79 349 113
-rect 407 79 441 113
-rect 499 79 533 113
-rect 591 79 625 113
+rect 39 85 73 119
+rect 131 85 165 119
+rect 223 85 257 119
+rect 315 85 349 119
+rect 407 85 441 119
+rect 499 85 533 119
+rect 591 85 625 119
 << pdiffc >>
 rect 223 421 257 455
 rect 315 421 349 455
 rect 407 421 441 455
 rect 499 421 533 455
 rect 591 421 625 455
-rect 683 421 717 455
-rect 775 421 809 455
+rect 691 421 725 455
+rect 791 421 825 455
 << poly >>
-rect 271 497 301 523
-rect 363 497 393 523
-rect 455 497 485 523
-rect 547 497 577 523
-rect 639 497 669 523
-rect 731 497 761 523
-rect 271 333 301 379
-rect 363 333 393 379
-rect 455 333 485 379
-rect 547 333 577 379
-rect 271 323 577 333
-rect 271 289 315 323
-rect 349 289 577 323
-rect 271 279 577 289
-rect 87 217 223 233
-rect 87 183 179 217
-rect 213 183 223 217
-rect 87 167 223 183
-rect 87 138 117 167
-rect 179 138 209 167
-rect 271 138 301 279
-rect 363 138 393 279
-rect 455 138 485 279
-rect 547 138 577 279
-rect 639 265 669 379
-rect 731 265 761 379
-rect 621 249 761 265
-rect 621 215 631 249
-rect 665 215 761 249
-rect 621 199 761 215
-rect 87 28 117 54
-rect 179 28 209 54
-rect 271 28 301 54
-rect 363 28 393 54
-rect 455 28 485 54
-rect 547 28 577 54
+rect 270 497 302 523
+rect 362 497 394 523
+rect 454 497 486 523
+rect 546 497 578 523
+rect 636 497 680 523
+rect 736 497 780 523
+rect 270 333 302 379
+rect 362 333 394 379
+rect 454 333 486 379
+rect 546 333 578 379
+rect 270 323 578 333
+rect 270 289 315 323
+rect 349 289 578 323
+rect 270 279 578 289
+rect 86 222 223 238
+rect 86 188 179 222
+rect 213 188 223 222
+rect 86 172 223 188
+rect 86 150 118 172
+rect 178 150 210 172
+rect 270 150 302 279
+rect 362 150 394 279
+rect 454 150 486 279
+rect 546 150 578 279
+rect 636 265 680 379
+rect 736 265 780 379
+rect 625 249 780 265
+rect 625 215 635 249
+rect 669 215 780 249
+rect 625 199 780 215
+rect 86 28 118 54
+rect 178 28 210 54
+rect 270 28 302 54
+rect 362 28 394 54
+rect 454 28 486 54
+rect 546 28 578 54
 << polycont >>
 rect 315 289 349 323
-rect 179 183 213 217
-rect 631 215 665 249
+rect 179 188 213 222
+rect 635 215 669 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -151,7 +151,7 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 920 561
-rect 111 129 145 527
+rect 111 135 145 527
 rect 223 462 257 471
 rect 223 405 257 421
 rect 315 455 349 527
@@ -164,34 +164,34 @@ rect 349 289 431 323
 rect 499 249 533 421
 rect 591 462 625 471
 rect 591 405 625 421
-rect 683 455 737 471
-rect 717 421 737 455
-rect 683 405 737 421
-rect 775 462 809 471
-rect 775 405 809 421
-rect 631 249 665 265
-rect 179 217 213 233
-rect 499 217 631 249
-rect 213 215 631 217
-rect 213 183 533 215
-rect 631 199 665 215
-rect 179 167 213 183
-rect 39 116 73 129
-rect 39 63 73 79
-rect 111 113 165 129
-rect 111 79 131 113
-rect 111 63 165 79
-rect 223 116 257 129
-rect 223 63 257 79
-rect 315 113 349 129
-rect 315 17 349 79
-rect 407 116 441 129
-rect 407 63 441 79
-rect 499 113 533 183
-rect 499 63 533 79
-rect 591 116 625 129
-rect 591 63 625 79
-rect 703 17 737 405
+rect 691 455 745 471
+rect 725 421 745 455
+rect 691 405 745 421
+rect 791 462 825 471
+rect 791 405 825 421
+rect 635 249 669 265
+rect 179 222 213 238
+rect 499 222 635 249
+rect 213 215 635 222
+rect 213 188 533 215
+rect 635 199 669 215
+rect 179 172 213 188
+rect 39 119 73 135
+rect 39 69 73 82
+rect 111 119 165 135
+rect 111 85 131 119
+rect 111 69 165 85
+rect 223 119 257 135
+rect 223 69 257 82
+rect 315 119 349 135
+rect 315 17 349 85
+rect 407 119 441 135
+rect 407 69 441 82
+rect 499 119 533 188
+rect 499 69 533 85
+rect 591 119 625 135
+rect 591 69 625 82
+rect 711 17 745 405
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -220,16 +220,16 @@ rect 407 455 441 462
 rect 407 428 441 455
 rect 591 455 625 462
 rect 591 428 625 455
-rect 775 455 809 462
-rect 775 428 809 455
-rect 39 113 73 116
-rect 39 82 73 113
-rect 223 113 257 116
-rect 223 82 257 113
-rect 407 113 441 116
-rect 407 82 441 113
-rect 591 113 625 116
-rect 591 82 625 113
+rect 791 455 825 462
+rect 791 428 825 455
+rect 39 85 73 116
+rect 39 82 73 85
+rect 223 85 257 116
+rect 223 82 257 85
+rect 407 85 441 116
+rect 407 82 441 85
+rect 591 85 625 116
+rect 591 82 625 85
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -271,14 +271,14 @@ rect 441 428 453 431
 rect 395 422 453 428
 rect 579 428 591 431
 rect 625 459 637 462
-rect 763 462 821 468
-rect 763 459 775 462
-rect 625 431 775 459
+rect 779 462 837 468
+rect 779 459 791 462
+rect 625 431 791 459
 rect 625 428 637 431
 rect 579 422 637 428
-rect 763 428 775 431
-rect 809 428 821 462
-rect 763 422 821 428
+rect 779 428 791 431
+rect 825 428 837 462
+rect 779 422 837 428
 rect 27 116 85 122
 rect 27 82 39 116
 rect 73 113 85 116
@@ -339,5 +339,5 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 920 203
 string MASKHINTS_PSDM 0 271 920 582
 string MASKHINTS_HVTP 0 250 920 544
-string MASKHINTS_NPC 0 195 920 269 159 163 233 269 295 195 369 343
+string MASKHINTS_NPC 0 195 920 269 159 168 233 269 295 195 369 343
 << end >>

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -300 -280 0 0 {name=p4 lab=VPB}
 C {devices/iopin.sym} -300 -240 0 0 {name=p5 lab=VPWR}
 C {devices/opin.sym} -120 -200 0 0 {name=p6 lab=Y}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -400 0 0 {name=MP1
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 160 -400 0 1 {name=l3 sig_type=std_logic lab=VPB}
 N 40 -400 80 -400 {lab=A}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l4 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 -400 0 0 {name=MP2
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l7 sig_type=std_logic lab=VPB}
 N 300 -400 340 -400 {lab=A}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l8 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -400 0 0 {name=MP3
-L=0.15
+L=0.22
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 680 -400 0 1 {name=l11 sig_type=std_logic lab=VPB}
 N 560 -400 600 -400 {lab=Y}
 C {devices/lab_pin.sym} 560 -400 0 0 {name=l12 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MN1
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} 160 -100 0 1 {name=l15 sig_type=std_logic lab=VNB}
 N 40 -100 80 -100 {lab=A}
 C {devices/lab_pin.sym} 40 -100 0 0 {name=l16 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -100 0 0 {name=MN2
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 420 -100 0 1 {name=l19 sig_type=std_logic lab=VNB}
 N 300 -100 340 -100 {lab=A}
 C {devices/lab_pin.sym} 300 -100 0 0 {name=l20 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 0 {name=MN3
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X

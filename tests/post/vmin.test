@@ -28,8 +28,9 @@ proc session {name netlist script} {
 proc brief {r} {list [dict get $r pass] [format %.2f [dict get $r worst]] [dict get $r at]}
 
 test vmin-post-recovers {the schematic at 1.80 V, vector 01, pair started wrong: both outputs at their rails at 10 us} -body {
-    session recovers {} {brief [vmin::recover_at $bench 1800 1]}
-} -result {1 0.00 r_x_n}
+    lassign [session recovers {} {brief [vmin::recover_at $bench 1800 1]}] pass worst at
+    list $pass [expr {$worst < $vmin::TOL}]
+} -result {1 1}
 
 test vmin-post-holds {a core whose feedback outdrives its pass devices holds the wrong state at 1.80 V} -body {
     set file [file join $cases sulk_xxn2_1_holds.cdl]

@@ -260,11 +260,11 @@ proc part {cell l} {
     return $s
 }
 proc read_sizes {text} {set SIZES {}; eval $text; return $SIZES}
-test step5-fold {a part replaces its cell; the core goes to the cells that share it} -body {
+test step5-fold {a part replaces its cell; the core goes to the half adder, the adders keep their study's module1} -body {
     set s [read_sizes [step5::fold_sizes $SIZES_TEXT [dict create sulk_xxn2_1 [part sulk_xxn2_1 0.30]]]]
     list [dict get $s sulk_xxn2_1 MP6] [dict get $s sulk_fa_hlm4_1 MP1] [dict get $s sulk_fa_hlm4_1 MP21] \
-        [dict get $s sulk_ha_1 MN1] [dict get $s sulk_fa_hyb_1 MN5] [dict get $s sulk_inv_st_1 MN1]
-} -result {{W 1.00 L 0.30} {W 1.00 L 0.30} {W 1.18 L 0.15} {W 1.00 L 0.30} {W 1.00 L 0.30} {W 0.84 L 0.15}}
+        [dict get $s sulk_ha_1 MN1] [dict exists $s sulk_fa_hyb_1] [dict get $s sulk_inv_st_1 MN1]
+} -result {{W 1.00 L 0.30} {W 1.18 L 0.15} {W 1.18 L 0.15} {W 1.00 L 0.30} 0 {W 0.84 L 0.15}}
 
 test step5-fold-one-line {a device's old line goes, so each device has one line} -body {
     set t [step5::fold_sizes $SIZES_TEXT [dict create sulk_xxn2_1 [part sulk_xxn2_1 0.30]]]

@@ -8,9 +8,9 @@ so an OpenROAD flow places them beside the kit.
 
 | cell | function | state |
 |---|---|---|
-| `sulk_inv_st_1` | Schmitt inverter | drawn, 10 sites |
-| `sulk_xxn2_1` | XOR and XNOR | drawn, 18 sites |
-| `sulk_ha_1` | half adder | drawn, 25 sites |
+| `sulk_inv_st_1` | Schmitt inverter | drawn, 10 sites, sized by step 5 |
+| `sulk_xxn2_1` | XOR and XNOR | drawn, 19 sites, sized by step 5 |
+| `sulk_ha_1` | half adder | drawn, 25 sites, sized by step 5 |
 | `sulk_fa_hlm4_1` | HLM4 full adder | schematic, sized by the sizing study |
 | `sulk_fa_hyb_1` | Hybrid full adder | schematic, sized by the sizing study |
 

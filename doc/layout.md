@@ -62,6 +62,10 @@ every `make test`, beside the kit's nearest cells.
 | sulk_xxn2_1 | 18 | 18 | xor2_1 + xnor2_1 (7 + 7) | 93, 32, 83, 93, 93, 76 | 84, 55, 14, 37, 12, 69 |
 | sulk_ha_1 | 24 | 25 | ha_1 (10) | 75, 52, 81, 92, 92, 85 | 63, 40, 10, 27, 9, 49 |
 
+At the step-5 sizes (commit 2884c54's `sizing/sizes.tcl`: nfet fingers 0.48 um, lengths 0.16 to
+0.22 um), the same command gives sulk_inv_st_1 10 sites and 72, 0, 0, 0, 0, 74 %, sulk_xxn2_1 19
+sites and 84, 53, 13, 35, 11, 66 %, and sulk_ha_1 25 sites and 64, 40, 10, 27, 9, 50 %.
+
 The kit's cells block no inner track. Before the redraw, sulk_xxn2_1's X and X_N had no access
 point in either row orientation (OpenROAD DRT-0073). After it, every signal pin of the three
 cells has one in both. The half adder grew by one site: its NAND and COUT inverter sit beside the

@@ -32,6 +32,7 @@ schematics, and `make views` renetlists them.
 | vmin.tcl | the lowest-supply search with its recovery test (library and command line) |
 | devmap.tcl | the device map of the two core devices (`make devmap`; `make devmap-views` copies its report to devices.md) |
 | devmap_read.tcl | the map's readers: ngspice's answers, model bins, the least of a list |
+| step5.tcl | step 5 of the small cells: a length a role and a finger width a row, by leakage, the recovery-tested lowest supply and PDP (`make step5`, `tclsh sizing/size.tcl -step5 CELL`) |
 
 | test | holds |
 |---|---|
@@ -44,6 +45,8 @@ schematics, and `make views` renetlists them.
 | tests/unit/vmin.test | vmin.tcl without a simulator |
 | tests/post/vmin.test | vmin.tcl at one supply: a cell that recovers, one that holds, an output that never settles |
 | tests/post/vmin_repeat.test | vmin.tcl's DC and recovery figures of sulk_xxn2_1 (tt), repeated by a plain deck within one step |
+| tests/unit/step5.test | step5.tcl's rule, front, bin test, parsers and the fold into sizes.tcl |
+| tests/post/step5_repeat.test | sulk_inv_st_1's step-5 leakage at tt 100 C, repeated by a plain deck within 2 % at gmin 1e-17 and 1e-19 |
 
 The repeat shares no measuring code with the driver. It writes a plain deck with every W written
 out, its own .meas lines (50 % to 50 % delays by TRIG/TARG from the input that moved, the supply
@@ -55,6 +58,18 @@ Two other modes of the driver write under build/sizing_dev/ and are never a stud
 - `tclsh sizing/size.tcl hlm4 -quick`: a smoke run (r 0.9 .. 1.5, scales 1.0 and 1.2), about 100 s.
 - `tclsh sizing/size.tcl hlm4 -accuracy`: the base widths under the study's transient and under
   tmax 10 ps, in one session (about 80 s).
+
+## Step 5
+
+Step 5 sizes the three small cells for leakage and the lowest supply. Each device is simulated
+as its two drawn fingers (nf 2), so the models bin it as the layout draws it. The roles are
+pass, stack, feedback and inverters in sulk_xxn2_1 (the core, which sulk_ha_1 then takes),
+the NAND and inverters in sulk_ha_1, and the main and feedback devices in sulk_inv_st_1. A
+coordinate search tries each role's lengths and then each row's finger width, and picks by the
+rule each report states before its first run. `make step5` runs the three cells (sulk_ha_1 after
+sulk_xxn2_1, about an hour on three cores), `tclsh sizing/size.tcl -merge hlm4 hyb` folds the
+results into sizes.tcl and report.md, and `tclsh sizing/apply_sizes.tcl` writes them into the
+schematics. The adders keep their PDP study's sizes until their modules join step 5.
 
 ## Transient
 

@@ -1,4 +1,4 @@
-<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit d1d59db (clean)), from build/sizing/ADDER/ -->
+<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 2884c54 (clean)), from build/sizing/ADDER/ -->
 # Sizing study (architecture section 8)
 
 Studies: hlm4, hyb. Each part below names the command that made it.
@@ -82,6 +82,89 @@ sky130_fd_sc_hd__fa_1: build/extracted/sky130_fd_sc_hd__fa_1.spice (`signoff ext
 
 Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m3 x1.0, 19.54 fJ.
 Least PDP of the whole matrix, the layout's limits aside: m1 x2.0, m2 x1.2, 18.85 fJ.
+
+## Answers of step 5 (copied from each cell's part below)
+
+### sulk_xxn2_1
+
+Point p061, by the rule over every working point inside its bins (8 within one step of the least supply: p058, p059, p060, p061, p071, p075, p078, p079). The coordinate search ended there.
+
+| figure | chosen p061 | start p001 | xor2_1 + xnor2_1 (areas) | xor2_1 + xnor2_1 (CDL bare) | start, nf 1 p081 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 6.89 | 7.96 | 3.36 | 3.45 | 4.27 |
+| mean power of every source, tt 25 C (pW) | 12.7 | 14.5 | 6.05 | 6.2 | 8.14 |
+| mean supply leakage, tt 100 C (pA) | 30.2 | 42.7 | 131 | 116 | 44.5 |
+| mean power of every source, tt 100 C (pW) | 93.4 | 116 | 235 | 209 | 128 |
+| worst delay at 100 fF (ps) | 1182.7 | 863.0 | 1398.0 | 1373.7 | 860.4 |
+| mean supply power (uW) | 23 | 22.9 | 23.4 | 22.8 | 23 |
+| PDP (fJ) | 27.23 | 19.75 | 32.66 | 31.38 | 19.82 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.54 (0.23 / 0.54 / 0.54) | 0.97 (0.94 / 0.97 / 0.97) | xor2_1 0.48 (0.15 / 0.48 / 0.48); xnor2_1 0.46 (0.14 / 0.46 / 0.46) | - | 0.60 (0.19 / 0.60 / 0.60) |
+| lowest supply, ss 100 C (V) | 0.39 (0.18 / 0.39 / 0.39) | 1.05 (1.05 / 1.05 / 1.05) | xor2_1 0.39 (0.27 / 0.39 / 0.39); xnor2_1 0.37 (0.26 / 0.37 / 0.37) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.50 (0.19 / 0.50 / 0.50) | - | xor2_1 0.42 (0.12 / 0.42 / 0.42); xnor2_1 0.43 (0.13 / 0.43 / 0.43) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.36 (0.17 / 0.36 / 0.36) | - | xor2_1 0.34 (0.24 / 0.34 / 0.34); xnor2_1 0.34 (0.24 / 0.34 / 0.34) | - | - |
+
+Misses:
+
+- Lowest supply at tt: 0.54 V against 0.48 V for xor2_1 + xnor2_1 (+60 mV).
+- Lowest supply at tt, inputs at the rails: 0.50 V against 0.43 V for xor2_1 + xnor2_1 (+70 mV).
+- Lowest supply at ss 100 C, inputs at the rails: 0.36 V against 0.34 V for xor2_1 + xnor2_1 (+20 mV).
+- Mean supply leakage at tt 25 C: 6.89 pA against 3.36 pA for xor2_1 + xnor2_1 (2.05x).
+- Mean power of every source at tt 25 C: 12.7 pW against 6.05 pW for xor2_1 + xnor2_1 (2.10x).
+- XOR/XNOR transition criterion not met: worst 236.9 ps, 148.9 ps past the limit.
+
+### sulk_ha_1
+
+Point p025, by the rule over every working point inside its bins (1 within one step of the least supply: p025). The coordinate search ended there.
+
+| figure | chosen p025 | start p001 | ha_1 (areas) | ha_1 (CDL bare) | start, nf 1 p036 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 9.59 | 9.76 | 4.86 | 4.92 | 4.2 |
+| mean power of every source, tt 25 C (pW) | 17.6 | 17.9 | 8.75 | 8.86 | 7.71 |
+| mean supply leakage, tt 100 C (pA) | 44.5 | 54.7 | 78.3 | 70.3 | 48.4 |
+| mean power of every source, tt 100 C (pW) | 119 | 138 | 141 | 126 | 112 |
+| worst delay at 100 fF (ps) | 809.4 | 774.2 | 844.8 | 817.1 | 764.2 |
+| mean supply power (uW) | 20.7 | 20.6 | 20.1 | 19.9 | 20.8 |
+| PDP (fJ) | 16.74 | 15.99 | 17.01 | 16.26 | 15.91 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.49 (0.16 / 0.49 / 0.49) | 0.50 (0.16 / 0.49 / 0.50) | 0.49 (0.14 / 0.49 / 0.49) | - | 0.54 (0.19 / 0.53 / 0.54) |
+| lowest supply, ss 100 C (V) | 0.36 (0.15 / 0.36 / 0.36) | 0.36 (0.15 / 0.36 / 0.36) | 0.47 (0.28 / 0.47 / 0.47) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.48 (0.15 / 0.48 / 0.48) | - | 0.45 (0.11 / 0.45 / 0.45) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.34 (0.15 / 0.34 / 0.34) | - | 0.42 (0.27 / 0.42 / 0.42) | - | - |
+
+Misses:
+
+- Lowest supply at tt, inputs at the rails: 0.48 V against 0.45 V for ha_1 (+30 mV).
+- Mean supply leakage at tt 25 C: 9.59 pA against 4.86 pA for ha_1 (1.97x).
+- Mean power of every source at tt 25 C: 17.6 pW against 8.75 pW for ha_1 (2.01x).
+- XOR/XNOR transition criterion not met: worst 220.5 ps, 132.5 ps past the limit.
+
+### sulk_inv_st_1
+
+Point p030, by the rule over every working point inside its bins (4 within one step of the least supply: p030, p031, p032, p039). The coordinate search ended there.
+
+| figure | chosen p030 | start p001 | inv_1 (areas) | inv_1 (CDL bare) | start, nf 1 p041 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 2.58 | 3.03 | 0.8 | 0.81 | 1.66 |
+| mean power of every source, tt 25 C (pW) | 4.65 | 5.45 | 1.44 | 1.46 | 2.99 |
+| mean supply leakage, tt 100 C (pA) | 19.4 | 24.6 | 24.3 | 22.7 | 27.7 |
+| mean power of every source, tt 100 C (pW) | 35 | 44.3 | 43.7 | 40.9 | 49.9 |
+| worst delay at 100 fF (ps) | 1749.8 | 1758.7 | 682.2 | 679.0 | 1718.0 |
+| mean supply power (uW) | 21.6 | 22.6 | 16.5 | 16.4 | 22.8 |
+| PDP (fJ) | 37.86 | 39.78 | 11.25 | 11.14 | 39.19 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.50 (0.09 / 0.50 / 0.50) | 0.48 (0.08 / 0.48 / 0.48) | 0.42 (0.10 / 0.42 / 0.42) | - | 0.54 (0.12 / 0.54 / 0.54) |
+| lowest supply, ss 100 C (V) | 0.35 (0.14 / 0.35 / 0.35) | 0.40 (0.17 / 0.40 / 0.40) | 0.31 (0.19 / 0.31 / 0.31) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.44 (0.08 / 0.44 / 0.44) | - | 0.37 (0.09 / 0.37 / 0.37) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.31 (0.13 / 0.31 / 0.31) | - | 0.28 (0.17 / 0.28 / 0.28) | - | - |
+| hysteresis (VT+ - VT-)/VDD, tt 25 C | 0.308 | 0.326 | - | - | 0.334 |
+
+Misses:
+
+- No point inside its bins meets the kit's PDP (11.25 fJ) and worst delay (682.2 ps); the chosen point has 37.86 fJ and 1749.8 ps, and the rest of the rule was applied to every point.
+- Lowest supply at tt: 0.50 V against 0.42 V for inv_1 (+80 mV).
+- Lowest supply at ss 100 C: 0.35 V against 0.31 V for inv_1 (+40 mV).
+- Lowest supply at tt, inputs at the rails: 0.44 V against 0.37 V for inv_1 (+70 mV).
+- Lowest supply at ss 100 C, inputs at the rails: 0.31 V against 0.28 V for inv_1 (+30 mV).
+- Mean supply leakage at tt 25 C: 2.58 pA against 0.8 pA for inv_1 (3.23x).
+- Mean power of every source at tt 25 C: 4.65 pW against 1.44 pW for inv_1 (3.23x).
 
 ## Sizing study: sulk_fa_hlm4_1 (hlm4)
 
@@ -560,3 +643,669 @@ The final sizes simulated again on this second deck (abstol 1e-16, the kit's cel
 |---|---|---|---|---|---|---|---|---|
 | sulk_fa_hyb_1 (pA) | 5.20 | 5.20 | 7.94 | 10.44 | 6.70 | 9.05 | 7.85 | 7.69 |
 | sky130_fd_sc_hd__fa_1 (pA) | 3.08 | 6.17 | 4.01 | 6.17 | 4.00 | 4.01 | 4.07 | 7.17 |
+
+## Step 5 of the small cells
+
+### Sizing step 5: sulk_xxn2_1
+
+#### Rule
+
+Written by the driver before the first simulation, and applied in this order:
+
+1. Only points whose PDP and worst delay at 100 fF (tt, 1.80 V, 25 C) are no worse than the kit's xor2_1 + xnor2_1 count. If no point meets both, that is a listed miss and the rest of the rule applies to every point.
+2. Among them, the least lowest supply at tt with the recovery test (vmin_v of sizing/vmin.tcl, inputs at 0.1 and 0.9 VDD). Points within one 10 mV step of the least count as equal.
+3. Among those, the least mean leakage at tt 100 C, 1.80 V, counted as the power drawn from every source including the inputs, because pass devices draw part of the leakage from the inputs (Design review of the architecture, DR-15). The supply current (VPWR and VPB) and 25 C are shown beside.
+
+A point is chosen only if every finger lies at least 0.01 um inside every bound of the model bin that holds it, in W and in L. Points on a bound are measured and shown, never chosen. The coordinate search applies the same rule to the candidates of each coordinate, among those whose moved size lies inside its bin on that axis. At the chosen point the P/N ratio (range 1.0 to 1.5) is recorded, and the XOR/XNOR transition criterion of the core.
+
+#### Bench
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty), 81 points, 2397 s on one core (26 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_xxn2_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p081). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+
+| measure | how |
+|---|---|
+| leakage | DC operating point in every input state, inputs at the rails, tt 25 C and 100 C, 1.80 V; mean over the states of the supply current (VPWR and VPB) and of the power of every source including the inputs |
+| PDP | walk of every ordered transition of the 4 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 1.3e-07 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
+| lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
+
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25; nfet finger 0.42, 0.48, 0.50; pfet finger 0.59, 0.50 um. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes) and every width, for at most 3 passes and 85 points.
+
+Estimate printed before the search: 59 points in the first pass, at most 20 in each later one, 18 s for the first point, so at most about 30 minutes before the ss, rails and kit runs.
+
+#### Chosen point
+
+Point p061, by the rule over every working point inside its bins (8 within one step of the least supply: p058, p059, p060, p061, p071, p075, p078, p079). The coordinate search ended there.
+
+| role | nfets | nfet L (um) | bin | pfets | pfet L (um) | bin | start L n/p |
+|---|---|---|---|---|---|---|---|
+| pass | MN4 MN5 | 0.20 | 47 | MP1 MP2 | 0.16 | 40 | 0.15/0.15 |
+| stack | MN1 MN2 | 0.16 | 48 | MP3 MP4 | 0.16 | 40 | 0.15/0.15 |
+| feedback | MN3 | 0.16 | 48 | MP5 | 0.22 | 39 | 0.15/0.15 |
+| inverters | MN6 MN7 | 0.16 | 48 | MP6 MP7 | 0.22 | 39 | 0.15/0.15 |
+
+Finger widths: nfet 0.48 um, pfet 0.59 um (W = 2 x finger: 0.96 and 1.18 um); the start had 0.42 and 0.59 um. P/N ratio Wp/Wn = 1.23, inside the range 1.0 to 1.5.
+
+XOR/XNOR transition criterion (read as in the Sizing study, step 3: each 10-90 % transition of xo and xn at most 10 % longer than the 80 ps 10-90 % time of the input ramp that caused it, limit 88 ps): worst 236.9 ps (XO edge 4 (4->0)), margin -148.9 ps: not met. At the start: worst 205.4 ps.
+
+| figure | chosen p061 | start p001 | xor2_1 + xnor2_1 (areas) | xor2_1 + xnor2_1 (CDL bare) | start, nf 1 p081 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 6.89 | 7.96 | 3.36 | 3.45 | 4.27 |
+| mean power of every source, tt 25 C (pW) | 12.7 | 14.5 | 6.05 | 6.2 | 8.14 |
+| mean supply leakage, tt 100 C (pA) | 30.2 | 42.7 | 131 | 116 | 44.5 |
+| mean power of every source, tt 100 C (pW) | 93.4 | 116 | 235 | 209 | 128 |
+| worst delay at 100 fF (ps) | 1182.7 | 863.0 | 1398.0 | 1373.7 | 860.4 |
+| mean supply power (uW) | 23 | 22.9 | 23.4 | 22.8 | 23 |
+| PDP (fJ) | 27.23 | 19.75 | 32.66 | 31.38 | 19.82 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.54 (0.23 / 0.54 / 0.54) | 0.97 (0.94 / 0.97 / 0.97) | xor2_1 0.48 (0.15 / 0.48 / 0.48); xnor2_1 0.46 (0.14 / 0.46 / 0.46) | - | 0.60 (0.19 / 0.60 / 0.60) |
+| lowest supply, ss 100 C (V) | 0.39 (0.18 / 0.39 / 0.39) | 1.05 (1.05 / 1.05 / 1.05) | xor2_1 0.39 (0.27 / 0.39 / 0.39); xnor2_1 0.37 (0.26 / 0.37 / 0.37) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.50 (0.19 / 0.50 / 0.50) | - | xor2_1 0.42 (0.12 / 0.42 / 0.42); xnor2_1 0.43 (0.13 / 0.43 / 0.43) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.36 (0.17 / 0.36 / 0.36) | - | xor2_1 0.34 (0.24 / 0.34 / 0.34); xnor2_1 0.34 (0.24 / 0.34 / 0.34) | - | - |
+
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+
+| kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__xor2_1 | 1396.8 | 11.7 | 16.3 | 1.33 | 2.39 | 59.4 | 107 |
+| sky130_fd_sc_hd__xnor2_1 | 1398.0 | 11.7 | 16.3 | 2.03 | 3.66 | 71.4 | 128 |
+| sky130_fd_sc_hd__xor2_1__bare | 1373.7 | 11.4 | 15.7 | 1.37 | 2.46 | 51.8 | 93.3 |
+| sky130_fd_sc_hd__xnor2_1__bare | 1373.7 | 11.4 | 15.7 | 2.08 | 3.74 | 64.2 | 116 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty) (first point's session).
+
+Leakage of each input state at the chosen point and at the start (supply current, pA; A, B at the rails):
+
+| point | temperature | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|
+| p061 | 25 C | 2.57 | 9.93 | 7.28 | 7.77 |
+| p061 | 100 C | 42.6 | 28.8 | 28.7 | 20.5 |
+| p001 | 25 C | 3.04 | 11.5 | 8.75 | 8.59 |
+| p001 | 100 C | 40.2 | 51.6 | 50.5 | 28.4 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+
+#### What each choice cost
+
+Each move of the search, with the point it led to, against the start p001.
+
+| pass | coordinate | from | to | point | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply tt (V) | PDP (fJ) | delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| - | start | - | - | p001 | 116 | 42.7 | 7.96 | 0.97 | 19.75 | 863.0 |
+| 1 | pass nfet L | 0.15 | 0.22 | p005 | 123 (+6%) | 44.6 (+5%) | 8 (+0%) | 0.52 (-450 mV) | 19.8 (+0%) | 865.1 |
+| 1 | pass pfet L | 0.15 | 0.16 | p011 | 114 (-2%) | 44.6 (+4%) | 7.92 (-0%) | 0.54 (-430 mV) | 19.86 (+1%) | 866.9 |
+| 1 | stack nfet L | 0.15 | 0.16 | p016 | 112 (-4%) | 44.6 (+4%) | 7.92 (-0%) | 0.54 (-430 mV) | 19.86 (+1%) | 866.9 |
+| 1 | stack pfet L | 0.15 | 0.16 | p025 | 108 (-7%) | 42.3 (-1%) | 7.89 (-1%) | 0.54 (-430 mV) | 20.04 (+1%) | 874.4 |
+| 1 | feedback nfet L | 0.15 | 0.16 | p030 | 105 (-10%) | 42.3 (-1%) | 7.89 (-1%) | 0.54 (-430 mV) | 20.08 (+2%) | 876.2 |
+| 1 | feedback pfet L | 0.15 | 0.22 | p042 | 96.4 (-17%) | 37.4 (-12%) | 7.54 (-5%) | 0.54 (-430 mV) | 20.13 (+2%) | 880.8 |
+| 1 | inverters nfet L | 0.15 | 0.16 | p044 | 91 (-22%) | 34.4 (-19%) | 7.51 (-6%) | 0.54 (-430 mV) | 20.18 (+2%) | 882.5 |
+| 1 | inverters pfet L | 0.15 | 0.22 | p056 | 73.2 (-37%) | 24.5 (-43%) | 6.81 (-14%) | 0.54 (-430 mV) | 27.0 (+37%) | 1177.7 |
+| 1 | nfet finger W | 0.42 | 0.48 | p058 | 105 (-10%) | 33.3 (-22%) | 6.95 (-13%) | 0.54 (-430 mV) | 27.24 (+38%) | 1183.4 |
+| 2 | pass nfet L | 0.22 | 0.20 | p061 | 93.4 (-20%) | 30.2 (-29%) | 6.89 (-13%) | 0.54 (-430 mV) | 27.23 (+38%) | 1182.7 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+
+#### Misses
+
+- Lowest supply at tt: 0.54 V against 0.48 V for xor2_1 + xnor2_1 (+60 mV).
+- Lowest supply at tt, inputs at the rails: 0.50 V against 0.43 V for xor2_1 + xnor2_1 (+70 mV).
+- Lowest supply at ss 100 C, inputs at the rails: 0.36 V against 0.34 V for xor2_1 + xnor2_1 (+20 mV).
+- Mean supply leakage at tt 25 C: 6.89 pA against 3.36 pA for xor2_1 + xnor2_1 (2.05x).
+- Mean power of every source at tt 25 C: 12.7 pW against 6.05 pW for xor2_1 + xnor2_1 (2.10x).
+- XOR/XNOR transition criterion not met: worst 236.9 ps, 148.9 ps past the limit.
+
+#### Physical gains and model artefacts
+
+From each coordinate's first-pass scan (the other sizes as they stood then): the model bins (cards nshort_model.N and phighvt_model.N) of the candidates inside their bins where the leakage at 100 C (the power of every source) fell more than 5 %, or the lowest supply more than one step, below the scan's starting value. A gain that shows in two bins or more, or in one bin while the figure moves one way over the whole scan, is taken as physical; one that shows in one bin only against the trend, or only at a bin bound, as a model artefact, as in the Device map (section Physical differences and bin artefacts). In that map the nfet's off-current has a smooth minimum near L 0.18 um for the 0.42 um finger and falls towards L 0.50 um for wider fingers, the hvt pfet's is a GIDL term at 25 C that falls smoothly with L, and drain junctions carry about 1 pA a finger at 100 C.
+
+| coordinate | from | to | bin of the pick | leakage 100 C (every source) gain | lowest supply gain |
+|---|---|---|---|---|---|
+| pass nfet L | 0.15 | 0.22 | 47 | only at bin bounds: artefact | bins 46, 47, 48: physical |
+| pass pfet L | 0.15 | 0.16 | 40 | bins 39, 40: physical | no gain |
+| stack nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| stack pfet L | 0.15 | 0.16 | 40 | bin 39, and one way over the whole scan: physical | no gain |
+| feedback nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| feedback pfet L | 0.15 | 0.22 | 39 | bin 39, and one way over the whole scan: physical | no gain |
+| inverters nfet L | 0.15 | 0.16 | 48 | bin 48 only: artefact | no gain |
+| inverters pfet L | 0.15 | 0.22 | 39 | bins 39, 40: physical | no gain |
+| nfet finger W | 0.42 | 0.48 | 47 | no gain | no gain |
+| pfet finger W | 0.59 | 0.59 | 40 | no gain | no gain |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+
+#### Front: leakage at 100 C against the lowest supply
+
+Every working point's (lowest supply at tt, mean leakage at 100 C as the rule counts it, the power of every source); the points no other point beats in both are listed (plot: build/sizing/step5/sulk_xxn2_1/front.svg). Lowest supply at ss for the first 8 of them.
+
+| point | sizes | lowest supply tt (V) | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply ss (V) | PDP (fJ) | delay (ps) | meets kit | bins |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p005 | W 0.42/0.59; pass 0.22/0.15; stack 0.15/0.15; feedback 0.15/0.15; inverters 0.15/0.15 | 0.52 | 123 | 44.6 | 8 | 0.39 | 19.8 | 865.1 | yes | edge |
+| p008 | W 0.42/0.59; pass 0.35/0.15; stack 0.15/0.15; feedback 0.15/0.15; inverters 0.15/0.15 | 0.51 | 138 | 48.6 | 8.09 | 0.38 | 19.93 | 870.3 | yes | edge |
+| p047 | W 0.42/0.59; pass 0.22/0.16; stack 0.16/0.16; feedback 0.16/0.22; inverters 0.22/0.15 | 0.53 | 103 | 41.3 | 7.62 | 0.40 | 20.43 | 891.1 | yes | edge |
+| p077 | W 0.42/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; inverters 0.16/0.22 | 0.54 | 62.4 | 21.5 | 6.77 | 0.42 | 26.98 | 1177.1 | yes | edge |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+
+#### Search
+
+Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 32.66 fJ, delay 1398.0 ps. `edge`: a finger on or within 0.01 um of a bound of its bin (measured, never chosen). **bold**: the value the rule kept for the coordinate.
+
+##### Pass 1 (sizes changed)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p001 | pass nfet L | 0.15 | edge (l) | 7.96 | 42.7 | 116 | 0.97 | 19.75 | 863.0 | yes |
+| p002 | pass nfet L | 0.16 | edge | 7.94 | 41.2 | 111 | 0.95 | 19.76 | 863.3 | yes |
+| p003 | pass nfet L | 0.18 | edge (l) | 7.93 | 40.1 | 107 | 0.97 | 19.78 | 864.1 | yes |
+| p004 | pass nfet L | 0.20 | edge | 7.95 | 41.6 | 112 | 0.62 | 19.78 | 864.6 | yes |
+| p005 | pass nfet L | **0.22** | edge | 8 | 44.6 | 123 | 0.52 | 19.8 | 865.1 | yes |
+| p006 | pass nfet L | 0.25 | edge (l) | 8.14 | 51.5 | 148 | 0.51 | 19.83 | 866.2 | yes |
+| p007 | pass nfet L | 0.30 | edge | 8.13 | 50.3 | 144 | 0.51 | 19.88 | 868.3 | yes |
+| p008 | pass nfet L | 0.35 | edge | 8.09 | 48.6 | 138 | 0.51 | 19.93 | 870.3 | yes |
+| p009 | pass nfet L | 0.45 | edge | 8.04 | 45.8 | 128 | 0.52 | 20.04 | 874.6 | yes |
+| p010 | pass nfet L | 0.50 | edge (l) | 8.02 | 44.9 | 124 | 1.09 | 20.09 | 876.9 | yes |
+| p005 | pass pfet L | 0.15 | edge (l) | 8 | 44.6 | 123 | 0.52 | 19.8 | 865.1 | yes |
+| p011 | pass pfet L | **0.16** | edge | 7.92 | 44.6 | 114 | 0.54 | 19.86 | 866.9 | yes |
+| p012 | pass pfet L | 0.18 | edge (l) | 7.79 | 44.4 | 108 | 0.59 | 19.93 | 868.9 | yes |
+| p013 | pass pfet L | 0.20 | edge | 7.52 | 44.2 | 106 | 0.62 | 19.99 | 870.4 | yes |
+| p014 | pass pfet L | 0.22 | edge | 7.31 | 43.9 | 106 | 0.65 | 20.04 | 871.5 | yes |
+| p015 | pass pfet L | 0.25 | edge (l) | 7.09 | 43.7 | 105 | 0.69 | 20.13 | 873.6 | yes |
+| p011 | stack nfet L | 0.15 | edge (l) | 7.92 | 44.6 | 114 | 0.54 | 19.86 | 866.9 | yes |
+| p016 | stack nfet L | **0.16** | edge | 7.92 | 44.6 | 112 | 0.54 | 19.86 | 866.9 | yes |
+| p017 | stack nfet L | 0.18 | edge (l) | 7.92 | 44.6 | 110 | 0.54 | 19.86 | 866.9 | yes |
+| p018 | stack nfet L | 0.20 | edge | 7.92 | 44.6 | 113 | 0.54 | 19.86 | 866.9 | yes |
+| p019 | stack nfet L | 0.22 | edge | 7.92 | 44.6 | 118 | 0.55 | 19.86 | 866.9 | yes |
+| p020 | stack nfet L | 0.25 | edge (l) | 7.92 | 44.6 | 129 | 0.55 | 19.86 | 866.8 | yes |
+| p021 | stack nfet L | 0.30 | edge | 7.92 | 44.6 | 127 | 0.55 | 19.86 | 866.9 | yes |
+| p022 | stack nfet L | 0.35 | edge | 7.92 | 44.6 | 125 | 0.55 | 19.85 | 866.9 | yes |
+| p023 | stack nfet L | 0.45 | edge | 7.92 | 44.6 | 120 | 0.55 | 19.86 | 866.9 | yes |
+| p024 | stack nfet L | 0.50 | edge (l) | 7.92 | 44.6 | 119 | 0.55 | 19.85 | 866.6 | yes |
+| p016 | stack pfet L | 0.15 | edge (l) | 7.92 | 44.6 | 112 | 0.54 | 19.86 | 866.9 | yes |
+| p025 | stack pfet L | **0.16** | edge | 7.89 | 42.3 | 108 | 0.54 | 20.04 | 874.4 | yes |
+| p026 | stack pfet L | 0.18 | edge (l) | 7.85 | 40.8 | 105 | 0.54 | 20.37 | 889.0 | yes |
+| p027 | stack pfet L | 0.20 | edge | 7.77 | 40.4 | 104 | 0.56 | 20.74 | 904.6 | yes |
+| p028 | stack pfet L | 0.22 | edge | 7.72 | 40.2 | 104 | 0.59 | 21.06 | 918.8 | yes |
+| p029 | stack pfet L | 0.25 | edge (l) | 7.66 | 40 | 104 | 0.61 | 21.6 | 942.2 | yes |
+| p025 | feedback nfet L | 0.15 | edge (l) | 7.89 | 42.3 | 108 | 0.54 | 20.04 | 874.4 | yes |
+| p030 | feedback nfet L | **0.16** | edge | 7.89 | 42.3 | 105 | 0.54 | 20.08 | 876.2 | yes |
+| p031 | feedback nfet L | 0.18 | edge (l) | 7.89 | 42.3 | 103 | 0.54 | 20.19 | 880.5 | yes |
+| p032 | feedback nfet L | 0.20 | edge | 7.89 | 42.3 | 106 | 0.55 | 20.2 | 880.5 | yes |
+| p033 | feedback nfet L | 0.22 | edge | 7.89 | 42.3 | 111 | 0.56 | 20.24 | 881.7 | yes |
+| p034 | feedback nfet L | 0.25 | edge (l) | 7.89 | 42.3 | 124 | 0.57 | 20.32 | 884.6 | yes |
+| p035 | feedback nfet L | 0.30 | edge | 7.89 | 42.3 | 122 | 0.57 | 20.57 | 894.7 | yes |
+| p036 | feedback nfet L | 0.35 | edge | 7.89 | 42.3 | 119 | 0.57 | 20.84 | 905.2 | yes |
+| p037 | feedback nfet L | 0.45 | edge | 7.89 | 42.3 | 114 | 0.57 | 21.33 | 924.5 | yes |
+| p038 | feedback nfet L | 0.50 | edge (l) | 7.89 | 42.3 | 112 | 0.57 | 21.61 | 935.5 | yes |
+| p030 | feedback pfet L | 0.15 | edge (l) | 7.89 | 42.3 | 105 | 0.54 | 20.08 | 876.2 | yes |
+| p039 | feedback pfet L | 0.16 | edge | 7.85 | 39.8 | 101 | 0.54 | 20.09 | 877.3 | yes |
+| p040 | feedback pfet L | 0.18 | edge (l) | 7.78 | 38.2 | 97.8 | 0.54 | 20.11 | 879.0 | yes |
+| p041 | feedback pfet L | 0.20 | edge | 7.64 | 37.6 | 96.8 | 0.54 | 20.11 | 879.6 | yes |
+| p042 | feedback pfet L | **0.22** | edge | 7.54 | 37.4 | 96.4 | 0.54 | 20.13 | 880.8 | yes |
+| p043 | feedback pfet L | 0.25 | edge (l) | 7.43 | 37.2 | 96 | 0.54 | 20.15 | 882.3 | yes |
+| p042 | inverters nfet L | 0.15 | edge (l) | 7.54 | 37.4 | 96.4 | 0.54 | 20.13 | 880.8 | yes |
+| p044 | inverters nfet L | **0.16** | edge | 7.51 | 34.4 | 91 | 0.54 | 20.18 | 882.5 | yes |
+| p045 | inverters nfet L | 0.18 | edge (l) | 7.49 | 32.1 | 86.9 | 0.54 | 20.28 | 886.2 | yes |
+| p046 | inverters nfet L | 0.20 | edge | 7.52 | 35.2 | 92.5 | 0.54 | 20.33 | 887.5 | yes |
+| p047 | inverters nfet L | 0.22 | edge | 7.62 | 41.3 | 103 | 0.53 | 20.43 | 891.1 | yes |
+| p048 | inverters nfet L | 0.25 | edge (l) | 7.91 | 54.9 | 128 | 0.53 | 20.52 | 894.1 | yes |
+| p049 | inverters nfet L | 0.30 | edge | 7.88 | 52.6 | 124 | 0.53 | 20.74 | 901.3 | yes |
+| p050 | inverters nfet L | 0.35 | edge | 7.81 | 49.1 | 118 | 0.53 | 20.88 | 905.7 | yes |
+| p051 | inverters nfet L | 0.45 | edge | 7.71 | 43.7 | 108 | 0.54 | 21.22 | 916.6 | yes |
+| p052 | inverters nfet L | 0.50 | edge (l) | 7.67 | 41.8 | 104 | 0.54 | 21.42 | 923.3 | yes |
+| p044 | inverters pfet L | 0.15 | edge (l) | 7.51 | 34.4 | 91 | 0.54 | 20.18 | 882.5 | yes |
+| p053 | inverters pfet L | 0.16 | edge | 7.42 | 29.4 | 82 | 0.54 | 21.08 | 921.6 | yes |
+| p054 | inverters pfet L | 0.18 | edge (l) | 7.29 | 26.1 | 76.1 | 0.54 | 22.95 | 1002.6 | yes |
+| p055 | inverters pfet L | 0.20 | edge | 7.02 | 25 | 74.2 | 0.54 | 24.97 | 1089.9 | yes |
+| p056 | inverters pfet L | **0.22** | edge | 6.81 | 24.5 | 73.2 | 0.54 | 27.0 | 1177.7 | yes |
+| p057 | inverters pfet L | 0.25 | edge (l) | 6.59 | 24.1 | 72.5 | 0.57 | 30.01 | 1307.5 | yes |
+| p056 | nfet finger W | 0.42 | edge (w) | 6.81 | 24.5 | 73.2 | 0.54 | 27.0 | 1177.7 | yes |
+| p058 | nfet finger W | **0.48** | inside | 6.95 | 33.3 | 105 | 0.54 | 27.24 | 1183.4 | yes |
+| p059 | nfet finger W | 0.50 | inside | 7.02 | 37.3 | 119 | 0.54 | 27.32 | 1185.5 | yes |
+| p058 | pfet finger W | **0.59** | inside | 6.95 | 33.3 | 105 | 0.54 | 27.24 | 1183.4 | yes |
+| p060 | pfet finger W | 0.50 | inside | 9.12 | 34.7 | 105 | 0.54 | 30.09 | 1312.9 | yes |
+
+##### Pass 2 (sizes changed)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p061 | pass nfet L | **0.20** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p058 | pass nfet L | 0.22 | inside | 6.95 | 33.3 | 105 | 0.54 | 27.24 | 1183.4 | yes |
+| p062 | pass nfet L | 0.25 | edge (l) | 7.05 | 37.2 | 119 | 0.54 | 27.26 | 1184.6 | yes |
+| p063 | pass pfet L | 0.15 | edge (l) | 6.97 | 30.2 | 102 | 0.54 | 27.18 | 1181.5 | yes |
+| p061 | pass pfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p064 | pass pfet L | 0.18 | edge (l) | 6.76 | 30 | 87.5 | 0.59 | 27.29 | 1184.4 | yes |
+| p065 | stack nfet L | 0.15 | edge (l) | 6.89 | 30.2 | 94.3 | 0.54 | 27.22 | 1182.7 | yes |
+| p061 | stack nfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p066 | stack nfet L | 0.18 | edge (l) | 6.89 | 30.2 | 91.3 | 0.55 | 27.22 | 1182.6 | yes |
+| p067 | stack pfet L | 0.15 | edge (l) | 6.92 | 32.4 | 97.4 | 0.54 | 27.01 | 1173.3 | yes |
+| p061 | stack pfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p068 | stack pfet L | 0.18 | edge (l) | 6.85 | 28.7 | 90.7 | 0.55 | 27.61 | 1199.1 | yes |
+| p069 | feedback nfet L | 0.15 | edge (l) | 6.89 | 30.2 | 94.4 | 0.54 | 27.18 | 1181.4 | yes |
+| p061 | feedback nfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p070 | feedback nfet L | 0.18 | edge (l) | 6.89 | 30.2 | 91 | 0.54 | 27.32 | 1185.9 | yes |
+| p071 | feedback pfet L | 0.20 | inside | 6.99 | 30.4 | 93.8 | 0.54 | 27.21 | 1181.3 | yes |
+| p061 | feedback pfet L | **0.22** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p072 | feedback pfet L | 0.25 | edge (l) | 6.78 | 29.9 | 93 | 0.55 | 27.23 | 1184.1 | yes |
+| p073 | inverters nfet L | 0.15 | edge (l) | 6.9 | 31.3 | 95.5 | 0.55 | 27.18 | 1181.3 | yes |
+| p061 | inverters nfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p074 | inverters nfet L | 0.18 | edge (l) | 6.86 | 27.5 | 88.6 | 0.54 | 27.32 | 1185.7 | yes |
+| p075 | inverters pfet L | 0.20 | inside | 7.09 | 30.7 | 94.3 | 0.54 | 25.18 | 1094.9 | yes |
+| p061 | inverters pfet L | **0.22** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p076 | inverters pfet L | 0.25 | edge (l) | 6.66 | 29.7 | 92.6 | 0.57 | 30.23 | 1311.9 | yes |
+| p077 | nfet finger W | 0.42 | edge (w) | 6.77 | 21.5 | 62.4 | 0.54 | 26.98 | 1177.1 | yes |
+| p061 | nfet finger W | **0.48** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p078 | nfet finger W | 0.50 | inside | 6.96 | 34.5 | 109 | 0.55 | 27.3 | 1184.7 | yes |
+| p061 | pfet finger W | **0.59** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p079 | pfet finger W | 0.50 | inside | 9.06 | 31.6 | 94.2 | 0.55 | 30.07 | 1311.7 | yes |
+
+##### Pass 3 (no change)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p080 | pass nfet L | 0.18 | edge (l) | 6.84 | 27.3 | 83 | 0.55 | 27.21 | 1182.0 | yes |
+| p061 | pass nfet L | **0.20** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p058 | pass nfet L | 0.22 | inside | 6.95 | 33.3 | 105 | 0.54 | 27.24 | 1183.4 | yes |
+| p063 | pass pfet L | 0.15 | edge (l) | 6.97 | 30.2 | 102 | 0.54 | 27.18 | 1181.5 | yes |
+| p061 | pass pfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p064 | pass pfet L | 0.18 | edge (l) | 6.76 | 30 | 87.5 | 0.59 | 27.29 | 1184.4 | yes |
+| p065 | stack nfet L | 0.15 | edge (l) | 6.89 | 30.2 | 94.3 | 0.54 | 27.22 | 1182.7 | yes |
+| p061 | stack nfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p066 | stack nfet L | 0.18 | edge (l) | 6.89 | 30.2 | 91.3 | 0.55 | 27.22 | 1182.6 | yes |
+| p067 | stack pfet L | 0.15 | edge (l) | 6.92 | 32.4 | 97.4 | 0.54 | 27.01 | 1173.3 | yes |
+| p061 | stack pfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p068 | stack pfet L | 0.18 | edge (l) | 6.85 | 28.7 | 90.7 | 0.55 | 27.61 | 1199.1 | yes |
+| p069 | feedback nfet L | 0.15 | edge (l) | 6.89 | 30.2 | 94.4 | 0.54 | 27.18 | 1181.4 | yes |
+| p061 | feedback nfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p070 | feedback nfet L | 0.18 | edge (l) | 6.89 | 30.2 | 91 | 0.54 | 27.32 | 1185.9 | yes |
+| p071 | feedback pfet L | 0.20 | inside | 6.99 | 30.4 | 93.8 | 0.54 | 27.21 | 1181.3 | yes |
+| p061 | feedback pfet L | **0.22** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p072 | feedback pfet L | 0.25 | edge (l) | 6.78 | 29.9 | 93 | 0.55 | 27.23 | 1184.1 | yes |
+| p073 | inverters nfet L | 0.15 | edge (l) | 6.9 | 31.3 | 95.5 | 0.55 | 27.18 | 1181.3 | yes |
+| p061 | inverters nfet L | **0.16** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p074 | inverters nfet L | 0.18 | edge (l) | 6.86 | 27.5 | 88.6 | 0.54 | 27.32 | 1185.7 | yes |
+| p075 | inverters pfet L | 0.20 | inside | 7.09 | 30.7 | 94.3 | 0.54 | 25.18 | 1094.9 | yes |
+| p061 | inverters pfet L | **0.22** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p076 | inverters pfet L | 0.25 | edge (l) | 6.66 | 29.7 | 92.6 | 0.57 | 30.23 | 1311.9 | yes |
+| p077 | nfet finger W | 0.42 | edge (w) | 6.77 | 21.5 | 62.4 | 0.54 | 26.98 | 1177.1 | yes |
+| p061 | nfet finger W | **0.48** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p078 | nfet finger W | 0.50 | inside | 6.96 | 34.5 | 109 | 0.55 | 27.3 | 1184.7 | yes |
+| p061 | pfet finger W | **0.59** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
+| p079 | pfet finger W | 0.50 | inside | 9.06 | 31.6 | 94.2 | 0.55 | 30.07 | 1311.7 | yes |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+
+### Sizing step 5: sulk_ha_1
+
+#### Rule
+
+Written by the driver before the first simulation, and applied in this order:
+
+1. Only points whose PDP and worst delay at 100 fF (tt, 1.80 V, 25 C) are no worse than the kit's ha_1 count. If no point meets both, that is a listed miss and the rest of the rule applies to every point.
+2. Among them, the least lowest supply at tt with the recovery test (vmin_v of sizing/vmin.tcl, inputs at 0.1 and 0.9 VDD). Points within one 10 mV step of the least count as equal.
+3. Among those, the least mean leakage at tt 100 C, 1.80 V, counted as the power drawn from every source including the inputs, because pass devices draw part of the leakage from the inputs (Design review of the architecture, DR-15). The supply current (VPWR and VPB) and 25 C are shown beside.
+
+A point is chosen only if every finger lies at least 0.01 um inside every bound of the model bin that holds it, in W and in L. Points on a bound are measured and shown, never chosen. The coordinate search applies the same rule to the candidates of each coordinate, among those whose moved size lies inside its bin on that axis. At the chosen point the P/N ratio (range 1.0 to 1.5) is recorded, and the XOR/XNOR transition criterion of the core.
+
+#### Bench
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty), 36 points, 1361 s on one core (29 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_ha_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p036). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+
+| measure | how |
+|---|---|
+| leakage | DC operating point in every input state, inputs at the rails, tt 25 C and 100 C, 1.80 V; mean over the states of the supply current (VPWR and VPB) and of the power of every source including the inputs |
+| PDP | walk of every ordered transition of the 4 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 1.3e-07 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
+| lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
+
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25 um. The finger widths and the core's pass, stack and feedback lengths are sulk_xxn2_1's step-5 result (build/sizing/step5/sulk_xxn2_1/sizes.tcl), because the drawn row takes one finger width and the five schematics share one core. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes) and every width, for at most 3 passes and 85 points.
+
+Estimate printed before the search: 28 points in the first pass, at most 8 in each later one, 24 s for the first point, so at most about 18 minutes before the ss, rails and kit runs.
+
+#### Chosen point
+
+Point p025, by the rule over every working point inside its bins (1 within one step of the least supply: p025). The coordinate search ended there.
+
+| role | nfets | nfet L (um) | bin | pfets | pfet L (um) | bin | start L n/p |
+|---|---|---|---|---|---|---|---|
+| pass (sulk_xxn2_1) | MN4 MN5 | 0.20 | 47 | MP1 MP2 | 0.16 | 40 | 0.20/0.16 |
+| stack (sulk_xxn2_1) | MN1 MN2 | 0.16 | 48 | MP3 MP4 | 0.16 | 40 | 0.16/0.16 |
+| feedback (sulk_xxn2_1) | MN3 | 0.16 | 48 | MP5 | 0.22 | 39 | 0.16/0.22 |
+| nand | MN8 MN9 | 0.16 | 48 | MP8 MP9 | 0.16 | 40 | 0.15/0.15 |
+| inverters | MN6 MN10 | 0.16 | 48 | MP6 MP10 | 0.16 | 40 | 0.15/0.15 |
+
+Finger widths: nfet 0.48 um, pfet 0.59 um (W = 2 x finger: 0.96 and 1.18 um); the start had 0.48 and 0.59 um. P/N ratio Wp/Wn = 1.23, inside the range 1.0 to 1.5.
+
+XOR/XNOR transition criterion (read as in the Sizing study, step 3: each 10-90 % transition of xo and xn at most 10 % longer than the 80 ps 10-90 % time of the input ramp that caused it, limit 88 ps): worst 220.5 ps (XO edge 4 (4->0)), margin -132.5 ps: not met. At the start: worst 220.6 ps.
+
+| figure | chosen p025 | start p001 | ha_1 (areas) | ha_1 (CDL bare) | start, nf 1 p036 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 9.59 | 9.76 | 4.86 | 4.92 | 4.2 |
+| mean power of every source, tt 25 C (pW) | 17.6 | 17.9 | 8.75 | 8.86 | 7.71 |
+| mean supply leakage, tt 100 C (pA) | 44.5 | 54.7 | 78.3 | 70.3 | 48.4 |
+| mean power of every source, tt 100 C (pW) | 119 | 138 | 141 | 126 | 112 |
+| worst delay at 100 fF (ps) | 809.4 | 774.2 | 844.8 | 817.1 | 764.2 |
+| mean supply power (uW) | 20.7 | 20.6 | 20.1 | 19.9 | 20.8 |
+| PDP (fJ) | 16.74 | 15.99 | 17.01 | 16.26 | 15.91 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.49 (0.16 / 0.49 / 0.49) | 0.50 (0.16 / 0.49 / 0.50) | 0.49 (0.14 / 0.49 / 0.49) | - | 0.54 (0.19 / 0.53 / 0.54) |
+| lowest supply, ss 100 C (V) | 0.36 (0.15 / 0.36 / 0.36) | 0.36 (0.15 / 0.36 / 0.36) | 0.47 (0.28 / 0.47 / 0.47) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.48 (0.15 / 0.48 / 0.48) | - | 0.45 (0.11 / 0.45 / 0.45) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.34 (0.15 / 0.34 / 0.34) | - | 0.42 (0.27 / 0.42 / 0.42) | - | - |
+
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+
+| kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__ha_1 | 844.8 | 20.1 | 17 | 4.86 | 8.75 | 78.3 | 141 |
+| sky130_fd_sc_hd__ha_1__bare | 817.1 | 19.9 | 16.3 | 4.92 | 8.86 | 70.3 | 126 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty) (first point's session).
+
+Leakage of each input state at the chosen point and at the start (supply current, pA; A, B at the rails):
+
+| point | temperature | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|
+| p025 | 25 C | 5.86 | 10.6 | 7.96 | 13.9 |
+| p025 | 100 C | 50.1 | 42.5 | 43.6 | 41.6 |
+| p001 | 25 C | 6.03 | 10.7 | 8.07 | 14.2 |
+| p001 | 100 C | 60.3 | 49.9 | 50.8 | 57.8 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+
+#### What each choice cost
+
+Each move of the search, with the point it led to, against the start p001.
+
+| pass | coordinate | from | to | point | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply tt (V) | PDP (fJ) | delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| - | start | - | - | p001 | 138 | 54.7 | 9.76 | 0.50 | 15.99 | 774.2 |
+| 1 | nand nfet L | 0.15 | 0.16 | p002 | 137 (-1%) | 54.1 (-1%) | 9.75 (-0%) | 0.50 (+0 mV) | 15.99 (+0%) | 774.2 |
+| 1 | nand pfet L | 0.15 | 0.16 | p011 | 132 (-4%) | 51.6 (-6%) | 9.71 (-0%) | 0.50 (+0 mV) | 15.99 (+0%) | 774.2 |
+| 1 | inverters nfet L | 0.15 | 0.16 | p016 | 130 (-5%) | 50.7 (-7%) | 9.7 (-1%) | 0.49 (-10 mV) | 15.97 (-0%) | 772.6 |
+| 1 | inverters pfet L | 0.15 | 0.16 | p025 | 119 (-13%) | 44.5 (-19%) | 9.59 (-2%) | 0.49 (-10 mV) | 16.74 (+5%) | 809.4 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+
+#### Misses
+
+- Lowest supply at tt, inputs at the rails: 0.48 V against 0.45 V for ha_1 (+30 mV).
+- Mean supply leakage at tt 25 C: 9.59 pA against 4.86 pA for ha_1 (1.97x).
+- Mean power of every source at tt 25 C: 17.6 pW against 8.75 pW for ha_1 (2.01x).
+- XOR/XNOR transition criterion not met: worst 220.5 ps, 132.5 ps past the limit.
+
+#### Physical gains and model artefacts
+
+From each coordinate's first-pass scan (the other sizes as they stood then): the model bins (cards nshort_model.N and phighvt_model.N) of the candidates inside their bins where the leakage at 100 C (the power of every source) fell more than 5 %, or the lowest supply more than one step, below the scan's starting value. A gain that shows in two bins or more, or in one bin while the figure moves one way over the whole scan, is taken as physical; one that shows in one bin only against the trend, or only at a bin bound, as a model artefact, as in the Device map (section Physical differences and bin artefacts). In that map the nfet's off-current has a smooth minimum near L 0.18 um for the 0.42 um finger and falls towards L 0.50 um for wider fingers, the hvt pfet's is a GIDL term at 25 C that falls smoothly with L, and drain junctions carry about 1 pA a finger at 100 C.
+
+| coordinate | from | to | bin of the pick | leakage 100 C (every source) gain | lowest supply gain |
+|---|---|---|---|---|---|
+| nand nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| nand pfet L | 0.15 | 0.16 | 40 | bin 39, and one way over the whole scan: physical | no gain |
+| inverters nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| inverters pfet L | 0.15 | 0.16 | 40 | bins 39, 40: physical | no gain |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+
+#### Front: leakage at 100 C against the lowest supply
+
+Every working point's (lowest supply at tt, mean leakage at 100 C as the rule counts it, the power of every source); the points no other point beats in both are listed (plot: build/sizing/step5/sulk_ha_1/front.svg). Lowest supply at ss for the first 8 of them.
+
+| point | sizes | lowest supply tt (V) | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply ss (V) | PDP (fJ) | delay (ps) | meets kit | bins |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p026 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.16/0.18 | 0.50 | 112 | 40.4 | 9.42 | 0.36 | 18.31 | 884.4 | no | edge |
+| p027 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.16/0.20 | 0.52 | 109 | 39 | 9.09 | 0.36 | 20.18 | 973.6 | no | inside |
+| p028 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.16/0.22 | 0.54 | 108 | 38.4 | 8.83 | 0.38 | 22.19 | 1069.2 | no | inside |
+| p029 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.16/0.25 | 0.57 | 107 | 37.8 | 8.55 | 0.40 | 24.86 | 1196.0 | no | edge |
+| p035 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.18/0.16 | 0.49 | 116 | 42.5 | 9.57 | 0.36 | 16.8 | 811.1 | yes | edge |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+
+#### Search
+
+Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 17.01 fJ, delay 844.8 ps. `edge`: a finger on or within 0.01 um of a bound of its bin (measured, never chosen). **bold**: the value the rule kept for the coordinate.
+
+##### Pass 1 (sizes changed)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p001 | nand nfet L | 0.15 | edge (l) | 9.76 | 54.7 | 138 | 0.50 | 15.99 | 774.2 | yes |
+| p002 | nand nfet L | **0.16** | edge | 9.75 | 54.1 | 137 | 0.50 | 15.99 | 774.2 | yes |
+| p003 | nand nfet L | 0.18 | edge (l) | 9.74 | 52.9 | 134 | 0.50 | 16.0 | 774.2 | yes |
+| p004 | nand nfet L | 0.20 | edge | 9.78 | 55.8 | 140 | 0.50 | 16.01 | 774.2 | yes |
+| p005 | nand nfet L | 0.22 | edge | 9.85 | 59.1 | 145 | 0.50 | 16.02 | 774.9 | yes |
+| p006 | nand nfet L | 0.25 | edge (l) | 9.94 | 63.4 | 153 | 0.50 | 16.14 | 780.1 | yes |
+| p007 | nand nfet L | 0.30 | edge | 9.91 | 61.3 | 149 | 0.50 | 16.39 | 791.4 | yes |
+| p008 | nand nfet L | 0.35 | edge | 9.87 | 59.1 | 145 | 0.50 | 16.65 | 803.1 | yes |
+| p009 | nand nfet L | 0.45 | edge | 9.81 | 56.1 | 140 | 0.50 | 17.21 | 828.5 | no |
+| p010 | nand nfet L | 0.50 | edge (l) | 9.79 | 55.2 | 138 | 0.50 | 17.6 | 846.6 | no |
+| p002 | nand pfet L | 0.15 | edge (l) | 9.75 | 54.1 | 137 | 0.50 | 15.99 | 774.2 | yes |
+| p011 | nand pfet L | **0.16** | edge | 9.71 | 51.6 | 132 | 0.50 | 15.99 | 774.2 | yes |
+| p012 | nand pfet L | 0.18 | edge (l) | 9.64 | 50 | 129 | 0.50 | 15.99 | 774.2 | yes |
+| p013 | nand pfet L | 0.20 | edge | 9.51 | 49.5 | 128 | 0.53 | 16.0 | 774.2 | yes |
+| p014 | nand pfet L | 0.22 | edge | 9.4 | 49.2 | 128 | 0.55 | 16.0 | 774.2 | yes |
+| p015 | nand pfet L | 0.25 | edge (l) | 9.29 | 49 | 127 | 0.58 | 16.0 | 774.1 | yes |
+| p011 | inverters nfet L | 0.15 | edge (l) | 9.71 | 51.6 | 132 | 0.50 | 15.99 | 774.2 | yes |
+| p016 | inverters nfet L | **0.16** | edge | 9.7 | 50.7 | 130 | 0.49 | 15.97 | 772.6 | yes |
+| p017 | inverters nfet L | 0.18 | edge (l) | 9.68 | 48.8 | 127 | 0.49 | 16.0 | 772.5 | yes |
+| p018 | inverters nfet L | 0.20 | edge | 9.75 | 53.1 | 135 | 0.49 | 16.14 | 778.7 | yes |
+| p019 | inverters nfet L | 0.22 | edge | 9.84 | 57.7 | 143 | 0.49 | 16.21 | 780.5 | yes |
+| p020 | inverters nfet L | 0.25 | edge (l) | 9.99 | 63.7 | 154 | 0.49 | 16.16 | 776.3 | yes |
+| p021 | inverters nfet L | 0.30 | edge | 9.91 | 60.1 | 147 | 0.49 | 16.28 | 779.6 | yes |
+| p022 | inverters nfet L | 0.35 | edge | 9.85 | 56.6 | 141 | 0.49 | 16.55 | 789.5 | yes |
+| p023 | inverters nfet L | 0.45 | edge | 9.76 | 52.3 | 133 | 0.49 | 16.73 | 792.0 | yes |
+| p024 | inverters nfet L | 0.50 | edge (l) | 9.74 | 51 | 131 | 0.49 | 16.89 | 797.6 | yes |
+| p016 | inverters pfet L | 0.15 | edge (l) | 9.7 | 50.7 | 130 | 0.49 | 15.97 | 772.6 | yes |
+| p025 | inverters pfet L | **0.16** | inside | 9.59 | 44.5 | 119 | 0.49 | 16.74 | 809.4 | yes |
+| p026 | inverters pfet L | 0.18 | edge (l) | 9.42 | 40.4 | 112 | 0.50 | 18.31 | 884.4 | no |
+| p027 | inverters pfet L | 0.20 | inside | 9.09 | 39 | 109 | 0.52 | 20.18 | 973.6 | no |
+| p028 | inverters pfet L | 0.22 | inside | 8.83 | 38.4 | 108 | 0.54 | 22.19 | 1069.2 | no |
+| p029 | inverters pfet L | 0.25 | edge (l) | 8.55 | 37.8 | 107 | 0.57 | 24.86 | 1196.0 | no |
+
+##### Pass 2 (no change)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p030 | nand nfet L | 0.15 | edge (l) | 9.6 | 45 | 120 | 0.49 | 16.74 | 809.4 | yes |
+| p025 | nand nfet L | **0.16** | inside | 9.59 | 44.5 | 119 | 0.49 | 16.74 | 809.4 | yes |
+| p031 | nand nfet L | 0.18 | edge (l) | 9.58 | 43.2 | 117 | 0.49 | 16.76 | 810.0 | yes |
+| p032 | nand pfet L | 0.15 | edge (l) | 9.64 | 47 | 124 | 0.49 | 16.74 | 809.6 | yes |
+| p025 | nand pfet L | **0.16** | inside | 9.59 | 44.5 | 119 | 0.49 | 16.74 | 809.4 | yes |
+| p033 | nand pfet L | 0.18 | edge (l) | 9.53 | 42.8 | 116 | 0.49 | 16.79 | 811.7 | yes |
+| p034 | inverters nfet L | 0.15 | edge (l) | 9.6 | 45.4 | 121 | 0.50 | 16.75 | 810.6 | yes |
+| p025 | inverters nfet L | **0.16** | inside | 9.59 | 44.5 | 119 | 0.49 | 16.74 | 809.4 | yes |
+| p035 | inverters nfet L | 0.18 | edge (l) | 9.57 | 42.5 | 116 | 0.49 | 16.8 | 811.1 | yes |
+| p016 | inverters pfet L | 0.15 | edge (l) | 9.7 | 50.7 | 130 | 0.49 | 15.97 | 772.6 | yes |
+| p025 | inverters pfet L | **0.16** | inside | 9.59 | 44.5 | 119 | 0.49 | 16.74 | 809.4 | yes |
+| p026 | inverters pfet L | 0.18 | edge (l) | 9.42 | 40.4 | 112 | 0.50 | 18.31 | 884.4 | no |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+
+### Sizing step 5: sulk_inv_st_1
+
+#### Rule
+
+Written by the driver before the first simulation, and applied in this order:
+
+1. Only points whose PDP and worst delay at 100 fF (tt, 1.80 V, 25 C) are no worse than the kit's inv_1 count. If no point meets both, that is a listed miss and the rest of the rule applies to every point.
+2. Among them, the least lowest supply at tt with the recovery test (vmin_v of sizing/vmin.tcl, inputs at 0.1 and 0.9 VDD). Points within one 10 mV step of the least count as equal.
+3. Among those, the least mean leakage at tt 100 C, 1.80 V, counted as the power drawn from every source including the inputs, because pass devices draw part of the leakage from the inputs (Design review of the architecture, DR-15). The supply current (VPWR and VPB) and 25 C are shown beside.
+
+A point is chosen only if every finger lies at least 0.01 um inside every bound of the model bin that holds it, in W and in L. Points on a bound are measured and shown, never chosen. The coordinate search applies the same rule to the candidates of each coordinate, among those whose moved size lies inside its bin on that axis. At the chosen point the P/N ratio (range 1.0 to 1.5) is recorded.
+
+#### Bench
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty), 41 points, 644 s on one core (13 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_inv_st_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p041). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+
+| measure | how |
+|---|---|
+| leakage | DC operating point in every input state, inputs at the rails, tt 25 C and 100 C, 1.80 V; mean over the states of the supply current (VPWR and VPB) and of the power of every source including the inputs |
+| PDP | walk of every ordered transition of the 2 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 3e-08 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
+| lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
+| hysteresis | a copy of the cell without load, A a triangle from 0 to 1.80 V and back, 1 us each way, tt 25 C; VT+ and VT- where Y crosses VDD/2, (VT+ - VT-)/VDD |
+
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25; nfet finger 0.42, 0.48, 0.50; pfet finger 0.59, 0.50 um. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes) and every width, for at most 3 passes and 85 points.
+
+Estimate printed before the search: 31 points in the first pass, at most 12 in each later one, 12 s for the first point, so at most about 11 minutes before the ss, rails and kit runs.
+
+#### Chosen point
+
+Point p030, by the rule over every working point inside its bins (4 within one step of the least supply: p030, p031, p032, p039). The coordinate search ended there.
+
+| role | nfets | nfet L (um) | bin | pfets | pfet L (um) | bin | start L n/p |
+|---|---|---|---|---|---|---|---|
+| main | MN1 MN2 | 0.16 | 48 | MP1 MP2 | 0.16 | 40 | 0.15/0.15 |
+| feedback | MN3 | 0.16 | 48 | MP3 | 0.22 | 39 | 0.15/0.15 |
+
+Finger widths: nfet 0.48 um, pfet 0.59 um (W = 2 x finger: 0.96 and 1.18 um); the start had 0.42 and 0.59 um. P/N ratio Wp/Wn = 1.23, inside the range 1.0 to 1.5.
+
+| figure | chosen p030 | start p001 | inv_1 (areas) | inv_1 (CDL bare) | start, nf 1 p041 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 2.58 | 3.03 | 0.8 | 0.81 | 1.66 |
+| mean power of every source, tt 25 C (pW) | 4.65 | 5.45 | 1.44 | 1.46 | 2.99 |
+| mean supply leakage, tt 100 C (pA) | 19.4 | 24.6 | 24.3 | 22.7 | 27.7 |
+| mean power of every source, tt 100 C (pW) | 35 | 44.3 | 43.7 | 40.9 | 49.9 |
+| worst delay at 100 fF (ps) | 1749.8 | 1758.7 | 682.2 | 679.0 | 1718.0 |
+| mean supply power (uW) | 21.6 | 22.6 | 16.5 | 16.4 | 22.8 |
+| PDP (fJ) | 37.86 | 39.78 | 11.25 | 11.14 | 39.19 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.50 (0.09 / 0.50 / 0.50) | 0.48 (0.08 / 0.48 / 0.48) | 0.42 (0.10 / 0.42 / 0.42) | - | 0.54 (0.12 / 0.54 / 0.54) |
+| lowest supply, ss 100 C (V) | 0.35 (0.14 / 0.35 / 0.35) | 0.40 (0.17 / 0.40 / 0.40) | 0.31 (0.19 / 0.31 / 0.31) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.44 (0.08 / 0.44 / 0.44) | - | 0.37 (0.09 / 0.37 / 0.37) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.31 (0.13 / 0.31 / 0.31) | - | 0.28 (0.17 / 0.28 / 0.28) | - | - |
+| hysteresis (VT+ - VT-)/VDD, tt 25 C | 0.308 | 0.326 | - | - | 0.334 |
+
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+
+| kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 682.2 | 16.5 | 11.3 | 0.8 | 1.44 | 24.3 | 43.7 |
+| sky130_fd_sc_hd__inv_1__bare | 679.0 | 16.4 | 11.1 | 0.81 | 1.46 | 22.7 | 40.9 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty) (first point's session).
+
+Leakage of each input state at the chosen point and at the start (supply current, pA; A at the rails):
+
+| point | temperature | 0 | 1 |
+|---|---|---|---|
+| p030 | 25 C | 2.23 | 2.93 |
+| p030 | 100 C | 16.3 | 22.5 |
+| p001 | 25 C | 2.9 | 3.15 |
+| p001 | 100 C | 24.1 | 25.1 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+
+#### What each choice cost
+
+Each move of the search, with the point it led to, against the start p001.
+
+| pass | coordinate | from | to | point | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply tt (V) | PDP (fJ) | delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| - | start | - | - | p001 | 44.3 | 24.6 | 3.03 | 0.48 | 39.78 | 1758.7 |
+| 1 | main nfet L | 0.15 | 0.16 | p002 | 42.3 (-4%) | 23.5 (-4%) | 3.01 (-0%) | 0.48 (+0 mV) | 39.97 (+0%) | 1756.3 |
+| 1 | main pfet L | 0.15 | 0.16 | p011 | 38.8 (-12%) | 21.6 (-12%) | 2.97 (-2%) | 0.52 (+40 mV) | 43.47 (+9%) | 1885.6 |
+| 1 | feedback nfet L | 0.15 | 0.16 | p016 | 36.1 (-18%) | 20.1 (-18%) | 2.95 (-2%) | 0.52 (+40 mV) | 43.34 (+9%) | 1889.6 |
+| 1 | feedback pfet L | 0.15 | 0.22 | p028 | 26.6 (-40%) | 14.8 (-40%) | 2.52 (-17%) | 0.49 (+10 mV) | 37.33 (-6%) | 1739.4 |
+| 1 | nfet finger W | 0.42 | 0.48 | p030 | 35 (-21%) | 19.4 (-21%) | 2.58 (-15%) | 0.50 (+20 mV) | 37.86 (-5%) | 1749.8 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+
+#### Misses
+
+- No point inside its bins meets the kit's PDP (11.25 fJ) and worst delay (682.2 ps); the chosen point has 37.86 fJ and 1749.8 ps, and the rest of the rule was applied to every point.
+- Lowest supply at tt: 0.50 V against 0.42 V for inv_1 (+80 mV).
+- Lowest supply at ss 100 C: 0.35 V against 0.31 V for inv_1 (+40 mV).
+- Lowest supply at tt, inputs at the rails: 0.44 V against 0.37 V for inv_1 (+70 mV).
+- Lowest supply at ss 100 C, inputs at the rails: 0.31 V against 0.28 V for inv_1 (+30 mV).
+- Mean supply leakage at tt 25 C: 2.58 pA against 0.8 pA for inv_1 (3.23x).
+- Mean power of every source at tt 25 C: 4.65 pW against 1.44 pW for inv_1 (3.23x).
+
+#### Physical gains and model artefacts
+
+From each coordinate's first-pass scan (the other sizes as they stood then): the model bins (cards nshort_model.N and phighvt_model.N) of the candidates inside their bins where the leakage at 100 C (the power of every source) fell more than 5 %, or the lowest supply more than one step, below the scan's starting value. A gain that shows in two bins or more, or in one bin while the figure moves one way over the whole scan, is taken as physical; one that shows in one bin only against the trend, or only at a bin bound, as a model artefact, as in the Device map (section Physical differences and bin artefacts). In that map the nfet's off-current has a smooth minimum near L 0.18 um for the 0.42 um finger and falls towards L 0.50 um for wider fingers, the hvt pfet's is a GIDL term at 25 C that falls smoothly with L, and drain junctions carry about 1 pA a finger at 100 C.
+
+| coordinate | from | to | bin of the pick | leakage 100 C (every source) gain | lowest supply gain |
+|---|---|---|---|---|---|
+| main nfet L | 0.15 | 0.16 | 48 | only at bin bounds: artefact | no gain |
+| main pfet L | 0.15 | 0.16 | 40 | bins 39, 40: physical | no gain |
+| feedback nfet L | 0.15 | 0.16 | 48 | bins 47, 48: physical | no gain |
+| feedback pfet L | 0.15 | 0.22 | 39 | bins 39, 40: physical | bin 39, and one way over the whole scan: physical |
+| nfet finger W | 0.42 | 0.48 | 48 | no gain | no gain |
+| pfet finger W | 0.59 | 0.59 | 40 | no gain | no gain |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+
+#### Front: leakage at 100 C against the lowest supply
+
+Every working point's (lowest supply at tt, mean leakage at 100 C as the rule counts it, the power of every source); the points no other point beats in both are listed (plot: build/sizing/step5/sulk_inv_st_1/front.svg). Lowest supply at ss for the first 8 of them.
+
+| point | sizes | lowest supply tt (V) | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply ss (V) | PDP (fJ) | delay (ps) | meets kit | bins |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p029 | W 0.42/0.59; main 0.16/0.16; feedback 0.16/0.25 | 0.49 | 26.1 | 14.5 | 2.4 | 0.42 | 36.33 | 1711.9 | no | edge |
+| p035 | W 0.48/0.59; main 0.16/0.15; feedback 0.16/0.22 | 0.47 | 38.1 | 21.2 | 2.62 | 0.35 | 35.26 | 1640.9 | no | edge |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+
+#### Search
+
+Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 11.25 fJ, delay 682.2 ps. `edge`: a finger on or within 0.01 um of a bound of its bin (measured, never chosen). **bold**: the value the rule kept for the coordinate.
+
+##### Pass 1 (sizes changed)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit | hysteresis |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| p001 | main nfet L | 0.15 | edge (l) | 3.03 | 24.6 | 44.3 | 0.48 | 39.78 | 1758.7 | no | 0.326 |
+| p002 | main nfet L | **0.16** | edge | 3.01 | 23.5 | 42.3 | 0.48 | 39.97 | 1756.3 | no | 0.331 |
+| p003 | main nfet L | 0.18 | edge (l) | 3.01 | 22.6 | 40.7 | 0.48 | 40.63 | 1762.2 | no | 0.339 |
+| p004 | main nfet L | 0.20 | edge | 3.02 | 23.9 | 43 | 0.48 | 40.48 | 1763.6 | no | 0.334 |
+| p005 | main nfet L | 0.22 | edge | 3.06 | 26.4 | 47.5 | 0.48 | 40.77 | 1772.1 | no | 0.334 |
+| p006 | main nfet L | 0.25 | edge (l) | 3.17 | 32 | 57.7 | 0.49 | 40.86 | 1775.2 | no | 0.336 |
+| p007 | main nfet L | 0.30 | edge | 3.17 | 31.5 | 56.6 | 0.49 | 41.76 | 1782.5 | no | 0.345 |
+| p008 | main nfet L | 0.35 | edge | 3.15 | 30.2 | 54.4 | 0.49 | 42.64 | 1784.0 | no | 0.358 |
+| p009 | main nfet L | 0.45 | edge | 3.11 | 28 | 50.5 | 0.50 | 45.05 | 1800.1 | no | 0.377 |
+| p010 | main nfet L | 0.50 | edge (l) | 3.09 | 27.3 | 49.1 | 0.51 | 46.46 | 1811.9 | no | 0.390 |
+| p002 | main pfet L | 0.15 | edge (l) | 3.01 | 23.5 | 42.3 | 0.48 | 39.97 | 1756.3 | no | 0.331 |
+| p011 | main pfet L | **0.16** | edge | 2.97 | 21.6 | 38.8 | 0.52 | 43.47 | 1885.6 | no | 0.342 |
+| p012 | main pfet L | 0.18 | edge (l) | 2.9 | 20.2 | 36.4 | 0.60 | 51.63 | 2175.0 | no | 0.364 |
+| p013 | main pfet L | 0.20 | edge | 2.75 | 19.7 | 35.5 | 0.68 | 60.16 | 2470.4 | no | 0.375 |
+| p014 | main pfet L | 0.22 | edge | 2.64 | 19.4 | 35 | 0.75 | 69.86 | 2792.6 | no | 0.393 |
+| p015 | main pfet L | 0.25 | edge (l) | 2.52 | 19.2 | 34.6 | 0.83 | 86.74 | 3318.6 | no | 0.409 |
+| p011 | feedback nfet L | 0.15 | edge (l) | 2.97 | 21.6 | 38.8 | 0.52 | 43.47 | 1885.6 | no | 0.342 |
+| p016 | feedback nfet L | **0.16** | edge | 2.95 | 20.1 | 36.1 | 0.52 | 43.34 | 1889.6 | no | 0.340 |
+| p017 | feedback nfet L | 0.18 | edge (l) | 2.94 | 18.9 | 34 | 0.52 | 42.67 | 1889.5 | no | 0.334 |
+| p018 | feedback nfet L | 0.20 | edge | 2.96 | 20.5 | 36.9 | 0.52 | 42.93 | 1890.3 | no | 0.332 |
+| p019 | feedback nfet L | 0.22 | edge | 3.01 | 23.5 | 42.3 | 0.52 | 42.94 | 1889.2 | no | 0.333 |
+| p020 | feedback nfet L | 0.25 | edge (l) | 3.15 | 30.4 | 54.7 | 0.52 | 43.06 | 1891.7 | no | 0.337 |
+| p021 | feedback nfet L | 0.30 | edge | 3.14 | 29.2 | 52.5 | 0.52 | 42.31 | 1889.6 | no | 0.325 |
+| p022 | feedback nfet L | 0.35 | edge | 3.11 | 27.5 | 49.4 | 0.52 | 41.77 | 1891.9 | no | 0.312 |
+| p023 | feedback nfet L | 0.45 | edge | 3.05 | 24.7 | 44.5 | 0.52 | 41.07 | 1898.8 | no | 0.300 |
+| p024 | feedback nfet L | 0.50 | edge (l) | 3.04 | 23.8 | 42.8 | 0.52 | 40.8 | 1900.7 | no | 0.292 |
+| p016 | feedback pfet L | 0.15 | edge (l) | 2.95 | 20.1 | 36.1 | 0.52 | 43.34 | 1889.6 | no | 0.340 |
+| p025 | feedback pfet L | 0.16 | edge | 2.89 | 17.5 | 31.4 | 0.51 | 41.72 | 1849.9 | no | 0.333 |
+| p026 | feedback pfet L | 0.18 | edge (l) | 2.79 | 15.7 | 28.3 | 0.50 | 39.63 | 1799.1 | no | 0.315 |
+| p027 | feedback pfet L | 0.20 | edge | 2.64 | 15.1 | 27.2 | 0.50 | 38.21 | 1761.6 | no | 0.313 |
+| p028 | feedback pfet L | **0.22** | edge | 2.52 | 14.8 | 26.6 | 0.49 | 37.33 | 1739.4 | no | 0.308 |
+| p029 | feedback pfet L | 0.25 | edge (l) | 2.4 | 14.5 | 26.1 | 0.49 | 36.33 | 1711.9 | no | 0.298 |
+| p028 | nfet finger W | 0.42 | edge (w) | 2.52 | 14.8 | 26.6 | 0.49 | 37.33 | 1739.4 | no | 0.308 |
+| p030 | nfet finger W | **0.48** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p031 | nfet finger W | 0.50 | inside | 2.61 | 21.6 | 38.8 | 0.50 | 37.86 | 1747.1 | no | 0.305 |
+| p030 | pfet finger W | **0.59** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p032 | pfet finger W | 0.50 | inside | 3.36 | 19.6 | 35.4 | 0.50 | 44.3 | 2051.6 | no | 0.306 |
+
+##### Pass 2 (no change)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit | hysteresis |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| p033 | main nfet L | 0.15 | edge (l) | 2.59 | 19.9 | 35.8 | 0.50 | 37.55 | 1746.3 | no | 0.306 |
+| p030 | main nfet L | **0.16** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p034 | main nfet L | 0.18 | edge (l) | 2.57 | 18.5 | 33.3 | 0.50 | 38.43 | 1753.4 | no | 0.308 |
+| p035 | main pfet L | 0.15 | edge (l) | 2.62 | 21.2 | 38.1 | 0.47 | 35.26 | 1640.9 | no | 0.300 |
+| p030 | main pfet L | **0.16** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p036 | main pfet L | 0.18 | edge (l) | 2.51 | 18.2 | 32.7 | 0.54 | 43.3 | 1973.7 | no | 0.319 |
+| p037 | feedback nfet L | 0.15 | edge (l) | 2.59 | 20 | 36.1 | 0.50 | 38.12 | 1750.5 | no | 0.311 |
+| p030 | feedback nfet L | **0.16** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p038 | feedback nfet L | 0.18 | edge (l) | 2.57 | 18.1 | 32.5 | 0.50 | 37.42 | 1748.8 | no | 0.298 |
+| p039 | feedback pfet L | 0.20 | inside | 2.69 | 19.7 | 35.5 | 0.50 | 38.77 | 1773.6 | no | 0.306 |
+| p030 | feedback pfet L | **0.22** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p040 | feedback pfet L | 0.25 | edge (l) | 2.46 | 19.2 | 34.5 | 0.50 | 36.89 | 1722.2 | no | 0.290 |
+| p028 | nfet finger W | 0.42 | edge (w) | 2.52 | 14.8 | 26.6 | 0.49 | 37.33 | 1739.4 | no | 0.308 |
+| p030 | nfet finger W | **0.48** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p031 | nfet finger W | 0.50 | inside | 2.61 | 21.6 | 38.8 | 0.50 | 37.86 | 1747.1 | no | 0.305 |
+| p030 | pfet finger W | **0.59** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
+| p032 | pfet finger W | 0.50 | inside | 3.36 | 19.6 | 35.4 | 0.50 | 44.3 | 2051.6 | no | 0.306 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
