@@ -113,10 +113,13 @@ letter of the same scale that fits them.
        recovery test. Step 5 sized the core with it, a length a role: sulk_xxn2_1's
        recovery-tested lowest supply went from 0.97 to 0.54 V at tt and from 1.05 to 0.39 V at
        ss (each device as its two fingers), against 0.48 and 0.46 V for xor2_1 and xnor2_1 at
-       tt. Open: the bench and the stated values (``plan:bench:vmin``), the rest of
-       ``plan:sizing:recovery``.
+       tt. On the redrawn cell's extracted netlist it is 0.57 V at tt and 0.44 V at ss, and
+       every vector recovers at every 10 mV step from 1.80 V down to it. Open: the bench and the
+       stated values (``plan:bench:vmin``), the rest of ``plan:sizing:recovery``.
      - ``tests/unit/vmin.test``, ``tests/post/vmin.test`` (a core that holds fails),
-       ``tests/post/vmin_repeat.test``; Sizing study, step 5 of the small cells.
+       ``tests/post/vmin_repeat.test``; Sizing study, step 5 of the small cells; ``tclsh
+       sizing/vmin.tcl sulk_xxn2_1 -netlist build/signoff/sulk/netlists/sulk_xxn2_1.spice
+       -corner tt -sweep`` (and ``-corner ss``) after commit 2884c54.
    * - DR-15, sleep leakage is above the kit's, most at 100 C
      - O
      - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted, the

@@ -711,6 +711,31 @@ proc vmin::search {bench dir pdk options} {
     return $result
 }
 
+# every supply from `from` down to `to` on the grid: the ones where some vector does not recover
+proc vmin::rec_sweep {pass from to} {
+    variable GRID
+    if {$to > $from} {error "rec_sweep: from [volts $from] V is below to [volts $to] V"}
+    set fails {}
+    set runs 0
+    for {set v $from} {$v >= $to} {incr v -$GRID} {
+        incr runs
+        if {![{*}$pass $v]} {lappend fails $v}
+    }
+    return [dict create fails $fails runs $runs]
+}
+
+# the recovery test at every supply from the top down to the lowest supply, in one session
+proc vmin::sweep {bench dir pdk options to} {
+    variable TOP
+    open_bench $bench $dir $pdk $options
+    if {[catch {rec_sweep [list vmin::rec_at $bench] $TOP $to} r opts]} {
+        close_bench
+        return -options $opts $r
+    }
+    close_bench
+    return $r
+}
+
 proc vmin::load_of {pdk} {
     variable LOAD
     return [kit_subckt [readf $pdk/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl] $LOAD]
@@ -728,21 +753,23 @@ proc vmin::main {argv} {
     variable ROOT
     global env
     variable WALK_RUNS
-    set usage "usage: tclsh sizing/vmin.tcl CELL ?-netlist FILE? ?-corner tt|ss? ?-rails? ?-walk-runs N? ?-run DIR?"
+    set usage "usage: tclsh sizing/vmin.tcl CELL ?-netlist FILE? ?-corner tt|ss? ?-rails? ?-walk-runs N? ?-run DIR? ?-sweep?"
     if {[llength $argv] < 1} {puts stderr $usage; return 2}
     set cell [lindex $argv 0]
     set netlist {}
     set corner tt
     set rails 0
     set run {}
+    set sweep 0
     set walk_runs $WALK_RUNS
     for {set i 1} {$i < [llength $argv]} {incr i} {
         set option [lindex $argv $i]
-        if {$option ne "-rails" && $i + 1 >= [llength $argv]} {puts stderr $usage; return 2}
+        if {$option ni {-rails -sweep} && $i + 1 >= [llength $argv]} {puts stderr $usage; return 2}
         switch -- $option {
             -netlist {set netlist [file normalize [lindex $argv [incr i]]]}
             -corner {set corner [lindex $argv [incr i]]}
             -rails {set rails 1}
+            -sweep {set sweep 1}
             -walk-runs {set walk_runs [lindex $argv [incr i]]}
             -run {set run [file normalize [lindex $argv [incr i]]]}
             default {puts stderr $usage; return 2}
@@ -775,6 +802,10 @@ proc vmin::main {argv} {
     if {[catch {
         set bench [bench_of $cell $netlist $corner $rails $env(PDK_ROOT)]
         set r [search $bench $run $env(PDK_ROOT) [file join $ROOT tech spice_options.spice]]
+        if {$sweep && [dict get $r vmin_v] ne ""} {
+            set mv [expr {int(round([dict get $r vmin_v] * 1000))}]
+            set sw [sweep $bench [file join $run sweep] $env(PDK_ROOT) [file join $ROOT tech spice_options.spice] $mv]
+        }
     } err]} {
         puts stderr "vmin.tcl: $cell: $err"
         return 1
@@ -782,6 +813,11 @@ proc vmin::main {argv} {
     set out {}
     foreach name {vmin_dc_v vmin_tran_v vmin_rec_v vmin_v} {
         if {[dict get $r $name] ne ""} {lappend out "$name = [dict get $r $name]"}
+    }
+    if {[info exists sw]} {
+        set fails [dict get $sw fails]
+        lappend out "rec_sweep_runs = [dict get $sw runs]" "rec_fails = [llength $fails]" \
+            "rec_fail_highest_v = [expr {[llength $fails] ? [volts [lindex $fails 0]] : {none}}]"
     }
     set h [open [file join $run result.txt] w]
     puts $h "# made by: tclsh sizing/vmin.tcl [join $argv { }]"

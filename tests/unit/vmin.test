@@ -257,6 +257,11 @@ test vmin-walk-search-top {the walk never steps above 1.80 V} -body {
     counted {vmin::walk_search {above 1900} 1780}
 } -result {{value {} runs 3 status {ran out: fails from 1.78 to 1.80 V}} 3}
 
+test vmin-rec-sweep {every failing supply from the top down to the lowest, highest first, in both band orders} -body {
+    list [counted {vmin::rec_sweep {above 500} 560 500}] [counted {vmin::rec_sweep {bands {510 530 550 560}} 560 500}] \
+        [counted {vmin::rec_sweep {bands {500 520 540 560}} 560 500}] [catch {vmin::rec_sweep {above 500} 500 510}]
+} -result {{{fails {} runs 7} 7} {{fails {540 500} runs 7} 7} {{fails 530 runs 7} 7} 1}
+
 test vmin-rec-search {up 10 mV a step until every vector recovers; no value once out of steps or past 1.80 V} -body {
     set r [list [counted {vmin::rec_search {above 600} 190}] [counted {vmin::rec_search {above 100} 190}] \
         [counted {vmin::rec_search {bands {300 400 600 1800}} 190}] [counted {vmin::rec_search {above 1900} 1700}]]

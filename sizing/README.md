@@ -107,6 +107,7 @@ tclsh sizing/vmin.tcl sulk_xxn2_1                       # schematic CDL, tt, inp
 tclsh sizing/vmin.tcl sulk_xxn2_1 -corner ss -rails     # ss, inputs at 0 and VDD
 tclsh sizing/vmin.tcl sulk_xxn2_1 -netlist FILE         # any subcircuit with the cell's ports
 tclsh sizing/vmin.tcl sulk_xxn2_1 -walk-runs 60         # more steps up before the bisection
+tclsh sizing/vmin.tcl sulk_xxn2_1 -sweep                # then the recovery test at every step from 1.80 V down
 ```
 
 The XOR core's walk fails far above its DC figure (0.19 against 0.60 V for sulk_xxn2_1's
