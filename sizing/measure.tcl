@@ -139,7 +139,8 @@ proc measure::parse {text names} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s*(\S*)(.*)$} $line -> name val rest]} continue
         set name [string tolower $name]
         if {![dict exists $want $name]} continue   ;# not ours (e.g. the echo of a let)
-        if {![string is double -strict $val]} {error "parse: '$name' is not a number ('$val')"}
+        # a plain decimal: Tcl's own test would take nan and inf too
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $val]} {error "parse: '$name' is not a number ('$val')"}
         if {$rest ne "" && ![regexp {^\s+from=\s*\S+\s+to=\s*\S+\s*$} $rest]} {
             error "parse: garbled answer for '$name': $line"
         }

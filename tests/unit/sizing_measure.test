@@ -108,6 +108,10 @@ test sizing_measure-parse-ok {answers parse; an unasked name is ignored} -body {
 test sizing_measure-parse-garbled {a value that is not a number is an error} -body {
     measure::parse "d_1_sum = 1.2e-0x8\n" {d_1_sum}
 } -returnCodes error -match glob -result {*not a number*}
+test sizing_measure-parse-nan {nan and inf, which Tcl takes for numbers, are errors} -body {
+    list [catch {measure::parse "d_1_sum = nan\n" {d_1_sum}} m1] [catch {measure::parse "d_1_sum = -inf\n" {d_1_sum}} m2] \
+        [lindex [measure::parse "d_1_sum = -.5e-3\n" {d_1_sum}] 0]
+} -result {1 1 {d_1_sum -.5e-3}}
 test sizing_measure-parse-garbled-tail {an answer with a garbled tail is an error} -body {
     measure::parse "iavg = -1e-05 frm= 1e-08\n" {iavg}
 } -returnCodes error -match glob -result {*garbled*}
