@@ -1,6 +1,6 @@
 # SIZING_ADDERS names entries of sizing/modules.tcl; size.tcl refuses a placeholder
 SIZING_ADDERS ?= hlm4 hyb
-SIZING_SRC := sizing/size.tcl sizing/measure.tcl sizing/search.tcl sizing/modules.tcl sizing/limits.tcl \
+SIZING_SRC := sizing/size.tcl sizing/measure.tcl sizing/search.tcl sizing/modules.tcl sizing/limits.tcl sizing/ngpipe.tcl \
               tech/spice_options.spice mk/sizing.mk
 SIZING_FA := build/extracted/sky130_fd_sc_hd__fa_1.spice
 SIZING_OUT := build/sizing/report.md build/sizing/sizes.tcl build/sizing/results.csv

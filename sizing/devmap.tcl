@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here limits.tcl]
 source [file join $here devmap_read.tcl]
+source [file join $here ngpipe.tcl]
 
 proc die {msg} {puts stderr "devmap.tcl: $msg"; exit 1}
 proc readf {f} {
@@ -180,41 +181,16 @@ proc deck {session points} {
 
 # one ngspice -p session, one thread
 proc ng_start {dir} {
-    global env ng
-    set env(OMP_NUM_THREADS) 1
-    set old [pwd]; cd $dir
-    set ng(ch) [open |[list ngspice -p 2>@1] r+]
-    cd $old
-    fconfigure $ng(ch) -buffering line -translation lf
-    set ng(log) [open [file join $dir session_$ng(name).log] w]
-    set ng(k) 0
+    global ng
+    set ng(h) [ngpipe::start $dir session_$ng(name).log]
 }
 proc ng_do {lines} {
     global ng MAX_LINES
-    set k [incr ng(k)]
-    set marker "@@done $k@@"
-    foreach l $lines {puts $ng(ch) $l}
-    puts $ng(ch) "echo $marker"
-    flush $ng(ch)
-    set text {}; set n 0
-    while 1 {
-        if {[gets $ng(ch) line] < 0} {
-            flush $ng(log)
-            error "ngspice ended (crash?) before marker $marker"
-        }
-        puts $ng(log) $line
-        if {[string trim $line] eq $marker} break
-        append text $line \n
-        if {[incr n] > $MAX_LINES} {error "no marker $marker within $MAX_LINES lines"}
-    }
-    flush $ng(log)
-    return $text
+    return [ngpipe::run $ng(h) $lines $MAX_LINES]
 }
 proc ng_stop {} {
     global ng
-    catch {puts $ng(ch) quit; flush $ng(ch)}
-    catch {close $ng(ch)}
-    catch {close $ng(log)}
+    ngpipe::stop $ng(h)
 }
 
 # vectors of one point: terminal current, and the model's parts where asked

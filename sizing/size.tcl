@@ -5,6 +5,7 @@ set root [file normalize [file join $here ..]]
 source [file join $here measure.tcl]
 source [file join $here search.tcl]
 source [file join $here modules.tcl]
+source [file join $here ngpipe.tcl]
 
 if {[lindex $argv 0] eq "-step5"} {
     source [file join $here step5.tcl]
@@ -75,43 +76,19 @@ proc instance {text cell name {sfx ""}} {
 }
 
 proc ng_start {dir} {
-    global env ng
-    set env(OMP_NUM_THREADS) 1
-    set old [pwd]; cd $dir
-    set ng(ch) [open |[list ngspice -p 2>@1] r+]
-    cd $old
-    fconfigure $ng(ch) -buffering line -translation lf
-    set ng(log) [open [file join $dir session.log] w]
-    set ng(k) 0
+    global ng
+    set ng(h) [ngpipe::start $dir]
 }
-# everything printed up to the end marker
+# everything printed up to the end marker, the time of each step in the log
 proc ng_do {lines} {
     global ng MAX_LINES
-    set k [incr ng(k)]
-    set marker "@@done $k@@"
-    foreach l $lines {puts $ng(ch) $l}
-    puts $ng(ch) "echo $marker"
-    flush $ng(ch)
-    set text {}; set n 0
-    while 1 {
-        if {[gets $ng(ch) line] < 0} {
-            puts $ng(log) $text; flush $ng(log)
-            error "ngspice ended (crash?) before marker $marker"
-        }
-        puts $ng(log) $line
-        if {[string trim $line] eq $marker} break
-        append text $line \n
-        if {[incr n] > $MAX_LINES} {error "no marker $marker within $MAX_LINES lines"}
-    }
-    puts $ng(log) "@@ step $k: [clock milliseconds] ms"
-    flush $ng(log)
+    set text [ngpipe::run $ng(h) $lines $MAX_LINES]
+    ngpipe::note $ng(h) "step [ngpipe::count $ng(h)]: [clock milliseconds] ms"
     return $text
 }
 proc ng_stop {} {
     global ng
-    catch {puts $ng(ch) quit; flush $ng(ch)}
-    catch {close $ng(ch)}
-    close $ng(log)
+    ngpipe::stop $ng(h)
 }
 
 # figures of one point, each point simulated once

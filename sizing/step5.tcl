@@ -380,52 +380,22 @@ proc step5::commit {} {
 
 proc step5::ng_start {dir} {
     variable ng
-    global env
-    set env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $dir
-    set rc [catch {open |[list ngspice -p 2>@1] r+} ch]
-    cd $here
-    if {$rc} {error "cannot start ngspice: $ch"}
-    fconfigure $ch -buffering line -translation lf
-    set ng(ch) $ch
-    set ng(log) [open [file join $dir session.log] w]
-    set ng(k) 0
+    set ng(h) [ngpipe::start $dir]
 }
 
 proc step5::ng_do {lines} {
     variable ng
     variable MAX_LINES
-    if {![info exists ng(ch)]} {error "no ngspice session"}
-    set marker "@@done [incr ng(k)]@@"
-    foreach l $lines {puts $ng(ch) $l}
-    puts $ng(ch) "echo $marker"
-    flush $ng(ch)
-    set text {}
-    set n 0
-    while 1 {
-        if {[gets $ng(ch) line] < 0} {
-            puts $ng(log) $text
-            flush $ng(log)
-            error "ngspice ended before $marker"
-        }
-        puts $ng(log) $line
-        if {[string trim $line] eq $marker} break
-        append text $line \n
-        if {[incr n] > $MAX_LINES} {error "no $marker within $MAX_LINES lines"}
-    }
-    flush $ng(log)
-    return $text
+    if {![info exists ng(h)]} {error "no ngspice session"}
+    return [ngpipe::run $ng(h) $lines $MAX_LINES]
 }
 
 proc step5::ng_stop {} {
     variable ng
-    if {[info exists ng(ch)]} {
-        catch {puts $ng(ch) quit; flush $ng(ch)}
-        catch {close $ng(ch)}
-        unset ng(ch)
+    if {[info exists ng(h)]} {
+        ngpipe::stop $ng(h)
+        unset ng(h)
     }
-    if {[info exists ng(log)]} {catch {close $ng(log)}; unset ng(log)}
 }
 
 proc step5::say {s} {
