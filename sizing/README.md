@@ -29,6 +29,7 @@ schematics, and `make views` renetlists them.
 | measure.tcl | the walk, the meas lines, the parser and the figures of one step |
 | search.tcl | steps, widths drawn, limits and picks |
 | size.tcl | the driver |
+| ngpipe.tcl | one `ngspice -p` session a handle, for size.tcl, devmap.tcl, vmin.tcl and step5.tcl |
 | vmin.tcl | the lowest-supply search with its recovery test (library and command line) |
 | devmap.tcl | the device map of the two core devices (`make devmap`; `make devmap-views` copies its report to devices.md) |
 | devmap_read.tcl | the map's readers: ngspice's answers, model bins, the least of a list |
