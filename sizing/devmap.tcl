@@ -53,9 +53,7 @@ if {![info exists env(PDK_ROOT)] || ![file isdir $env(PDK_ROOT)/sky130A]} {
 }
 if {[auto_execok ngspice] eq ""} {die "ngspice not found"}
 set options [file join $root tech spice_options.spice]
-if {![regexp -line {^\.options?\s+gmin=(\S+)\s*$} [readf $options] -> gmin_want]} {
-    die "$options: no `.option gmin=...` line"
-}
+if {[catch {ngpipe::floor $options} gmin_want]} {die $gmin_want}
 
 # every size inside the drawn limits
 foreach l $LENGTHS {

@@ -5,6 +5,14 @@ namespace eval ngpipe {
     variable next 0
 }
 
+# the gmin of a deck's `.option gmin=` line: the project's floor in tech/spice_options.spice
+proc ngpipe::floor {file} {
+    if {![file readable $file]} {error "cannot read $file"}
+    set f [open $file]; set text [read $f]; close $f
+    if {![regexp -line {^\.options?\s+gmin=(\S+)\s*$} $text -> g]} {error "$file: no `.option gmin=...` line"}
+    return $g
+}
+
 # ngspice in dir, one thread, everything it prints logged to dir/log
 proc ngpipe::start {dir {log session.log}} {
     variable S

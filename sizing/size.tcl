@@ -284,9 +284,7 @@ if {![info exists env(PDK_ROOT)] || ![file isdir $env(PDK_ROOT)/sky130A]} {
 }
 if {[auto_execok ngspice] eq ""} {die "ngspice not found"}
 set options [file join $root tech spice_options.spice]
-if {![regexp -line {^\.options?\s+gmin=(\S+)\s*$} [readf $options] -> gmin_want]} {
-    die "$options: no `.option gmin=...` line"
-}
+if {[catch {ngpipe::floor $options} gmin_want]} {die $gmin_want}
 set fa_net [file join $root build extracted $FA_KIT.spice]
 set fa_text [readf $fa_net]
 set run [file join $root build [expr {$quick || $accuracy ? "sizing_dev" : "sizing"}] $adder[expr {$accuracy ? "_accuracy" : ""}]]

@@ -464,11 +464,7 @@ proc vmin::readf {file} {
     return $s
 }
 
-proc vmin::gmin_of {file} {
-    set s [readf $file]
-    if {![regexp -line {^\.options?\s+gmin=(\S+)\s*$} $s -> g]} {error "$file: no .option gmin line"}
-    return $g
-}
+proc vmin::gmin_of {file} {ngpipe::floor $file}
 
 # writes the run folder and starts its one ngspice session; the first run (DC at the top
 # supply, vector 0) is followed by the checks of gmin, temperature and threads

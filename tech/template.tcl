@@ -23,7 +23,6 @@ namespace eval tpl {
     variable JP     2.225
     variable W      0
     variable NAME   ""
-    variable L      0.15
     variable LEN    {n 0.15 p 0.15}
     variable GL     {}
     variable BREAKS {}
@@ -67,7 +66,7 @@ proc tpl::gate_v {i y1 y2} { rect poly [gedge $i -1] $y1 [gedge $i 1] $y2 }
 # (gate -> {n L p L}); breaks lists the columns that start a new diffusion island. The width is
 # sites unithd sites, or with sites {to N} the least that holds columns 0 .. N.
 proc tpl::begin {name sites {l 0.15} {breaks {}} {gl {}}} {
-    variable H; variable SITE; variable W; variable NAME; variable L; variable LEN; variable GL
+    variable H; variable SITE; variable W; variable NAME; variable LEN; variable GL
     variable NWELL; variable RAIL_M1; variable RAIL_LI; variable BREAKS; variable PCONS
     if {[llength $l] == 1} { set l [list n $l p $l] }
     foreach v [concat [dict values $l] {*}[lmap {i d} $gl { dict values $d }]] {
@@ -76,7 +75,6 @@ proc tpl::begin {name sites {l 0.15} {breaks {}} {gl {}}} {
     set NAME $name
     set LEN $l
     set GL $gl
-    set L [expr {max([dict get $l n], [dict get $l p])}]
     set BREAKS $breaks
     set PCONS {}
     if {[lindex $sites 0] eq "to"} { set sites [sites_for [lindex $sites 1]] }
@@ -180,10 +178,9 @@ proc tpl::contacts {kind wf} {
     return [list $nc $span $cy1]
 }
 
-# li1 and poly wires, 0.17 and the gate length wide
+# li1 wires 0.17 wide, and a poly bar 0.27 tall
 proc tpl::li_v {x y1 y2} { rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
 proc tpl::li_h {y x1 x2} { rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
-proc tpl::poly_v {x y1 y2} { variable L; set h [expr {$L / 2.0}]; rect poly [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
 proc tpl::poly_h {y x1 x2} { rect poly $x1 [expr {$y - 0.135}] $x2 [expr {$y + 0.135}] }
 
 # A poly contact at (x, yc) with its poly and li1 pads. orient v: li1 0.17 wide and 0.33 tall,

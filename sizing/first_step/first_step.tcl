@@ -13,6 +13,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pick.tcl]
 source [file join $here decks.tcl]
+source [file join $here .. ngpipe.tcl]
 
 proc die {msg} {puts stderr "first_step: $msg"; exit 1}
 
@@ -22,12 +23,6 @@ proc read_file {f} {
 }
 proc write_file {f s} {set h [open $f w]; puts -nonewline $h $s; close $h}
 
-proc options_gmin {file} {
-    if {![regexp -line {^\.options?\s+gmin=(\S+)\s*$} [read_file $file] -> g]} {
-        die "$file: no `.option gmin=...` line"
-    }
-    return $g
-}
 
 # ---- arguments
 set argv0 first_step.tcl
@@ -48,7 +43,7 @@ if {[auto_execok ngspice] eq ""} {die "ngspice not found"}
 set root [file normalize [file join $here .. ..]]
 set netlist [file join $root build cdl $cell.cdl]
 set options [file join $root tech spice_options.spice]
-set gmin_want [options_gmin $options]
+if {[catch {ngpipe::floor $options} gmin_want]} {die $gmin_want}
 set run [file join $root build first_step [expr {$slow == 1 ? $cell : "${cell}_slow$slow"}]]
 file mkdir $run
 

@@ -36,4 +36,13 @@ test spice_floor-twice {two gmin lines are an error} -body {
     deck_gmin ".option gmin=1e-17\n.option gmin=1e-15\n"
 } -returnCodes error -match glob -result {*found 2*}
 
+source [file join $root sizing ngpipe.tcl]
+test spice_floor-reader {the drivers' reader gives the deck's floor; no line or no file is an error} -body {
+    set dir [file join $root build test spice_floor]
+    file mkdir $dir
+    set f [open [file join $dir none.spice] w]; puts $f "* nothing"; close $f
+    list [ngpipe::floor [file join $root tech spice_options.spice]] \
+        [catch {ngpipe::floor [file join $dir none.spice]}] [catch {ngpipe::floor [file join $dir missing.spice]}]
+} -result {1e-17 1 1}
+
 cleanupTests

@@ -41,7 +41,7 @@ Every command above the tests was run, one after another, at commit 7907cd2 on a
 with gmin 1e-17, which first_step.tcl checked and printed. The tables below are the table.md files
 of the three first_step.tcl runs without `-slow`. The driver timed the ngspice runs at 19.0 s for
 sulk_inv_st_1, 32.8 s for sulk_xxn2_1, 34.9 s for sulk_ha_1 and 15.8 s for the ramp check,
-against 18.1, 33.4 and 39.1 s for the three cells at gmin 1e-15.
+against 18.1, 33.4 and 39.1 s for the three cells at gmin 1e-15. The driver refuses today's schematics, whose nfets step 5 widened to 0.96 um, so these tables stand at that commit.
 
 ## Criteria
 
