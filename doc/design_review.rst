@@ -114,10 +114,13 @@ letter of the same scale that fits them.
        recovery-tested lowest supply went from 0.97 to 0.54 V at tt and from 1.05 to 0.39 V at
        ss (each device as its two fingers), against 0.48 and 0.46 V for xor2_1 and xnor2_1 at
        tt. On the redrawn cell's extracted netlist it is 0.57 V at tt and 0.44 V at ss, and
-       every vector recovers at every 10 mV step from 1.80 V down to it. Open: the bench and the
-       stated values (``plan:bench:vmin``), the rest of ``plan:sizing:recovery``.
+       every vector recovers at every 10 mV step from 1.80 V down to it. The adders, sized
+       around the same core, recover at every step down to 0.59 and 0.43 V (HLM4, tt and ss)
+       and 0.58 and 0.43 V (Hybrid) on their step-5 schematics, against fa_1's 0.51 and 0.49
+       V. Open: the bench and the stated values (``plan:bench:vmin``), the rest of
+       ``plan:sizing:recovery``.
      - ``tests/unit/vmin.test``, ``tests/post/vmin.test`` (a core that holds fails),
-       ``tests/post/vmin_repeat.test``; Sizing study, step 5 of the small cells; ``tclsh
+       ``tests/post/vmin_repeat.test``; Sizing study, step 5; ``tclsh
        sizing/vmin.tcl sulk_xxn2_1 -netlist build/signoff/sulk/netlists/sulk_xxn2_1.spice
        -corner tt -sweep`` (and ``-corner ss``) after commit 2884c54.
    * - DR-15, sleep leakage is above the kit's, most at 100 C
@@ -125,11 +128,17 @@ letter of the same scale that fits them.
      - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted, the
        kit's cells from their CDL in the same session. At tt 100 C sulk_xxn2_1, sulk_ha_1 and
        sulk_inv_st_1 now leak 30.2, 44.5 and 19.4 pA against 131, 78.3 and 24.3 pA for their
-       kit cells; at 25 C they leak 2.0, 2.0 and 3.2 times as much. Open for the adders and at
-       25 C: ``plan:sizing:length_leakage_vmin``, ``plan:sizing:adders_step5``,
+       kit cells; sulk_fa_hlm4_1 and sulk_fa_hyb_1 87.6 and 63.2 pA against fa_1's 77.2 pA (the
+       Hybrid's pick had to give up fa_1's PDP, which no interior point met). At 25 C the five
+       leak 2.0, 2.0, 3.2, 3.4 and 2.6 times as much as their kit cells. Beside them, the kit's
+       cells extracted leak less at 100 C than from their CDL (xor2_1 24.4 against 59.4 pA,
+       fa_1 33.1 against 77.2 pA), since their drawn drains are smaller than the CDL's areas;
+       the cells' own extracted figures come with their benches. Open at 25 C, for the adders
+       at 100 C, and in the kit's extracted figures: ``plan:sizing:length_leakage_vmin``,
        ``plan:rows:beat_kit``, ``plan:bench:leakage_inputs``.
-     - Sizing study, step 5 of the small cells; ``tests/post/step5_repeat.test`` repeats
-       sulk_inv_st_1's figure within 2 % at gmin 1e-17 and 1e-19.
+     - Sizing study, step 5 (the five parts and the kit's cells extracted);
+       ``tests/post/step5_repeat.test`` repeats sulk_inv_st_1's figure within 2 % at gmin
+       1e-17 and 1e-19.
    * - DR-16, ``make`` built only the CDL
      - O
      - ``.DEFAULT_GOAL := all`` in the Makefile, because the included ``mk/cdl.mk`` names the
@@ -222,3 +231,21 @@ letter of the same scale that fits them.
        passes signoff's LVS (tried on sulk_inv_st_1). ``plan:sizing:finger_bins``.
      - ``tclsh sizing/vmin.tcl CELL -corner tt`` on each schematic, and with ``-netlist`` on
        signoff's extracted netlists, at commit db19fbc.
+   * - Found in the adders' step 5: a deck naming a parameter it never defines made ngspice
+       ask "Run Spice anyway? y/n ?" in the pipe session, which then waited for ever
+     - M
+     - A line ending ``y/n ?`` stops ``ngpipe::run`` with an error that quotes the question.
+       The missing parameter was step 5's third input (``vcin``), now one per input.
+     - ``tests/post/ngpipe.test`` (case ``ngpipe-asks``, which hangs with the reader as it
+       was).
+   * - Found in the adders' step 5: step 5 started each cell from its committed schematic, so
+       a rerun after the sizes were applied started from the chosen point and searched another
+       path
+     - L
+     - Every role not taken from the core starts at the study's length and finger widths
+       (0.15 um; 0.42 and 0.59 um), the starts of the first runs. The core comes from
+       sulk_xxn2_1's entry in ``sizing/sizes.tcl``, and the merge refuses a part made with
+       another core.
+     - ``tests/unit/step5.test`` (cases ``step5-start``, ``step5-start-bad``,
+       ``step5-fold-adder``); sulk_inv_st_1's rerun at this change repeated its first run's
+       start point (the report's p001).

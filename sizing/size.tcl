@@ -11,6 +11,10 @@ if {[lindex $argv 0] eq "-step5"} {
     source [file join $here step5.tcl]
     exit [step5::main [lrange $argv 1 end]]
 }
+if {[lindex $argv 0] eq "-step5-kit"} {
+    source [file join $here step5.tcl]
+    exit [step5::kit_main [lrange $argv 1 end]]
+}
 
 set FLOOR_N [search::um $search::FLOOR_N]
 set FLOOR_P [search::um $search::FLOOR_P]
@@ -28,6 +32,8 @@ set ACCURACY $measure::ACCURACY
 set MAX_LINES 20000          ;# lines one step may print before its marker
 set MAX_MATRICES 8           ;# step 2 stops after this many matrices (reported)
 set FA_KIT sky130_fd_sc_hd__fa_1
+# the study sizes widths at one length; step 5 then chooses the lengths
+set STUDY_L 0.15
 
 proc commit_id {} {
     global root
@@ -36,8 +42,9 @@ proc commit_id {} {
     return "$c ($dirty)"
 }
 
-# netlist with W as {wn_M} or {wp_M}, and the W and L each device draws
+# netlist with W as {wn_M} or {wp_M} and L at the study's length, and the W and L of each device
 proc parametrise {text entry} {
+    global STUDY_L
     set devs [dict get $entry devices]
     set seen [dict create]; set out {}
     foreach line [split $text \n] {
@@ -51,8 +58,9 @@ proc parametrise {text entry} {
             if {![regexp { W=([0-9.]+) } $line -> w] || ![regexp { L=([0-9.]+) } $line -> l]} {
                 error "device $dev: no W= or L= on: $line"
             }
-            dict set seen $dev [list $w $l]
+            dict set seen $dev [list $w $STUDY_L]
             regsub { W=[0-9.]+ } $line " W=\{w${type}_$mod\} " line
+            regsub { L=[0-9.]+ } $line " L=$STUDY_L " line
         }
         lappend out $line
     }
@@ -226,7 +234,7 @@ Each part below names the command that made it.\n"
     } else {
         puts "size.tcl: no $modules::MODULE1_FROM part, so the cells outside the studies are left out"
     }
-    # step 5 of the small cells, where its parts exist
+    # step 5, where its parts exist, and the kit's cells extracted
     source [file join $here step5.tcl]
     set parts [dict create]
     set s5 {}
@@ -241,11 +249,18 @@ Each part below names the command that made it.\n"
     if {[dict size $parts]} {
         if {[catch {step5::fold_sizes $siz $parts} siz]} {die $siz}
         set ans "\n## Answers of step 5 (copied from each cell's part below)\n"
-        set body "\n## Step 5 of the small cells\n"
+        set body "\n## Sizing step 5: lengths, leakage and lowest supply\n"
         foreach {c r} $s5 {
             if {[catch {step5::answers_of $r $c} a]} {die $a}
             append ans "\n### $c\n\n" $a
             append body "\n" [regsub -all -line {^(#+) } [regsub {^<!--[^\n]*-->\n} $r {}] {##\1 }]
+        }
+        set kit [file join $out step5 kit report.md]
+        if {[file exists $kit]} {
+            set k [regsub {^<!--[^\n]*-->\n} [readf $kit] {}]
+            if {![regexp {\n(\| kit cell \|[^\n]*\n(\|[^\n]*\n)+)} $k -> table]} {die "$kit: no table"}
+            append ans "\n### The kit's cells extracted\n\n$table"
+            append body "\n" [regsub -all -line {^(#+) } $k {#\1 }]
         }
         set at [string first "\n## Sizing study: " $rep]
         if {$at < 0} {set at [string length $rep]}
@@ -258,7 +273,7 @@ Each part below names the command that made it.\n"
     exit 0
 }
 
-set usage "usage: tclsh sizing/size.tcl ADDER ?-netlist FILE? ?-quick|-accuracy? | -merge ADDER ... | -cells ADDER ... | -step5 CELL"
+set usage "usage: tclsh sizing/size.tcl ADDER ?-netlist FILE? ?-quick|-accuracy? | -merge ADDER ... | -cells ADDER ... | -step5 CELL | -step5-kit"
 # -accuracy: the base widths under the study's transient settings and under tmax 10 ps
 # -quick: a smoke run of the driver (r = 0.9 .. 1.5, scales 1.0 1.2), never a study
 set cmdline "tclsh sizing/size.tcl [join $argv { }]"

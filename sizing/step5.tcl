@@ -3,6 +3,7 @@ source [file join $step5_here limits.tcl]
 source [file join $step5_here measure.tcl]
 source [file join $step5_here vmin.tcl]
 source [file join $step5_here devmap_read.tcl]
+source [file join $step5_here sizes_of.tcl]
 
 namespace eval step5 {
     variable ROOT [file dirname [file dirname [file normalize [info script]]]]
@@ -33,7 +34,11 @@ namespace eval step5 {
     variable RATIO {1.0 1.5}
     variable RAMP 1e-6
 
-    # roles: name -> {n DEVICES p DEVICES}; fixed roles take sulk_xxn2_1's result
+    # the start of every cell: roles not fixed at the sizing study's length and finger widths
+    variable START {l 0.15 fw_n 0.42 fw_p 0.59}
+
+    # roles: name -> {n DEVICES p DEVICES}; fixed roles take sulk_xxn2_1's result. A cell may
+    # name its own candidate lengths (lengths {n .. p ..}) and cap (points N).
     variable CELLS {
         sulk_xxn2_1 {
             roles {
@@ -67,18 +72,51 @@ namespace eval step5 {
             widths 1
             kits {sky130_fd_sc_hd__inv_1}
         }
+        sulk_fa_hlm4_1 {
+            roles {
+                pass      {n {MN4 MN5} p {MP1 MP2}}
+                stack     {n {MN1 MN2} p {MP3 MP4}}
+                feedback  {n MN3 p MP5}
+                m2        {n {MN21 MN22 MN23 MN24} p {MP21 MP22 MP23 MP24}}
+                m3        {n {MN31 MN32} p {MP31 MP32}}
+                m4        {n {MN41 MN42} p {MP41 MP42}}
+                inverters {n {MN30 MN33 MN43} p {MP30 MP33 MP43}}
+            }
+            fixed {pass stack feedback}
+            widths 0
+            kits {sky130_fd_sc_hd__fa_1}
+            lengths {n {0.15 0.16 0.18 0.20 0.25 0.35 0.50} p {0.15 0.16 0.18 0.20 0.25}}
+            points 70
+        }
+        sulk_fa_hyb_1 {
+            roles {
+                pass      {n {MN4 MN5} p {MP1 MP2}}
+                stack     {n {MN1 MN2} p {MP3 MP4}}
+                feedback  {n MN3 p MP5}
+                m2        {n {MN6 MN7} p {MP6 MP7}}
+                m3        {n {MN8 MN9 MN12 MN13} p {MP8 MP9 MP12 MP13}}
+                inverters {n {MN10 MN11 MN14} p {MP10 MP11 MP14}}
+            }
+            fixed {pass stack feedback}
+            widths 0
+            kits {sky130_fd_sc_hd__fa_1}
+            lengths {n {0.15 0.16 0.18 0.20 0.25 0.35 0.50} p {0.15 0.16 0.18 0.20 0.25}}
+            points 70
+        }
     }
     variable CORE_CELL sulk_xxn2_1
     variable CORE_DEVICES {MP1 MP2 MP3 MP4 MP5 MN1 MN2 MN3 MN4 MN5}
-    variable CORE_TARGETS {sulk_ha_1}
+    variable CORE_TARGETS {sulk_ha_1 sulk_fa_hlm4_1 sulk_fa_hyb_1}
 
     variable KIT_FUNCTIONS {
         sky130_fd_sc_hd__xor2_1  {inputs {A B} functions {X {A ^ B}}}
         sky130_fd_sc_hd__xnor2_1 {inputs {A B} functions {Y {!(A ^ B)}}}
         sky130_fd_sc_hd__ha_1    {inputs {A B} functions {COUT {A & B} SUM {A ^ B}}}
         sky130_fd_sc_hd__inv_1   {inputs {A} functions {Y {!A}}}
+        sky130_fd_sc_hd__fa_1    {inputs {A B CIN} functions {COUT {(A & B) | (CIN & (A ^ B))} SUM {A ^ B ^ CIN}}}
     }
 
+    variable SCRIPT [file normalize [info script]]
     variable ng
     array set ng {}
 }
@@ -440,48 +478,33 @@ proc step5::bin_of {t l w} {
     dict get [interior [dict get $S(bins) $t] $l $w] bin
 }
 
-# the starting point: the netlist's sizes, or for fixed roles sulk_xxn2_1's step-5 result
-proc step5::start_point {text} {
+# the starting point: roles not fixed at START; fixed roles and, where the cell draws no widths
+# of its own, the finger widths from core (device -> {W L}, sulk_xxn2_1's in sizing/sizes.tcl)
+proc step5::start_point {core} {
     variable S
+    variable START
     variable CORE_CELL
-    variable ROOT
-    set sizes [sizes_in $text]
-    set from [dict create]
-    if {[llength $S(fixed)]} {
-        set part [file join $ROOT build sizing step5 $CORE_CELL sizes.tcl]
-        set SIZES {}
-        if {![file readable $part]} {error "no $part: sulk_xxn2_1's step 5 comes first"}
-        source $part
-        if {![dict exists $SIZES $CORE_CELL]} {error "$part: no $CORE_CELL"}
-        set from [dict get $SIZES $CORE_CELL]
-        set S(core_part) $part
-    }
     set point [dict create]
     foreach t {n p} {
-        set ws {}
-        dict for {dev rt} [device_roles $S(roles)] {
-            lassign $rt role tt
-            if {$tt ne $t} continue
-            if {$role in $S(fixed)} {
-                if {![dict exists $from $dev]} {error "$CORE_CELL's result has no $dev"}
-                lappend ws [dict get $from $dev W]
-            } else {
-                lappend ws [lindex [dict get $sizes $dev] 0]
-            }
+        if {!$S(widths)} {
+            set ws [lmap {dev wl} $core {expr {[string match [expr {$t eq "n" ? "MN*" : "MP*"}] $dev] ? [dict get $wl W] : [continue]}}]
+            set ws [lsort -unique -real $ws]
+            if {[llength $ws] != 1} {error "$CORE_CELL ${t}fets of W {$ws}: one finger width a row is drawn"}
+            dict set point fw_$t [format %.2f [expr {[lindex $ws 0] / 2.0}]]
+        } else {
+            dict set point fw_$t [dict get $START fw_$t]
         }
-        if {[llength $S(fixed)]} {
-            # the drawn row takes one finger width, the core's
-            set ws [lmap {dev wl} $from {expr {[string match [expr {$t eq "n" ? "MN*" : "MP*"}] $dev] ? [dict get $wl W] : [continue]}}]
-        }
-        set ws [lsort -unique -real $ws]
-        if {[llength $ws] != 1} {error "${t}fets of W {$ws}: one finger width a row is drawn"}
-        dict set point fw_$t [format %.2f [expr {[lindex $ws 0] / 2.0}]]
     }
     dict for {role spec} $S(roles) {
         foreach t {n p} {
+            if {$role ni $S(fixed)} {
+                dict set point l_${role}_$t [format %.2f [dict get $START l]]
+                continue
+            }
             set ls {}
             foreach dev [dict get $spec $t] {
-                lappend ls [expr {$role in $S(fixed) ? [dict get $from $dev L] : [lindex [dict get $sizes $dev] 1]}]
+                if {![dict exists $core $dev]} {error "$CORE_CELL has no $dev"}
+                lappend ls [dict get $core $dev L]
             }
             set ls [lsort -unique -real $ls]
             if {[llength $ls] != 1} {error "$role ${t}fets of L {$ls}: one length a role is drawn"}
@@ -509,7 +532,8 @@ proc step5::deck {} {
     append d ".lib $S(pdk)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
     append d ".include $S(options)\n"
     append d "$measure::ACCURACY\n.option abstol=1e-16\n.temp 25\n"
-    set params [dict merge $S(start) [dict create va 0 vb 0]]
+    set params $S(start)
+    foreach i $inputs {dict set params v[string tolower $i] 0}
     append d ".param [join [lmap {k v} $params {format %s=%s $k $v}]]\n"
     append d ".include cell.spice\n.include kit.spice\n"
 
@@ -678,7 +702,8 @@ proc step5::hysteresis {} {
 proc step5::session_point {point} {
     variable S
     set cmds [lmap {k v} $point {format "alterparam %s=%s" $k $v}]
-    lappend cmds "alterparam va=0" "alterparam vb=0" "destroy all" reset "option temp=25" $S(tran)
+    foreach i [dict get $S(info) inputs] {lappend cmds "alterparam v[string tolower $i]=0"}
+    lappend cmds "destroy all" reset "option temp=25" $S(tran)
     set text [ng_do [concat $cmds $S(mlines)]]
     foreach line [split $text \n] {
         set line [string trim [regsub {^ngspice \d+ -> } $line {}]]
@@ -716,75 +741,150 @@ proc step5::vmin_dict {r} {
     return $out
 }
 
-# the lowest supply of a netlist by sizing/vmin.tcl, in its own session and folder
-proc step5::vmin_of {netlist corner rails dir} {
-    variable S
-    file delete -force $dir
-    set bench [vmin::bench_of $S(cell) $netlist $corner $rails $S(pdk)]
-    return [vmin_dict [vmin::search $bench $dir $S(pdk) $S(options)]]
-}
-
-# a kit cell's lowest supply, its outputs started at the wrong rails for the recovery test
-proc step5::kit_vmin {kit corner rails dir} {
-    variable S
+# one lowest-supply search by sizing/vmin.tcl in its own session and folder: mode cell (name is
+# the cell, netlist its point's file), kit (name is a kit cell from the kit's CDL) or ext (a kit
+# cell's extracted netlist); a kit cell's outputs are started at the wrong rails for the
+# recovery test
+proc step5::vmin_job {mode name netlist corner rails dir pdk options} {
     variable KIT_FUNCTIONS
     file delete -force $dir
-    set kf [dict get $KIT_FUNCTIONS $kit]
-    set info [dict create name $kit ports [dict get $S(kitports) $kit] inputs [dict get $kf inputs] functions [dict get $kf functions]]
-    dict set vmin::PAIRS $kit [dict get $kf functions]
-    set bench [vmin::bench $info [kit_text $S(kitcdl) $kit 0] [vmin::load_of $S(pdk)] $corner $rails]
-    return [vmin_dict [vmin::search $bench $dir $S(pdk) $S(options)]]
+    if {$mode eq "cell"} {
+        set bench [vmin::bench_of $name $netlist $corner $rails $pdk]
+    } elseif {$mode in {kit ext}} {
+        set text [expr {$mode eq "kit" ? [kit_text [readf [file join $pdk sky130A libs.ref sky130_fd_sc_hd cdl sky130_fd_sc_hd.cdl]] $name 0] : [readf $netlist]}]
+        set kf [dict get $KIT_FUNCTIONS $name]
+        set info [dict create name $name ports [dict get [vmin::subckt $text $name] ports] \
+            inputs [dict get $kf inputs] functions [dict get $kf functions]]
+        dict set vmin::PAIRS $name [dict get $kf functions]
+        set bench [vmin::bench $info $text [vmin::load_of $pdk] $corner $rails]
+    } else {
+        error "vmin_job: mode '$mode'"
+    }
+    return [vmin_dict [vmin::search $bench $dir $pdk $options]]
 }
 
-# one point: the session's figures, then the lowest supply at tt; {} past the cap
-proc step5::evaluate {point label} {
+# searches {mode name netlist corner rails dir} ..., S(jobs) at a time, each a tclsh of its
+# own (one ngspice thread each); in order, each the search's dict or "error: TEXT" in status
+proc step5::vmin_runs {searches} {
     variable S
-    variable MAX_POINTS
-    set key [key $point]
-    if {[dict exists $S(cache) $key]} {return [dict get $S(cache) $key]}
-    if {[dict size $S(cache)] >= $MAX_POINTS} {
-        set S(capped) 1
-        return {}
+    variable SCRIPT
+    set out [lrepeat [llength $searches] {}]
+    if {$S(jobs) <= 1} {
+        set i 0
+        foreach job $searches {
+            if {[catch {vmin_job {*}$job $S(pdk) $S(options)} v]} {set v [failed_vmin "error: $v"]}
+            lset out $i $v
+            incr i
+        }
+        return $out
     }
-    set id p[format %03d [expr {[dict size $S(cache)] + 1}]]
-    set t0 [clock milliseconds]
-    set r [session_point $point]
-    set t1 [clock milliseconds]
-    set net [file join $S(run) points $id.spice]
-    writef $net [rewrite $S(celltext) [sizes_of $S(roles) $point]]
-    if {[catch {vmin_of $net tt 0 [file join $S(run) vmin ${id}_tt]} v]} {
-        # the point keeps no supply and is never picked; the report lists it
-        set v [dict create vmin_dc_v {} vmin_tran_v {} vmin_rec_v {} vmin_v {} status "error: $v" seconds 0]
+    set queue [lmap job $searches {list $job}]
+    set running {}
+    set next 0
+    while {$next < [llength $searches] || [llength $running]} {
+        while {$next < [llength $searches] && [llength $running] < $S(jobs)} {
+            set ch [open |[concat [list [info nameofexecutable] $SCRIPT -vmin] [lindex $searches $next] \
+                [list $S(pdk) $S(options) 2>@1]] r]
+            lappend running [list $next $ch]
+            incr next
+        }
+        lassign [lindex $running 0] i ch
+        set running [lrange $running 1 end]
+        set text [read $ch]
+        set rc [catch {close $ch} err]
+        lset out $i [job_answer $text $rc $err]
     }
-    set t2 [clock milliseconds]
-    set f [dict get $r figs 0]
-    set works [expr {[dict get $r works] && [dict get $f works] && ![string match "error:*" [dict get $v status]]}]
-    set status [expr {![dict get $r works] ? [dict get $r status] : [string match "error:*" [dict get $v status]] ? "lowest supply [dict get $v status]" : [dict get $f status]}]
-    set lk [expr {[dict get $r works] ? [dict get $r leak 0] : {25 {supply {} power {}} 100 {supply {} power {}}}}]
-    set p [dict create id $id point $point label $label works $works status $status \
-        leak25 [dict get $lk 25 supply] leak100 [dict get $lk 100 supply] \
-        tot25 [dict get $lk 25 power] tot100 [dict get $lk 100 power] \
-        states [expr {[dict get $r works] ? [dict get $r states 0] : {}}] vmin $v vmin_mv [expr {[dict get $v vmin_v] eq "" ? "" : [mv [dict get $v vmin_v]]}] \
-        edges [edges_of $point] session_s [expr {($t1 - $t0) / 1000.0}] vmin_s [expr {($t2 - $t1) / 1000.0}] \
-        corners [dict create]]
-    foreach k {pdp delay power at xx_worst xx_margin xx_at errors} {
-        dict set p $k [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]
-    }
-    if {[dict exists $r hyst]} {dict set p hyst [dict get $r hyst]}
-    if {![info exists S(kit)]} {
-        if {![dict get $r works]} {error "the first point does not work: [dict get $r status]"}
-        set S(kit) [kit_figures $r]
-    }
-    dict set S(cache) $key $p
-    csv_row $p
-    say [format "%s %-34s leak 25/100 C %8.3f / %8.3f pA  total 100 C %8.3f pW  vmin tt %-4s  PDP %7.2f fJ  delay %6.1f ps  %-6s (%.0f + %.0f s)" \
-        $id $label [expr {[dict get $p leak25] eq "" ? -1 : [dict get $p leak25] * 1e12}] [expr {[dict get $p leak100] eq "" ? -1 : [dict get $p leak100] * 1e12}] \
-        [expr {[dict get $p tot100] eq "" ? -1 : [dict get $p tot100] * 1e12}] \
-        [expr {[dict get $v vmin_v] eq "" ? "out" : [dict get $v vmin_v]}] \
-        [expr {[dict get $p pdp] ne "" ? [dict get $p pdp] * 1e15 : -1}] [expr {[dict get $p delay] ne "" ? [dict get $p delay] * 1e12 : -1}] \
-        [expr {[llength [dict get $p edges]] ? "edge" : "inside"}] [dict get $p session_s] [dict get $p vmin_s]]
-    return $p
+    return $out
 }
+
+proc step5::failed_vmin {status} {
+    dict create vmin_dc_v {} vmin_tran_v {} vmin_rec_v {} vmin_v {} status $status seconds 0
+}
+
+# a worker's answer: its last line "@@vmin DICT", or an error
+proc step5::job_answer {text rc err} {
+    set lines [split [string trimright $text \n] \n]
+    set last [lindex $lines end]
+    if {!$rc && [regexp {^@@vmin (.*)$} $last -> d] && ![catch {dict size $d}] &&
+            [lsort [dict keys $d]] eq {seconds status vmin_dc_v vmin_rec_v vmin_tran_v vmin_v}} {
+        return $d
+    }
+    set why [expr {$rc ? [string trim $last] : "garbled answer '$last'"}]
+    if {$why eq ""} {set why [string trim $err]}
+    return [failed_vmin "error: $why"]
+}
+
+# a worker: tclsh sizing/step5.tcl -vmin MODE NAME NETLIST CORNER RAILS DIR PDK OPTIONS
+proc step5::job_main {argv} {
+    if {[llength $argv] != 9 || [lindex $argv 0] ne "-vmin"} {
+        puts "usage: tclsh sizing/step5.tcl -vmin MODE NAME NETLIST CORNER RAILS DIR PDK OPTIONS"
+        return 2
+    }
+    if {[catch {vmin_job {*}[lrange $argv 1 end]} v]} {
+        puts [lindex [split $v \n] 0]
+        return 1
+    }
+    puts "@@vmin $v"
+    return 0
+}
+
+# points {point label} ...: for each new one the session's figures, then the lowest supplies
+# at tt side by side; in order, each point's dict, or {} past the cap unless nocap
+proc step5::evaluate_all {items {nocap 0}} {
+    variable S
+    set todo {}
+    set keys {}
+    foreach it $items {
+        lassign $it point label
+        set key [key $point]
+        lappend keys $key
+        if {[dict exists $S(cache) $key] || $key in [lmap t $todo {lindex $t 0}]} continue
+        if {!$nocap && [dict size $S(cache)] + [llength $todo] >= $S(max_points)} {
+            set S(capped) 1
+            break
+        }
+        set id p[format %03d [expr {[dict size $S(cache)] + [llength $todo] + 1}]]
+        set t0 [clock milliseconds]
+        set r [session_point $point]
+        set net [file join $S(run) points $id.spice]
+        writef $net [rewrite $S(celltext) [sizes_of $S(roles) $point]]
+        lappend todo [list $key $id $point $label $r [expr {([clock milliseconds] - $t0) / 1000.0}] $net]
+    }
+    set vs [vmin_runs [lmap t $todo {list cell $S(cell) [lindex $t 6] tt 0 [file join $S(run) vmin [lindex $t 1]_tt]}]]
+    foreach t $todo v $vs {
+        lassign $t key id point label r session_s
+        # a point whose search failed keeps no supply and is never picked; the report lists it
+        set f [dict get $r figs 0]
+        set works [expr {[dict get $r works] && [dict get $f works] && ![string match "error:*" [dict get $v status]]}]
+        set status [expr {![dict get $r works] ? [dict get $r status] : [string match "error:*" [dict get $v status]] ? "lowest supply [dict get $v status]" : [dict get $f status]}]
+        set lk [expr {[dict get $r works] ? [dict get $r leak 0] : {25 {supply {} power {}} 100 {supply {} power {}}}}]
+        set p [dict create id $id point $point label $label works $works status $status \
+            leak25 [dict get $lk 25 supply] leak100 [dict get $lk 100 supply] \
+            tot25 [dict get $lk 25 power] tot100 [dict get $lk 100 power] \
+            states [expr {[dict get $r works] ? [dict get $r states 0] : {}}] vmin $v vmin_mv [expr {[dict get $v vmin_v] eq "" ? "" : [mv [dict get $v vmin_v]]}] \
+            edges [edges_of $point] session_s $session_s vmin_s [dict get $v seconds] \
+            corners [dict create]]
+        foreach k {pdp delay power at xx_worst xx_margin xx_at errors} {
+            dict set p $k [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]
+        }
+        if {[dict exists $r hyst]} {dict set p hyst [dict get $r hyst]}
+        if {![info exists S(kit)]} {
+            if {![dict get $r works]} {error "the first point does not work: [dict get $r status]"}
+            set S(kit) [kit_figures $r]
+        }
+        dict set S(cache) $key $p
+        csv_row $p
+        say [format "%s %-34s leak 25/100 C %8.3f / %8.3f pA  total 100 C %8.3f pW  vmin tt %-4s  PDP %7.2f fJ  delay %6.1f ps  %-6s (%.0f + %.0f s)" \
+            $id $label [expr {[dict get $p leak25] eq "" ? -1 : [dict get $p leak25] * 1e12}] [expr {[dict get $p leak100] eq "" ? -1 : [dict get $p leak100] * 1e12}] \
+            [expr {[dict get $p tot100] eq "" ? -1 : [dict get $p tot100] * 1e12}] \
+            [expr {[dict get $v vmin_v] eq "" ? "out" : [dict get $v vmin_v]}] \
+            [expr {[dict get $p pdp] ne "" ? [dict get $p pdp] * 1e15 : -1}] [expr {[dict get $p delay] ne "" ? [dict get $p delay] * 1e12 : -1}] \
+            [expr {[llength [dict get $p edges]] ? "edge" : "inside"}] [dict get $p session_s] [dict get $p vmin_s]]
+    }
+    lmap key $keys {expr {[dict exists $S(cache) $key] ? [dict get $S(cache) $key] : {}}}
+}
+
+proc step5::evaluate {point label} {lindex [evaluate_all [list [list $point $label]]] 0}
 
 proc step5::point_of {id} {
     variable S
@@ -792,16 +892,24 @@ proc step5::point_of {id} {
     error "no point $id"
 }
 
-# a further corner of a point's lowest supply, kept in the point
-proc step5::corner {id corner rails} {
+# further corners of points' lowest supplies ({id corner rails} ...), side by side, kept in the
+# points; a search that fails stops the run
+proc step5::corners {list} {
     variable S
-    set p [point_of $id]
-    set name ${corner}[expr {$rails ? "_rails" : ""}]
-    if {[dict exists $p corners $name]} {return [dict get $p corners $name]}
-    set v [vmin_of [file join $S(run) points $id.spice] $corner $rails [file join $S(run) vmin ${id}_$name]]
-    dict set S(cache) [key [dict get $p point]] corners $name $v
-    say "$id lowest supply $name: [expr {[dict get $v vmin_v] eq "" ? "out ([dict get $v status])" : [dict get $v vmin_v]}] ([format %.0f [dict get $v seconds]] s)"
-    return $v
+    set todo {}
+    foreach c $list {
+        lassign $c id corner rails
+        set name ${corner}[expr {$rails ? "_rails" : ""}]
+        if {[dict exists [point_of $id] corners $name]} continue
+        lappend todo [list $id $name [list cell $S(cell) [file join $S(run) points $id.spice] $corner $rails [file join $S(run) vmin ${id}_$name]]]
+    }
+    foreach t $todo v [vmin_runs [lmap t $todo {lindex $t 2}]] {
+        lassign $t id name
+        if {[string match "error:*" [dict get $v status]]} {error "lowest supply of $id at $name: [dict get $v status]"}
+        set p [point_of $id]
+        dict set S(cache) [key [dict get $p point]] corners $name $v
+        say "$id lowest supply $name: [expr {[dict get $v vmin_v] eq "" ? "out ([dict get $v status])" : [dict get $v vmin_v]}] ([format %.0f [dict get $v seconds]] s)"
+    }
 }
 
 # the kit's figures from the first point's session: with drain areas (the rule's) and bare
@@ -893,8 +1001,6 @@ proc step5::rule_point {p} {
 # rule picking among those inside their bins along that coordinate
 proc step5::search {} {
     variable S
-    variable L_N
-    variable L_P
     variable W_N
     variable W_P
     variable PASSES
@@ -915,12 +1021,11 @@ proc step5::search {} {
             if {$role eq "w"} {
                 set values [expr {$t eq "n" ? $W_N : $W_P}]
             } else {
-                set values [near [expr {$t eq "n" ? $L_N : $L_P}] [dict get $cur $param] [expr {$pass == 1 ? "all" : $NEAR}]]
+                set values [near [expr {$t eq "n" ? $S(l_n) : $S(l_p)}] [dict get $cur $param] [expr {$pass == 1 ? "all" : $NEAR}]]
             }
             set cands {}
-            foreach v $values {
-                set pt [dict replace $cur $param $v]
-                set p [evaluate $pt "pass $pass $role ${t}fet [expr {$role eq "w" ? "W" : "L"}] $v"]
+            set items [lmap v $values {list [dict replace $cur $param $v] "pass $pass $role ${t}fet [expr {$role eq "w" ? "W" : "L"}] $v"}]
+            foreach v $values p [evaluate_all $items] {
                 if {$p eq ""} break
                 lappend cands [list $v [dict get $p id]]
             }
@@ -964,8 +1069,6 @@ proc step5::point_of_point {point} {
 # the run's size from the first point's seconds
 proc step5::estimate {} {
     variable S
-    variable L_N
-    variable L_P
     variable W_N
     variable W_P
     variable NEAR
@@ -973,11 +1076,11 @@ proc step5::estimate {} {
     set n 0
     foreach coord [coordinates] {
         lassign $coord role t
-        set list [expr {$role eq "w" ? ($t eq "n" ? $W_N : $W_P) : ($t eq "n" ? $L_N : $L_P)}]
+        set list [expr {$role eq "w" ? ($t eq "n" ? $W_N : $W_P) : ($t eq "n" ? $S(l_n) : $S(l_p))}]
         incr n [expr {[llength $list] - 1}]
     }
     set later [expr {2 * $NEAR * [llength [coordinates]]}]
-    set each [expr {[dict get $S(start_p) session_s] + [dict get $S(start_p) vmin_s]}]
+    set each [expr {[dict get $S(start_p) session_s] + [dict get $S(start_p) vmin_s] / double($S(jobs))}]
     set minutes [expr {(1 + $n + ($PASSES - 1) * $later) * $each / 60.0}]
     set S(estimate) [dict create first $n later $later each $each minutes $minutes]
     say [format "estimate: %d points in the first pass, at most %d in each later pass, %.0f s a point: at most about %.0f min for %d passes, then the ss, rails and kit runs" \
@@ -997,21 +1100,25 @@ proc step5::finish {} {
     set S(front) [front [lmap p $all {rule_point $p}]]
 
     set S(front_ss) [lrange $S(front) 0 [expr {$FRONT_SS - 1}]]
-    foreach id [lsort -unique [concat [dict get $S(start_p) id] $S(chosen) $S(front_ss)]] {corner $id ss 0}
-    corner $S(chosen) tt 1
-    corner $S(chosen) ss 1
+    set list [lmap id [lsort -unique [concat [dict get $S(start_p) id] $S(chosen) $S(front_ss)]] {list $id ss 0}]
+    corners [concat $list [list [list $S(chosen) tt 1] [list $S(chosen) ss 1]]]
 
-    # the start as the committed schematic netlists it, one finger a device
-    set S(nf1) [dict get [evaluate [dict replace $S(start) fingers 1] "start with nf 1"] id]
+    # the start as the committed schematic netlists it, one finger a device, beyond the cap
+    set S(nf1) [dict get [lindex [evaluate_all [list [list [dict replace $S(start) fingers 1] "start with nf 1"]] 1] 0] id]
 
     set S(kitvmin) [dict create]
+    set jobs {}
     foreach k $S(kits) {
         foreach {corner rails} {tt 0 ss 0 tt 1 ss 1} {
             set name ${corner}[expr {$rails ? "_rails" : ""}]
-            set v [kit_vmin $k $corner $rails [file join $S(run) vmin ${k}_$name]]
-            dict set S(kitvmin) $k $name $v
-            say "$k lowest supply $name: [expr {[dict get $v vmin_v] eq "" ? "out ([dict get $v status])" : [dict get $v vmin_v]}]"
+            lappend jobs [list $k $name [list kit $k {} $corner $rails [file join $S(run) vmin ${k}_$name]]]
         }
+    }
+    foreach j $jobs v [vmin_runs [lmap j $jobs {lindex $j 2}]] {
+        lassign $j k name
+        if {[string match "error:*" [dict get $v status]]} {error "lowest supply of $k at $name: [dict get $v status]"}
+        dict set S(kitvmin) $k $name $v
+        say "$k lowest supply $name: [expr {[dict get $v vmin_v] eq "" ? "out ([dict get $v status])" : [dict get $v vmin_v]}]"
     }
 }
 
@@ -1118,13 +1225,10 @@ proc step5::write_report {early} {
     variable STEP_MV
     variable INSIDE
     variable RATIO
-    variable L_N
-    variable L_P
     variable W_N
     variable W_P
     variable PASSES
     variable NEAR
-    variable MAX_POINTS
     set R {}
     set made "made by: $S(cmd) (commit $S(commit))"
     if {[info exists S(again)]} {append made "; text written again from its state by $S(again)"}
@@ -1161,8 +1265,9 @@ those whose moved size lies inside its bin on that axis. At the chosen point the
     append R "\n## Bench\n\n"
     set each 0.0
     dict for {key p} $S(cache) {set each [expr {$each + [dict get $p session_s] + [dict get $p vmin_s]}]}
-    append R "Run: $run, [dict size $S(cache)] points, [format %.0f $S(seconds)] s on one core\
-([format %.0f [expr {$each / [dict size $S(cache)]}]] s a point at tt, then the further corners and the kit's supplies). The cell is\
+    set cores [expr {[info exists S(jobs)] && $S(jobs) > 1 ? "with the lowest-supply searches $S(jobs) at a time, each on one core" : "on one core"}]
+    append R "Run: $run, [dict size $S(cache)] points, [format %.0f $S(seconds)] s $cores\
+([format %.0f [expr {$each / [dict size $S(cache)]}]] s of simulation a point at tt, then the further corners and the kit's supplies). The cell is\
 build/cdl/$S(cell).cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it,\
 so each finger falls in its own model bin. The committed schematics give each device as one finger of the\
 whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way\
@@ -1180,17 +1285,17 @@ and reset.\n\n"
     if {$S(cell) eq "sulk_inv_st_1"} {
         append R "| hysteresis | a copy of the cell without load, A a triangle from 0 to 1.80 V and back, 1 us each way, tt 25 C; VT+ and VT- where Y crosses VDD/2, (VT+ - VT-)/VDD |\n"
     }
-    append R "\nCandidates: nfet L [join $L_N {, }]; pfet L [join $L_P {, }]"
+    append R "\nCandidates: nfet L [join $S(l_n) {, }]; pfet L [join $S(l_p) {, }]"
     if {$S(widths)} {
         append R "; nfet finger [join $W_N {, }]; pfet finger [join $W_P {, }] um."
     } else {
         append R " um. The finger widths and the core's pass, stack and feedback lengths are sulk_xxn2_1's step-5 result\
-([regsub "^$::step5::ROOT/" $S(core_part) {}]), because the drawn row takes one finger width and the five\
+(sizing/sizes.tcl), because the drawn row takes one finger width and the five\
 schematics share one core."
     }
     append R " The first pass tries every candidate of each coordinate, later passes the [expr {2 * $NEAR}] lengths\
-next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes)\
-and every width, for at most $PASSES passes and $MAX_POINTS points.\n"
+next to the current one (the candidate sets are cut there to bound the run)\
+and every width, for at most $PASSES passes and $S(max_points) points.\n"
     set e $S(estimate)
     append R "\nEstimate printed before the search: [dict get $e first] points in the first pass, at most\
 [dict get $e later] in each later one, [format %.0f [dict get $e each]] s for the first point, so at most about\
@@ -1355,7 +1460,7 @@ delay [f1 [dict get $k delay] 1e12] ps. `edge`: a finger on or within $INSIDE um
             }
         }
     }
-    if {$S(capped)} {append R "\nThe search stopped at its cap of $MAX_POINTS points.\n"}
+    if {$S(capped)} {append R "\nThe search stopped at its cap of $S(max_points) points.\n"}
     append R "\nRun: $run.\n"
     writef [file join $S(run) report.md] $R
 }
@@ -1511,14 +1616,24 @@ proc step5::save_state {} {
 proc step5::main {argv} {
     variable S
     variable CELLS
+    variable CORE_CELL
+    variable L_N
+    variable L_P
+    variable MAX_POINTS
     variable ROOT
     variable RUNS
     global env
     array unset S
     set again [expr {[lindex $argv end] eq "-report"}]
     if {$again} {set argv [lrange $argv 0 end-1]}
+    set jobs 1
+    if {[lindex $argv end-1] eq "-jobs"} {
+        set jobs [lindex $argv end]
+        set argv [lrange $argv 0 end-2]
+        if {![string is integer -strict $jobs] || $jobs < 1} {puts stderr "step5: -jobs $jobs"; return 2}
+    }
     if {[llength $argv] != 1 || ![dict exists $CELLS [lindex $argv 0]]} {
-        puts stderr "usage: tclsh sizing/size.tcl -step5 CELL ?-report? (CELL: [join [dict keys $CELLS] {, }])"
+        puts stderr "usage: tclsh sizing/size.tcl -step5 CELL ?-jobs N? | -step5 CELL -report (CELL: [join [dict keys $CELLS] {, }])"
         return 2
     }
     set cell [lindex $argv 0]
@@ -1555,9 +1670,13 @@ proc step5::main {argv} {
     set S(fixed) [dict get $spec fixed]
     set S(widths) [dict get $spec widths]
     set S(kits) [dict get $spec kits]
+    set S(l_n) [expr {[dict exists $spec lengths] ? [dict get $spec lengths n] : $L_N}]
+    set S(l_p) [expr {[dict exists $spec lengths] ? [dict get $spec lengths p] : $L_P}]
+    set S(max_points) [expr {[dict exists $spec points] ? [dict get $spec points] : $MAX_POINTS}]
     set S(pdk) $env(PDK_ROOT)
     set S(options) [file join $ROOT tech spice_options.spice]
     set S(capped) 0
+    set S(jobs) $jobs
     set S(cache) [dict create]
     set t0 [clock milliseconds]
     if {[catch {
@@ -1570,7 +1689,9 @@ proc step5::main {argv} {
         set S(ports) [dict get [vmin::subckt $S(celltext) $cell] ports]
         set S(kitcdl) [readf [file join $S(pdk) sky130A libs.ref sky130_fd_sc_hd cdl sky130_fd_sc_hd.cdl]]
         foreach k $S(kits) {dict set S(kitports) $k [dict get [vmin::subckt $S(kitcdl) $k] ports]}
-        set S(start) [start_point $S(celltext)]
+        set core {}
+        if {[llength $S(fixed)] || !$S(widths)} {set core [::sizes_of $CORE_CELL]}
+        set S(start) [start_point $core]
         set S(nodes) {}
         if {[vmin::has_net [dict get [vmin::subckt $S(celltext) $cell] body] xo]} {set S(nodes) {xo {}}}
         write_report 1
@@ -1609,9 +1730,119 @@ proc step5::main {argv} {
     return 0
 }
 
+# the kit's cells extracted (signoff extract), beside step 5: each in a session of its own on
+# the same bench, then their lowest supplies; build/sizing/step5/kit/report.md
+proc step5::kit_main {argv} {
+    variable S
+    variable CELLS
+    variable KIT_FUNCTIONS
+    variable ROOT
+    variable RUNS
+    global env
+    set jobs 1
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs"} {
+        set jobs [lindex $argv 1]
+    } elseif {[llength $argv]} {
+        set jobs 0
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "usage: tclsh sizing/size.tcl -step5-kit ?-jobs N?"
+        return 2
+    }
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
+        puts stderr "step5: PDK_ROOT must name the folder holding sky130A"
+        return 1
+    }
+    set kits {}
+    dict for {c spec} $CELLS {foreach k [dict get $spec kits] {if {$k ni $kits} {lappend kits $k}}}
+    set dir [file join $RUNS kit]
+    set rows {}
+    if {[catch {
+        file delete -force $dir
+        foreach k $kits {
+            set ext [file join $ROOT build extracted $k.spice]
+            if {![file readable $ext]} {error "no $ext (signoff extract signoff/sulk.toml $k)"}
+            array unset S
+            set kf [dict get $KIT_FUNCTIONS $k]
+            set S(cell) $k
+            set S(run) [file join $dir $k]
+            set S(pdk) $env(PDK_ROOT)
+            set S(options) [file join $ROOT tech spice_options.spice]
+            set S(celltext) [readf $ext]
+            set S(ports) [dict get [vmin::subckt $S(celltext) $k] ports]
+            set S(info) [dict create name $k ports $S(ports) inputs [dict get $kf inputs] functions [dict get $kf functions]]
+            set S(roles) {}
+            set S(kits) {}
+            set S(start) {}
+            set S(jobs) $jobs
+            file mkdir $S(run)
+            writef [file join $S(run) cell.spice] $S(celltext)
+            writef [file join $S(run) kit.spice] ""
+            writef [file join $S(run) deck.cir] [deck]
+            writef [file join $S(run) .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+            ng_start $S(run)
+            set text [ng_do [list "source deck.cir"]]
+            foreach line [split $text \n] {
+                if {[regexp -nocase {error|not found|cannot|could not} $line]} {error "$k: source deck.cir: $line"}
+            }
+            set r [session_point {}]
+            check_options
+            ng_stop
+            if {![dict get $r works] || ![dict get $r figs 0 works]} {error "$k does not work: [dict get $r figs 0 status]"}
+            lappend rows [list $k [dict get $r figs 0] [dict get $r leak 0]]
+        }
+        set S(run) $dir
+        set searches {}
+        foreach k $kits {
+            foreach {corner rails} {tt 0 ss 0 tt 1 ss 1} {
+                lappend searches [list ext $k [file join $ROOT build extracted $k.spice] $corner $rails \
+                    [file join $dir $k vmin_${corner}[expr {$rails ? "_rails" : ""}]]]
+            }
+        }
+        set vs [vmin_runs $searches]
+        set i 0
+        foreach v $vs {
+            if {[string match "error:*" [dict get $v status]]} {error "lowest supply of [lindex $searches $i 1]: [dict get $v status]"}
+            incr i
+        }
+        writef [file join $dir report.md] [kit_report $kits $rows $vs]
+    } err opts]} {
+        catch {ng_stop}
+        puts stderr "step5: kit: $err\n[dict get $opts -errorinfo]"
+        return 1
+    }
+    puts "step5: wrote [file join $dir report.md]"
+    return 0
+}
+
+proc step5::kit_report {kits rows vs} {
+    set R "<!-- made by: tclsh sizing/size.tcl -step5-kit (commit [commit]) -->\n"
+    append R "# The kit's cells extracted, beside step 5\n\n"
+    append R "Each kit cell's netlist from `signoff extract signoff/sulk.toml CELL` (build/extracted/CELL.spice,\
+with wiring capacitance) on step 5's bench: the same session settings, 100 fF on every output, leakage\
+in every input state at the rails, and sizing/vmin.tcl's lowest supply. Schematic figures of the same\
+cells (the kit's CDL) are in each cell's step-5 part.\n\n"
+    append R "| kit cell | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) | worst delay (ps) | power (uW) | PDP (fJ) | lowest supply tt (V) | ss 100 C | tt, rails | ss 100 C, rails |\n"
+    append R "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set i 0
+    foreach row $rows {
+        lassign $row k f lk
+        set vf {}
+        foreach n {0 1 2 3} {
+            set v [lindex $vs [expr {4 * $i + $n}]]
+            lappend vf "[volts [dict get $v vmin_v]] ([join [lmap x {vmin_dc_v vmin_tran_v vmin_rec_v} {volts [dict get $v $x]}] { / }])"
+        }
+        append R "| $k | [g3 [dict get $lk 25 supply] 1e12] | [g3 [dict get $lk 25 power] 1e12] | [g3 [dict get $lk 100 supply] 1e12] |\
+[g3 [dict get $lk 100 power] 1e12] | [f1 [dict get $f delay] 1e12] | [g3 [dict get $f power] 1e6] | [f2 [dict get $f pdp] 1e15] | [join $vf { | }] |\n"
+        incr i
+    }
+    append R "\nLowest supplies as `largest (DC / walk / recovery)`; inputs at 0.1 and 0.9 VDD unless at the rails.\n"
+    return $R
+}
+
 # sizes.tcl text with the step-5 parts folded in. parts: cell -> part text. Each part's cell
 # replaces that cell's lines, and sulk_xxn2_1's core (MP1-MP5, MN1-MN5) replaces module1 of
-# the cells that share it.
+# the cells of the text that share it and have no part.
 proc step5::fold_sizes {text parts} {
     variable CORE_CELL
     variable CORE_DEVICES
@@ -1650,6 +1881,7 @@ proc step5::fold_sizes {text parts} {
     set head -1
     set had 0
     set kept 0
+    set present {}
     foreach line [concat [split [string trimright $text \n] \n] [list "#"]] {
         if {[string index $line 0] eq "#"} {
             if {$head >= 0 && $had && !$kept} {set out [lreplace $out $head $head]}
@@ -1658,6 +1890,7 @@ proc step5::fold_sizes {text parts} {
             set kept 0
         } elseif {[regexp $re $line -> c dev]} {
             incr had
+            if {$c ni $present} {lappend present $c}
             if {[dict exists $read $c]} continue
             if {$core ne "" && $c in $CORE_TARGETS && $dev in $CORE_DEVICES} continue
             incr kept
@@ -1669,10 +1902,10 @@ proc step5::fold_sizes {text parts} {
         lappend out "# step 5: $cell"
         dict for {dev wl} [dict get $read $cell] {lappend out "dict set SIZES $cell $dev {W [lindex $wl 0] L [lindex $wl 1]}"}
     }
-    if {$core ne ""} {
-        lappend out "# step 5: module1 of [join $CORE_TARGETS {, }] takes the core of $CORE_CELL"
-        foreach cell $CORE_TARGETS {
-            if {[dict exists $read $cell]} continue
+    set takers [lmap c $CORE_TARGETS {expr {[dict exists $read $c] || $c ni $present ? [continue] : $c}}]
+    if {$core ne "" && [llength $takers]} {
+        lappend out "# step 5: module1 of [join $takers {, }] takes the core of $CORE_CELL"
+        foreach cell $takers {
             dict for {dev wl} $core {lappend out "dict set SIZES $cell $dev {W [lindex $wl 0] L [lindex $wl 1]}"}
         }
     }
@@ -1685,4 +1918,8 @@ proc step5::answers_of {text cell} {
     if {![regexp {## Chosen point\n\n([^\n]*)\n} $text -> chosen]} {error "step-5 report of $cell: no chosen point"}
     if {![regexp {## Misses\n\n((- [^\n]*\n)+|None\.\n)} $text -> misses]} {error "step-5 report of $cell: no misses"}
     return "$chosen\n\n$table\nMisses:\n\n$misses"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [step5::job_main $argv]
 }

@@ -24,7 +24,7 @@ C {devices/opin.sym} -120 -120 0 0 {name=p8 lab=COUT}
 C {devices/opin.sym} -120 -80 0 0 {name=p9 lab=SUM}
 T {module1: full-swing XOR/XNOR of A, B (the Hybrid adder's; xo = A^B, xn = !(A^B))} 40 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -400 0 0 {name=MP1
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 160 -400 0 1 {name=l3 sig_type=std_logic lab=VPB}
 N 40 -400 80 -400 {lab=A}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l4 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 -400 0 0 {name=MP2
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l7 sig_type=std_logic lab=VPB}
 N 300 -400 340 -400 {lab=B}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l8 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -400 0 0 {name=MP3
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 680 -400 0 1 {name=l11 sig_type=std_logic lab=VPB}
 N 560 -400 600 -400 {lab=A}
 C {devices/lab_pin.sym} 560 -400 0 0 {name=l12 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -400 0 0 {name=MP4
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 940 -400 0 1 {name=l15 sig_type=std_logic lab=VPB}
 N 820 -400 860 -400 {lab=B}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l16 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 -400 0 0 {name=MP5
-L=0.15
+L=0.22
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -99,8 +99,8 @@ C {devices/lab_pin.sym} 1200 -400 0 1 {name=l19 sig_type=std_logic lab=VPB}
 N 1080 -400 1120 -400 {lab=xo}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MN1
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 160 -200 0 1 {name=l23 sig_type=std_logic lab=VNB}
 N 40 -200 80 -200 {lab=A}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l24 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -200 0 0 {name=MN2
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -129,8 +129,8 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l27 sig_type=std_logic lab=VNB}
 N 300 -200 340 -200 {lab=B}
 C {devices/lab_pin.sym} 300 -200 0 0 {name=l28 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 0 {name=MN3
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 680 -200 0 1 {name=l31 sig_type=std_logic lab=VNB}
 N 560 -200 600 -200 {lab=xn}
 C {devices/lab_pin.sym} 560 -200 0 0 {name=l32 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -200 0 0 {name=MN4
-L=0.15
-W=0.84
+L=0.20
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -159,8 +159,8 @@ C {devices/lab_pin.sym} 940 -200 0 1 {name=l35 sig_type=std_logic lab=VNB}
 N 820 -200 860 -200 {lab=A}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MN5
-L=0.15
-W=0.84
+L=0.20
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -175,7 +175,7 @@ N 1080 -200 1120 -200 {lab=B}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l40 sig_type=std_logic lab=B}
 T {module2: static CMOS NAND (nd) and NOR (nr) of A, B} 40 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 100 0 0 {name=MP21
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 160 100 0 1 {name=l43 sig_type=std_logic lab=VPB}
 N 40 100 80 100 {lab=A}
 C {devices/lab_pin.sym} 40 100 0 0 {name=l44 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 100 0 0 {name=MP22
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 420 100 0 1 {name=l47 sig_type=std_logic lab=VPB}
 N 300 100 340 100 {lab=B}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l48 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 100 0 0 {name=MP23
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 680 100 0 1 {name=l51 sig_type=std_logic lab=VPB}
 N 560 100 600 100 {lab=A}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l52 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 100 0 0 {name=MP24
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -235,8 +235,8 @@ C {devices/lab_pin.sym} 940 100 0 1 {name=l55 sig_type=std_logic lab=VPB}
 N 820 100 860 100 {lab=B}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l56 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MN21
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -250,8 +250,8 @@ C {devices/lab_pin.sym} 160 300 0 1 {name=l59 sig_type=std_logic lab=VNB}
 N 40 300 80 300 {lab=A}
 C {devices/lab_pin.sym} 40 300 0 0 {name=l60 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MN22
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -265,8 +265,8 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l63 sig_type=std_logic lab=VNB}
 N 300 300 340 300 {lab=B}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l64 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=MN23
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -280,8 +280,8 @@ C {devices/lab_pin.sym} 680 300 0 1 {name=l67 sig_type=std_logic lab=VNB}
 N 560 300 600 300 {lab=A}
 C {devices/lab_pin.sym} 560 300 0 0 {name=l68 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 880 300 0 0 {name=MN24
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -296,8 +296,8 @@ N 820 300 860 300 {lab=B}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l72 sig_type=std_logic lab=B}
 T {CIN inverter: cb = !CIN} 40 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=MP30
-L=0.15
-W=0.84
+L=0.16
+W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -311,8 +311,8 @@ C {devices/lab_pin.sym} 160 600 0 1 {name=l75 sig_type=std_logic lab=VPB}
 N 40 600 80 600 {lab=CIN}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l76 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MN30
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -327,7 +327,7 @@ N 40 800 80 800 {lab=CIN}
 C {devices/lab_pin.sym} 40 800 0 0 {name=l80 sig_type=std_logic lab=CIN}
 T {module3 (SUM): CIN-controlled transmission gates into s0 (CIN=0: xn, CIN=1: xo), then the SUM inverter} 40 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1100 0 0 {name=MP31
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -342,7 +342,7 @@ C {devices/lab_pin.sym} 160 1100 0 1 {name=l83 sig_type=std_logic lab=VPB}
 N 40 1100 80 1100 {lab=CIN}
 C {devices/lab_pin.sym} 40 1100 0 0 {name=l84 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 1100 0 0 {name=MP32
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 420 1100 0 1 {name=l87 sig_type=std_logic lab=VPB}
 N 300 1100 340 1100 {lab=cb}
 C {devices/lab_pin.sym} 300 1100 0 0 {name=l88 sig_type=std_logic lab=cb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1100 0 0 {name=MP33
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -372,8 +372,8 @@ C {devices/lab_pin.sym} 680 1100 0 1 {name=l91 sig_type=std_logic lab=VPB}
 N 560 1100 600 1100 {lab=s0}
 C {devices/lab_pin.sym} 560 1100 0 0 {name=l92 sig_type=std_logic lab=s0}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MN31
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -387,8 +387,8 @@ C {devices/lab_pin.sym} 160 1300 0 1 {name=l95 sig_type=std_logic lab=VNB}
 N 40 1300 80 1300 {lab=cb}
 C {devices/lab_pin.sym} 40 1300 0 0 {name=l96 sig_type=std_logic lab=cb}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1300 0 0 {name=MN32
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -402,8 +402,8 @@ C {devices/lab_pin.sym} 420 1300 0 1 {name=l99 sig_type=std_logic lab=VNB}
 N 300 1300 340 1300 {lab=CIN}
 C {devices/lab_pin.sym} 300 1300 0 0 {name=l100 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1300 0 0 {name=MN33
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -418,7 +418,7 @@ N 560 1300 600 1300 {lab=s0}
 C {devices/lab_pin.sym} 560 1300 0 0 {name=l104 sig_type=std_logic lab=s0}
 T {module4 (COUT): CIN-controlled transmission gates into c0 (CIN=0: nd, CIN=1: nr), then the COUT inverter} 40 1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1600 0 0 {name=MP41
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 160 1600 0 1 {name=l107 sig_type=std_logic lab=VPB}
 N 40 1600 80 1600 {lab=CIN}
 C {devices/lab_pin.sym} 40 1600 0 0 {name=l108 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 1600 0 0 {name=MP42
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 420 1600 0 1 {name=l111 sig_type=std_logic lab=VPB}
 N 300 1600 340 1600 {lab=cb}
 C {devices/lab_pin.sym} 300 1600 0 0 {name=l112 sig_type=std_logic lab=cb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1600 0 0 {name=MP43
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -463,8 +463,8 @@ C {devices/lab_pin.sym} 680 1600 0 1 {name=l115 sig_type=std_logic lab=VPB}
 N 560 1600 600 1600 {lab=c0}
 C {devices/lab_pin.sym} 560 1600 0 0 {name=l116 sig_type=std_logic lab=c0}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1800 0 0 {name=MN41
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -478,8 +478,8 @@ C {devices/lab_pin.sym} 160 1800 0 1 {name=l119 sig_type=std_logic lab=VNB}
 N 40 1800 80 1800 {lab=cb}
 C {devices/lab_pin.sym} 40 1800 0 0 {name=l120 sig_type=std_logic lab=cb}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1800 0 0 {name=MN42
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -493,8 +493,8 @@ C {devices/lab_pin.sym} 420 1800 0 1 {name=l123 sig_type=std_logic lab=VNB}
 N 300 1800 340 1800 {lab=CIN}
 C {devices/lab_pin.sym} 300 1800 0 0 {name=l124 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1800 0 0 {name=MN43
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X

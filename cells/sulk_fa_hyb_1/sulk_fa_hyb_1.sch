@@ -26,7 +26,7 @@ C {devices/opin.sym} -120 -120 0 0 {name=p8 lab=COUT}
 C {devices/opin.sym} -120 -80 0 0 {name=p9 lab=SUM}
 T {module1: full-swing XOR/XNOR of A, B (xo = A^B, xn = !(A^B)); critical path with module3} 40 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -400 0 0 {name=MP1
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 160 -400 0 1 {name=l3 sig_type=std_logic lab=VPB}
 N 40 -400 80 -400 {lab=A}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l4 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 -400 0 0 {name=MP2
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l7 sig_type=std_logic lab=VPB}
 N 300 -400 340 -400 {lab=B}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l8 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -400 0 0 {name=MP3
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 680 -400 0 1 {name=l11 sig_type=std_logic lab=VPB}
 N 560 -400 600 -400 {lab=A}
 C {devices/lab_pin.sym} 560 -400 0 0 {name=l12 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -400 0 0 {name=MP4
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 940 -400 0 1 {name=l15 sig_type=std_logic lab=VPB}
 N 820 -400 860 -400 {lab=B}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l16 sig_type=std_logic lab=B}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 -400 0 0 {name=MP5
-L=0.15
+L=0.22
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 1200 -400 0 1 {name=l19 sig_type=std_logic lab=VPB}
 N 1080 -400 1120 -400 {lab=xo}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MN1
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -116,8 +116,8 @@ C {devices/lab_pin.sym} 160 -200 0 1 {name=l23 sig_type=std_logic lab=VNB}
 N 40 -200 80 -200 {lab=A}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l24 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -200 0 0 {name=MN2
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l27 sig_type=std_logic lab=VNB}
 N 300 -200 340 -200 {lab=B}
 C {devices/lab_pin.sym} 300 -200 0 0 {name=l28 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 0 {name=MN3
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 680 -200 0 1 {name=l31 sig_type=std_logic lab=VNB}
 N 560 -200 600 -200 {lab=xn}
 C {devices/lab_pin.sym} 560 -200 0 0 {name=l32 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -200 0 0 {name=MN4
-L=0.15
-W=0.84
+L=0.20
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} 940 -200 0 1 {name=l35 sig_type=std_logic lab=VNB}
 N 820 -200 860 -200 {lab=A}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MN5
-L=0.15
-W=0.84
+L=0.20
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -177,8 +177,8 @@ N 1080 -200 1120 -200 {lab=B}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l40 sig_type=std_logic lab=B}
 T {CIN inverter: cb = !CIN} 40 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 100 0 0 {name=MP10
-L=0.15
-W=0.84
+L=0.20
+W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 160 100 0 1 {name=l43 sig_type=std_logic lab=VPB}
 N 40 100 80 100 {lab=CIN}
 C {devices/lab_pin.sym} 40 100 0 0 {name=l44 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MN10
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -208,7 +208,7 @@ N 40 300 80 300 {lab=CIN}
 C {devices/lab_pin.sym} 40 300 0 0 {name=l48 sig_type=std_logic lab=CIN}
 T {module2 (SUM): pairs P6/N6, P7/N7 pass CIN (xo=1) or cb (xo=0) into s0, then the SUM inverter; SUM = !s0} 40 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=MP6
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 160 600 0 1 {name=l51 sig_type=std_logic lab=VPB}
 N 40 600 80 600 {lab=xn}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l52 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 600 0 0 {name=MP7
-L=0.15
+L=0.16
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 420 600 0 1 {name=l55 sig_type=std_logic lab=VPB}
 N 300 600 340 600 {lab=xo}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l56 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 600 0 0 {name=MP11
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -253,8 +253,8 @@ C {devices/lab_pin.sym} 680 600 0 1 {name=l59 sig_type=std_logic lab=VPB}
 N 560 600 600 600 {lab=s0}
 C {devices/lab_pin.sym} 560 600 0 0 {name=l60 sig_type=std_logic lab=s0}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MN6
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -268,8 +268,8 @@ C {devices/lab_pin.sym} 160 800 0 1 {name=l63 sig_type=std_logic lab=VNB}
 N 40 800 80 800 {lab=xo}
 C {devices/lab_pin.sym} 40 800 0 0 {name=l64 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=MN7
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -283,8 +283,8 @@ C {devices/lab_pin.sym} 420 800 0 1 {name=l67 sig_type=std_logic lab=VNB}
 N 300 800 340 800 {lab=xn}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l68 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=MN11
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -299,7 +299,7 @@ N 560 800 600 800 {lab=s0}
 C {devices/lab_pin.sym} 560 800 0 0 {name=l72 sig_type=std_logic lab=s0}
 T {module3 (carry, static CMOS): pairs P8/N8 (A), P9/N9 (CIN) in tri-state inverters into c0 = !(xo ? CIN : A), then the COUT inverter} 40 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1100 0 0 {name=MP8
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 160 1100 0 1 {name=l75 sig_type=std_logic lab=VPB}
 N 40 1100 80 1100 {lab=A}
 C {devices/lab_pin.sym} 40 1100 0 0 {name=l76 sig_type=std_logic lab=A}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 1100 0 0 {name=MP12
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 420 1100 0 1 {name=l79 sig_type=std_logic lab=VPB}
 N 300 1100 340 1100 {lab=xo}
 C {devices/lab_pin.sym} 300 1100 0 0 {name=l80 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1100 0 0 {name=MP9
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 680 1100 0 1 {name=l83 sig_type=std_logic lab=VPB}
 N 560 1100 600 1100 {lab=CIN}
 C {devices/lab_pin.sym} 560 1100 0 0 {name=l84 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 1100 0 0 {name=MP13
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 940 1100 0 1 {name=l87 sig_type=std_logic lab=VPB}
 N 820 1100 860 1100 {lab=xn}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l88 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1140 1100 0 0 {name=MP14
-L=0.15
+L=0.20
 W=1.18
 nf=1 mult=1
 model=pfet_01v8_hvt
@@ -374,8 +374,8 @@ C {devices/lab_pin.sym} 1200 1100 0 1 {name=l91 sig_type=std_logic lab=VPB}
 N 1080 1100 1120 1100 {lab=c0}
 C {devices/lab_pin.sym} 1080 1100 0 0 {name=l92 sig_type=std_logic lab=c0}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MN8
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -389,8 +389,8 @@ C {devices/lab_pin.sym} 160 1300 0 1 {name=l95 sig_type=std_logic lab=VNB}
 N 40 1300 80 1300 {lab=A}
 C {devices/lab_pin.sym} 40 1300 0 0 {name=l96 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1300 0 0 {name=MN12
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -404,8 +404,8 @@ C {devices/lab_pin.sym} 420 1300 0 1 {name=l99 sig_type=std_logic lab=VNB}
 N 300 1300 340 1300 {lab=xn}
 C {devices/lab_pin.sym} 300 1300 0 0 {name=l100 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1300 0 0 {name=MN9
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -419,8 +419,8 @@ C {devices/lab_pin.sym} 680 1300 0 1 {name=l103 sig_type=std_logic lab=VNB}
 N 560 1300 600 1300 {lab=CIN}
 C {devices/lab_pin.sym} 560 1300 0 0 {name=l104 sig_type=std_logic lab=CIN}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1300 0 0 {name=MN13
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -434,8 +434,8 @@ C {devices/lab_pin.sym} 940 1300 0 1 {name=l107 sig_type=std_logic lab=VNB}
 N 820 1300 860 1300 {lab=xo}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l108 sig_type=std_logic lab=xo}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1300 0 0 {name=MN14
-L=0.15
-W=0.84
+L=0.16
+W=0.96
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X

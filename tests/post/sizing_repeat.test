@@ -87,8 +87,11 @@ proc the_row {csvfile adder stage} {
     return $row
 }
 
-# the committed netlist with each device's W from the row's wn_M / wp_M
+# the committed netlist with each device's W from the row's wn_M / wp_M, at the study's one
+# length (sizing/README.md); step 5 chooses the committed lengths later
+set STUDY_L 0.15
 proc plain_netlist {text entry params} {
+    global STUDY_L
     set p [dict create]
     foreach kv $params {
         if {![regexp {^(w[np]_[a-z0-9]+)=([0-9.]+)$} $kv -> k v]} {error "row: garbled parameter '$kv'"}
@@ -102,6 +105,7 @@ proc plain_netlist {text entry params} {
             lassign [dict get $entry devices $dev] m t
             if {![dict exists $p w${t}_$m]} {error "row has no w${t}_$m"}
             if {![regsub { W=[0-9.]+ } $line " W=[dict get $p w${t}_$m] " line]} {error "no W on $dev"}
+            if {![regsub { L=[0-9.]+ } $line " L=$STUDY_L " line]} {error "no L on $dev"}
             incr n
         }
         lappend out $line

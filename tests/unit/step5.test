@@ -233,6 +233,76 @@ test step5-candidates {the brief's lengths are all candidates, and every candida
     set bad
 } -result {}
 
+test step5-candidates-cells {a cell's own lengths hold the brief's and are drawable} -body {
+    set bad {}
+    dict for {cell spec} $step5::CELLS {
+        if {![dict exists $spec lengths]} continue
+        foreach l {0.15 0.18 0.20 0.25 0.35 0.50} {if {$l ni [dict get $spec lengths n]} {lappend bad $cell:n$l}}
+        foreach l {0.15 0.18 0.20 0.25} {if {$l ni [dict get $spec lengths p]} {lappend bad $cell:p$l}}
+        foreach l [concat [dict get $spec lengths n] [dict get $spec lengths p]] {
+            if {$l < $limits::L_MIN || $l > $limits::L_MAX} {lappend bad $cell:L$l}
+        }
+    }
+    set bad
+} -result {}
+
+test step5-roles-cover {the roles of each cell name every device of its schematic netlist once} -body {
+    set bad {}
+    dict for {cell spec} $step5::CELLS {
+        set devs [lsort [dict keys [step5::device_roles [dict get $spec roles]]]]
+        set f [file join $root cells $cell $cell.cdl]
+        set h [open $f]; set t [read $h]; close $h
+        set net [lsort [lmap {a b} [regexp -all -inline -line -- {^X(M\S+)} $t] {set b}]]
+        if {$devs ne $net} {lappend bad "$cell: roles {$devs}, netlist {$net}"}
+    }
+    set bad
+} -result {}
+
+proc start_of {roles fixed widths core} {
+    set step5::S(roles) $roles
+    set step5::S(fixed) $fixed
+    set step5::S(widths) $widths
+    step5::start_point $core
+}
+set CORE {MN1 {W 0.96 L 0.16} MN3 {W 0.96 L 0.20} MP1 {W 1.18 L 0.22}}
+test step5-start {free roles at the study's length and widths; fixed roles and the row width from the core} -body {
+    list [start_of {main {n MN1 p MP1}} {} 1 {}] \
+        [start_of {core {n MN1 p MP1} out {n MN9 p MP9}} core 0 $CORE]
+} -result {{fw_n 0.42 fw_p 0.59 l_main_n 0.15 l_main_p 0.15 fingers 2} {fw_n 0.48 fw_p 0.59 l_core_n 0.16 l_core_p 0.22 l_out_n 0.15 l_out_p 0.15 fingers 2}}
+
+test step5-start-bad {a core of two nfet widths, two lengths in a fixed role, or without a device is an error} -body {
+    list [catch {start_of {core {n MN1 p MP1}} core 0 [dict replace $CORE MN3 {W 0.84 L 0.16}]} m1] $m1 \
+        [catch {start_of {core {n {MN1 MN3} p MP1}} core 0 $CORE} m2] $m2 \
+        [catch {start_of {core {n MN2 p MP1}} core 0 $CORE} m3] $m3
+} -result {1 {sulk_xxn2_1 nfets of W {0.84 0.96}: one finger width a row is drawn} 1 {core nfets of L {0.16 0.20}: one length a role is drawn} 1 {sulk_xxn2_1 has no MN2}}
+
+set GOOD {vmin_dc_v 0.19 vmin_tran_v 0.57 vmin_rec_v 0.57 vmin_v 0.57 status ok seconds 138.2}
+test step5-job-answer {a worker's last line is its answer} -body {
+    step5::job_answer "x\n@@vmin $GOOD\n" 0 {}
+} -result $GOOD
+
+set OPEN "@@vmin \{vmin_v 0.5"
+test step5-job-answer-bad {a worker that failed, or answered garbled or short, gives an error status} -body {
+    lmap {text rc} [list "vmin.tcl: no bin\n" 1 "$OPEN\n" 0 "@@vmin [dict remove $GOOD seconds]\n" 0 "" 0] {
+        dict get [step5::job_answer $text $rc {child process exited abnormally}] status
+    }
+} -result [list {error: vmin.tcl: no bin} "error: garbled answer '$OPEN'" {error: garbled answer '@@vmin vmin_dc_v 0.19 vmin_tran_v 0.57 vmin_rec_v 0.57 vmin_v 0.57 status ok'} {error: garbled answer ''}]
+
+test step5-job-main-usage {the worker refuses a wrong argument list} -body {
+    list [step5::job_main {-vmin cell}] [step5::job_main {-x a b c d e f g h}]
+} -output "usage: tclsh sizing/step5.tcl -vmin MODE NAME NETLIST CORNER RAILS DIR PDK OPTIONS\nusage: tclsh sizing/step5.tcl -vmin MODE NAME NETLIST CORNER RAILS DIR PDK OPTIONS\n" -result {2 2}
+
+test step5-vmin-job-mode {a search of another mode is an error} -body {
+    step5::vmin_job nokit sulk_xxn2_1 {} tt 0 [file join $root build test step5_mode] /nowhere /nowhere
+} -returnCodes error -result {vmin_job: mode 'nokit'}
+
+test step5-kit-report {one row a kit cell, in pA, pW, ps, uW and fJ, the four supplies in order} -body {
+    set f {delay 1.3035e-9 power 20.555e-6 pdp 26.79e-15}
+    set lk {25 {supply 4.83e-12 power 8.7e-12} 100 {supply 131e-12 power 235e-12}}
+    set v [lmap x {0.13 0.31 0.12 0.28} {dict create vmin_dc_v 0.1 vmin_tran_v $x vmin_rec_v $x vmin_v $x status ok seconds 1}]
+    lindex [split [step5::kit_report {k} [list [list k $f $lk]] $v] \n] end-3
+} -result {| k | 4.83 | 8.7 | 131 | 235 | 1303.5 | 20.6 | 26.79 | 0.13 (0.1 / 0.13 / 0.13) | 0.31 (0.1 / 0.31 / 0.31) | 0.12 (0.1 / 0.12 / 0.12) | 0.28 (0.1 / 0.28 / 0.28) |}
+
 set CDL {.SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 MMIN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
@@ -260,11 +330,18 @@ proc part {cell l} {
     return $s
 }
 proc read_sizes {text} {set SIZES {}; eval $text; return $SIZES}
-test step5-fold {a part replaces its cell; the core goes to the half adder, the adders keep their study's module1} -body {
+test step5-fold {a part replaces its cell; the core goes to the half adder and the adders of the text, their other devices stay} -body {
     set s [read_sizes [step5::fold_sizes $SIZES_TEXT [dict create sulk_xxn2_1 [part sulk_xxn2_1 0.30]]]]
     list [dict get $s sulk_xxn2_1 MP6] [dict get $s sulk_fa_hlm4_1 MP1] [dict get $s sulk_fa_hlm4_1 MP21] \
         [dict get $s sulk_ha_1 MN1] [dict exists $s sulk_fa_hyb_1] [dict get $s sulk_inv_st_1 MN1]
-} -result {{W 1.00 L 0.30} {W 1.18 L 0.15} {W 1.18 L 0.15} {W 1.00 L 0.30} 0 {W 0.84 L 0.15}}
+} -result {{W 1.00 L 0.30} {W 1.00 L 0.30} {W 1.18 L 0.15} {W 1.00 L 0.30} 0 {W 0.84 L 0.15}}
+
+test step5-fold-adder {an adder's part replaces it whole; one made with another core is an error} -body {
+    set s [read_sizes [step5::fold_sizes $SIZES_TEXT [dict create sulk_xxn2_1 [part sulk_xxn2_1 0.30] \
+        sulk_fa_hlm4_1 "[part sulk_fa_hlm4_1 0.30]dict set SIZES sulk_fa_hlm4_1 MP21 {W 1.18 L 0.25}\n"]]]
+    list [dict get $s sulk_fa_hlm4_1 MP1] [dict get $s sulk_fa_hlm4_1 MP21] \
+        [catch {step5::fold_sizes $SIZES_TEXT [dict create sulk_xxn2_1 [part sulk_xxn2_1 0.30] sulk_fa_hlm4_1 [part sulk_fa_hlm4_1 0.20]]} m] $m
+} -result {{W 1.00 L 0.30} {W 1.18 L 0.25} 1 {the step-5 part of sulk_fa_hlm4_1 was made with another core than sulk_xxn2_1's (MP1)}}
 
 test step5-fold-one-line {a device's old line goes, so each device has one line} -body {
     set t [step5::fold_sizes $SIZES_TEXT [dict create sulk_xxn2_1 [part sulk_xxn2_1 0.30]]]

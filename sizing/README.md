@@ -2,7 +2,7 @@
 
 `sizing/size.tcl` sizes one full adder in a single `ngspice -p` session, following the
 architecture, section 8. The bench is the adder's schematic netlist (build/cdl/CELL.cdl, widths as
-parameters, no wiring capacitance) at tt, 1.80 V, 25 C, with 100 fF on SUM and COUT, driven
+parameters, every length 0.15 um, no wiring capacitance) at tt, 1.80 V, 25 C, with 100 fF on SUM and COUT, driven
 through the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps). Its
 results go to sizing/report.md, sizing/sizes.tcl and sizing/results.csv.
 
@@ -33,7 +33,7 @@ schematics, and `make views` renetlists them.
 | vmin.tcl | the lowest-supply search with its recovery test (library and command line) |
 | devmap.tcl | the device map of the two core devices (`make devmap`; `make devmap-views` copies its report to devices.md) |
 | devmap_read.tcl | the map's readers: ngspice's answers, model bins, the least of a list |
-| step5.tcl | step 5 of the small cells: a length a role and a finger width a row, by leakage, the recovery-tested lowest supply and PDP (`make step5`, `tclsh sizing/size.tcl -step5 CELL`) |
+| step5.tcl | step 5: a length a role and a finger width a row, by leakage, the recovery-tested lowest supply and PDP (`make step5`, `tclsh sizing/size.tcl -step5 CELL`) |
 
 | test | holds |
 |---|---|
@@ -48,6 +48,7 @@ schematics, and `make views` renetlists them.
 | tests/post/vmin_repeat.test | vmin.tcl's DC and recovery figures of sulk_xxn2_1 (tt), repeated by a plain deck within one step |
 | tests/unit/step5.test | step5.tcl's rule, front, bin test, parsers and the fold into sizes.tcl |
 | tests/post/step5_repeat.test | sulk_inv_st_1's step-5 leakage at tt 100 C, repeated by a plain deck within 2 % at gmin 1e-17 and 1e-19 |
+| tests/post/ngpipe.test | ngpipe.tcl: an answer, a question ngspice asks, the line bound, a session that ends |
 
 The repeat shares no measuring code with the driver. It writes a plain deck with every W written
 out, its own .meas lines (50 % to 50 % delays by TRIG/TARG from the input that moved, the supply
@@ -62,15 +63,34 @@ Two other modes of the driver write under build/sizing_dev/ and are never a stud
 
 ## Step 5
 
-Step 5 sizes the three small cells for leakage and the lowest supply. Each device is simulated
+Step 5 sizes the five central cells for leakage and the lowest supply. Each device is simulated
 as its two drawn fingers (nf 2), so the models bin it as the layout draws it. The roles are
-pass, stack, feedback and inverters in sulk_xxn2_1 (the core, which sulk_ha_1 then takes),
-the NAND and inverters in sulk_ha_1, and the main and feedback devices in sulk_inv_st_1. A
-coordinate search tries each role's lengths and then each row's finger width, and picks by the
-rule each report states before its first run. `make step5` runs the three cells (sulk_ha_1 after
-sulk_xxn2_1, about an hour on three cores), `tclsh sizing/size.tcl -merge hlm4 hyb` folds the
-results into sizes.tcl and report.md, and `tclsh sizing/apply_sizes.tcl` writes them into the
-schematics. The adders keep their PDP study's sizes until their modules join step 5.
+pass, stack, feedback and inverters in sulk_xxn2_1 (the core); the NAND and inverters in
+sulk_ha_1; the main and feedback devices in sulk_inv_st_1; module2 (NAND/NOR), the SUM and
+COUT transmission gates (m3, m4) and the inverters in sulk_fa_hlm4_1; the SUM transmission
+gates (m2), the carry module (m3) and the inverters in sulk_fa_hyb_1. The half adder and the
+adders take the core's lengths and the row's finger widths from sulk_xxn2_1's entry in
+sizes.tcl. Every other role starts at the study's length, 0.15 um, and the study's finger
+widths, 0.42 and 0.59 um, so a rerun starts where the first run did. A coordinate search tries
+each role's lengths and then each row's finger width, and picks by the rule each report states
+before its first run. The adders search fewer lengths (nfet 0.15, 0.16, 0.18, 0.20, 0.25, 0.35,
+0.50; pfet 0.15, 0.16, 0.18, 0.20, 0.25 um) under a cap of 70 points.
+
+```
+make step5                                     # the five cells side by side, STEP5_JOBS searches each
+tclsh sizing/size.tcl -step5 CELL -jobs 3      # one cell, three lowest-supply searches at a time
+tclsh sizing/size.tcl -step5 CELL -report      # the report again from the run's state
+```
+
+`make step5-kit` (`tclsh sizing/size.tcl -step5-kit`) puts the kit's nearest cells, extracted by
+`signoff extract`, on the same bench, so each cell's schematic figures beside the kit's CDL have
+the kit's extracted figures beside them too; the merge adds that table to the report.
+
+The lowest-supply searches of a coordinate's candidates, and of the further corners, run side
+by side as workers (`tclsh sizing/step5.tcl -vmin ...`), each its own tclsh and ngspice on one
+thread in its own folder; the figures do not depend on how many run at once.
+`tclsh sizing/size.tcl -merge hlm4 hyb` folds the results into sizes.tcl and report.md, and
+`tclsh sizing/apply_sizes.tcl` writes them into the schematics.
 
 ## Transient
 
@@ -92,7 +112,9 @@ tmax 10 ps.
 
 One `ngspice -p` process runs a study: `source deck.cir`, then for each step the `alterparam`
 lines, `destroy all`, `reset`, the tran, the meas lines and `echo @@done K@@`. The driver reads up
-to that marker (at most 20000 lines). `destroy all` drops the old plots, without which the steps
+to that marker (at most 20000 lines). A question from ngspice (a line ending `y/n ?`, as after a
+parameter the deck never defines) stops the session with an error, since ngspice would wait for
+the answer. `destroy all` drops the old plots, without which the steps
 slowed from 1 s to 3.5 s. A step repeated with the same widths is taken from a cache. After the
 search the same process sources build/sizing/ADDER/final.cir (the final sizes and the kit's
 fa_1, abstol 1e-16) for step 5.

@@ -1,4 +1,4 @@
-<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 2884c54 (clean)), from build/sizing/ADDER/ -->
+<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 6f48912 (dirty)), from build/sizing/ADDER/ -->
 # Sizing study (architecture section 8)
 
 Studies: hlm4, hyb. Each part below names the command that made it.
@@ -166,9 +166,75 @@ Misses:
 - Mean supply leakage at tt 25 C: 2.58 pA against 0.8 pA for inv_1 (3.23x).
 - Mean power of every source at tt 25 C: 4.65 pW against 1.44 pW for inv_1 (3.23x).
 
+### sulk_fa_hlm4_1
+
+Point p038, by the rule over every working point inside its bins (1 within one step of the least supply: p038). The coordinate search ended there.
+
+| figure | chosen p038 | start p001 | fa_1 (areas) | fa_1 (CDL bare) | start, nf 1 p056 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 16.6 | 17.9 | 4.86 | 4.95 | 8.66 |
+| mean power of every source, tt 25 C (pW) | 30.3 | 32.6 | 8.74 | 8.92 | 15.9 |
+| mean supply leakage, tt 100 C (pA) | 87.6 | 114 | 77.2 | 65.1 | 111 |
+| mean power of every source, tt 100 C (pW) | 207 | 264 | 139 | 117 | 245 |
+| worst delay at 100 fF (ps) | 943.5 | 900.3 | 1020.1 | 952.3 | 898.8 |
+| mean supply power (uW) | 21.5 | 21.4 | 20 | 19.7 | 21.8 |
+| PDP (fJ) | 20.29 | 19.28 | 20.39 | 18.74 | 19.55 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.59 (0.17 / 0.59 / 0.59) | 0.57 (0.17 / 0.57 / 0.57) | 0.51 (0.17 / 0.51 / 0.51) | - | 0.62 (0.20 / 0.62 / 0.62) |
+| lowest supply, ss 100 C (V) | 0.43 (0.19 / 0.43 / 0.43) | 0.42 (0.19 / 0.42 / 0.42) | 0.49 (0.34 / 0.49 / 0.49) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.52 (0.16 / 0.52 / 0.52) | - | 0.46 (0.14 / 0.46 / 0.46) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.38 (0.17 / 0.38 / 0.38) | - | 0.44 (0.30 / 0.44 / 0.44) | - | - |
+
+Misses:
+
+- Lowest supply at tt: 0.59 V against 0.51 V for fa_1 (+80 mV).
+- Lowest supply at tt, inputs at the rails: 0.52 V against 0.46 V for fa_1 (+60 mV).
+- Mean supply leakage at tt 25 C: 16.6 pA against 4.86 pA for fa_1 (3.42x).
+- Mean supply leakage at tt 100 C: 87.6 pA against 77.2 pA for fa_1 (1.13x).
+- Mean power of every source at tt 25 C: 30.3 pW against 8.74 pW for fa_1 (3.47x).
+- Mean power of every source at tt 100 C: 207 pW against 139 pW for fa_1 (1.49x).
+- XOR/XNOR transition criterion not met: worst 294.7 ps, 206.7 ps past the limit.
+
+### sulk_fa_hyb_1
+
+Point p030, by the rule over every working point inside its bins (2 within one step of the least supply: p028, p030). The coordinate search ended there.
+
+| figure | chosen p030 | start p001 | fa_1 (areas) | fa_1 (CDL bare) | start, nf 1 p042 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 12.4 | 13.5 | 4.86 | 4.95 | 6.34 |
+| mean power of every source, tt 25 C (pW) | 22.7 | 24.8 | 8.74 | 8.92 | 11.7 |
+| mean supply leakage, tt 100 C (pA) | 63.2 | 89.8 | 77.2 | 65.1 | 86.8 |
+| mean power of every source, tt 100 C (pW) | 167 | 220 | 139 | 117 | 202 |
+| worst delay at 100 fF (ps) | 1156.2 | 946.9 | 1020.7 | 951.8 | 942.0 |
+| mean supply power (uW) | 21.8 | 21.8 | 20 | 19.7 | 22.1 |
+| PDP (fJ) | 25.25 | 20.61 | 20.42 | 18.74 | 20.82 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.58 (0.22 / 0.58 / 0.58) | 0.57 (0.15 / 0.57 / 0.57) | 0.51 (0.17 / 0.51 / 0.51) | - | 0.61 (0.20 / 0.61 / 0.61) |
+| lowest supply, ss 100 C (V) | 0.43 (0.20 / 0.43 / 0.43) | 0.41 (0.18 / 0.41 / 0.41) | 0.49 (0.34 / 0.49 / 0.49) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.52 (0.17 / 0.52 / 0.52) | - | 0.46 (0.14 / 0.46 / 0.46) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.39 (0.18 / 0.39 / 0.39) | - | 0.44 (0.30 / 0.44 / 0.44) | - | - |
+
+Misses:
+
+- No point inside its bins meets the kit's PDP (20.42 fJ) and worst delay (1020.7 ps); the chosen point has 25.25 fJ and 1156.2 ps, and the rest of the rule was applied to every point.
+- Lowest supply at tt: 0.58 V against 0.51 V for fa_1 (+70 mV).
+- Lowest supply at tt, inputs at the rails: 0.52 V against 0.46 V for fa_1 (+60 mV).
+- Mean supply leakage at tt 25 C: 12.4 pA against 4.86 pA for fa_1 (2.55x).
+- Mean power of every source at tt 25 C: 22.7 pW against 8.74 pW for fa_1 (2.60x).
+- Mean power of every source at tt 100 C: 167 pW against 139 pW for fa_1 (1.20x).
+- XOR/XNOR transition criterion not met: worst 265.4 ps, 177.4 ps past the limit.
+
+### The kit's cells extracted
+
+| kit cell | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) | worst delay (ps) | power (uW) | PDP (fJ) | lowest supply tt (V) | ss 100 C | tt, rails | ss 100 C, rails |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__xor2_1 | 1.34 | 2.41 | 24.4 | 43.9 | 1650.9 | 11.8 | 19.48 | 0.51 (0.20 / 0.51 / 0.51) | 0.37 (0.21 / 0.37 / 0.37) | 0.47 (0.18 / 0.47 / 0.47) | 0.34 (0.20 / 0.34 / 0.34) |
+| sky130_fd_sc_hd__xnor2_1 | 2.02 | 3.64 | 22.6 | 40.7 | 1641.9 | 11.8 | 19.3 | 0.52 (0.22 / 0.52 / 0.52) | 0.37 (0.23 / 0.37 / 0.37) | 0.46 (0.18 / 0.46 / 0.46) | 0.33 (0.21 / 0.33 / 0.33) |
+| sky130_fd_sc_hd__ha_1 | 4.83 | 8.7 | 29.4 | 52.9 | 1005.6 | 20.4 | 20.54 | 0.51 (0.14 / 0.51 / 0.51) | 0.46 (0.20 / 0.46 / 0.46) | 0.47 (0.14 / 0.47 / 0.47) | 0.42 (0.20 / 0.42 / 0.42) |
+| sky130_fd_sc_hd__inv_1 | 0.809 | 1.46 | 9.29 | 16.7 | 794.2 | 16.6 | 13.15 | 0.47 (0.17 / 0.47 / 0.47) | 0.31 (0.16 / 0.31 / 0.31) | 0.42 (0.14 / 0.42 / 0.42) | 0.28 (0.14 / 0.28 / 0.28) |
+| sky130_fd_sc_hd__fa_1 | 4.83 | 8.7 | 33.1 | 59.6 | 1302.5 | 20.6 | 26.78 | 0.55 (0.15 / 0.55 / 0.55) | 0.49 (0.25 / 0.49 / 0.49) | 0.50 (0.14 / 0.50 / 0.50) | 0.44 (0.22 / 0.44 / 0.44) |
+
 ## Sizing study: sulk_fa_hlm4_1 (hlm4)
 
-Every table below: `tclsh sizing/size.tcl hlm4`, commit 7907cd2 (clean); one ngspice -p process, 207 transient runs, 517.02 s. Bench: the schematic netlist sulk_fa_hlm4_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-17 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
+Every table below: `tclsh sizing/size.tcl hlm4`, commit 6f48912 (dirty); one ngspice -p process, 207 transient runs, 506.618 s. Bench: the schematic netlist sulk_fa_hlm4_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-17 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
 
 ### Step 1: each module alone (the others at nfet 0.84, pfet 0.84)
 
@@ -430,7 +496,7 @@ The final sizes simulated again on this second deck (abstol 1e-16, the kit's cel
 
 ## Sizing study: sulk_fa_hyb_1 (hyb)
 
-Every table below: `tclsh sizing/size.tcl hyb`, commit 7907cd2 (clean); one ngspice -p process, 172 transient runs, 391.292 s. Bench: the schematic netlist sulk_fa_hyb_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-17 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
+Every table below: `tclsh sizing/size.tcl hyb`, commit 6f48912 (dirty); one ngspice -p process, 172 transient runs, 376.606 s. Bench: the schematic netlist sulk_fa_hyb_1.cdl (W as parameters), tt, 25 C, VDD 1.80 V, 100 fF on SUM and COUT, the walk of sizing/measure.tcl (all 56 transitions, 10 ns a vector, 100 ps ramps), `tran 10p 575n 0 1n`, `.option chgtol=1e-15 trtol=3`, gmin 1e-17 (tech/spice_options.spice, checked in ngspice's option listing). Delays: input 50 % to node 50 %. PDP = worst SUM/COUT delay x mean supply power (supply VPWR and VPB; input charge excluded). W in um; pfet W <= 1.20 and nfet W <= 1.30 to be pickable.
 
 ### Step 1: each module alone (the others at nfet 0.84, pfet 0.84)
 
@@ -644,7 +710,7 @@ The final sizes simulated again on this second deck (abstol 1e-16, the kit's cel
 | sulk_fa_hyb_1 (pA) | 5.20 | 5.20 | 7.94 | 10.44 | 6.70 | 9.05 | 7.85 | 7.69 |
 | sky130_fd_sc_hd__fa_1 (pA) | 3.08 | 6.17 | 4.01 | 6.17 | 4.00 | 4.01 | 4.07 | 7.17 |
 
-## Step 5 of the small cells
+## Sizing step 5: lengths, leakage and lowest supply
 
 ### Sizing step 5: sulk_xxn2_1
 
@@ -660,7 +726,7 @@ A point is chosen only if every finger lies at least 0.01 um inside every bound 
 
 #### Bench
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty), 81 points, 2397 s on one core (26 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_xxn2_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p081). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty), 81 points, 2752 s on one core (28 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_xxn2_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p081). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
 
 | measure | how |
 |---|---|
@@ -668,9 +734,9 @@ Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty), 81 poin
 | PDP | walk of every ordered transition of the 4 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 1.3e-07 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
 | lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
 
-Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25; nfet finger 0.42, 0.48, 0.50; pfet finger 0.59, 0.50 um. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes) and every width, for at most 3 passes and 85 points.
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25; nfet finger 0.42, 0.48, 0.50; pfet finger 0.59, 0.50 um. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to bound the run) and every width, for at most 3 passes and 85 points.
 
-Estimate printed before the search: 59 points in the first pass, at most 20 in each later one, 18 s for the first point, so at most about 30 minutes before the ss, rails and kit runs.
+Estimate printed before the search: 59 points in the first pass, at most 20 in each later one, 23 s for the first point, so at most about 38 minutes before the ss, rails and kit runs.
 
 #### Chosen point
 
@@ -701,7 +767,7 @@ XOR/XNOR transition criterion (read as in the Sizing study, step 3: each 10-90 %
 | lowest supply, tt, inputs at the rails (V) | 0.50 (0.19 / 0.50 / 0.50) | - | xor2_1 0.42 (0.12 / 0.42 / 0.42); xnor2_1 0.43 (0.13 / 0.43 / 0.43) | - | - |
 | lowest supply, ss 100 C, inputs at the rails (V) | 0.36 (0.17 / 0.36 / 0.36) | - | xor2_1 0.34 (0.24 / 0.34 / 0.34); xnor2_1 0.34 (0.24 / 0.34 / 0.34) | - | - |
 
-Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty).
 
 | kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
 |---|---|---|---|---|---|---|---|
@@ -710,7 +776,7 @@ Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl
 | sky130_fd_sc_hd__xor2_1__bare | 1373.7 | 11.4 | 15.7 | 1.37 | 2.46 | 51.8 | 93.3 |
 | sky130_fd_sc_hd__xnor2_1__bare | 1373.7 | 11.4 | 15.7 | 2.08 | 3.74 | 64.2 | 116 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty) (first point's session).
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty) (first point's session).
 
 Leakage of each input state at the chosen point and at the start (supply current, pA; A, B at the rails):
 
@@ -721,7 +787,7 @@ Leakage of each input state at the chosen point and at the start (supply current
 | p001 | 25 C | 3.04 | 11.5 | 8.75 | 8.59 |
 | p001 | 100 C | 40.2 | 51.6 | 50.5 | 28.4 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty).
 
 #### What each choice cost
 
@@ -741,7 +807,7 @@ Each move of the search, with the point it led to, against the start p001.
 | 1 | nfet finger W | 0.42 | 0.48 | p058 | 105 (-10%) | 33.3 (-22%) | 6.95 (-13%) | 0.54 (-430 mV) | 27.24 (+38%) | 1183.4 |
 | 2 | pass nfet L | 0.22 | 0.20 | p061 | 93.4 (-20%) | 30.2 (-29%) | 6.89 (-13%) | 0.54 (-430 mV) | 27.23 (+38%) | 1182.7 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty).
 
 #### Misses
 
@@ -769,7 +835,7 @@ From each coordinate's first-pass scan (the other sizes as they stood then): the
 | nfet finger W | 0.42 | 0.48 | 47 | no gain | no gain |
 | pfet finger W | 0.59 | 0.59 | 40 | no gain | no gain |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty).
 
 #### Front: leakage at 100 C against the lowest supply
 
@@ -782,7 +848,7 @@ Every working point's (lowest supply at tt, mean leakage at 100 C as the rule co
 | p047 | W 0.42/0.59; pass 0.22/0.16; stack 0.16/0.16; feedback 0.16/0.22; inverters 0.22/0.15 | 0.53 | 103 | 41.3 | 7.62 | 0.40 | 20.43 | 891.1 | yes | edge |
 | p077 | W 0.42/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; inverters 0.16/0.22 | 0.54 | 62.4 | 21.5 | 6.77 | 0.42 | 26.98 | 1177.1 | yes | edge |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty).
 
 #### Search
 
@@ -930,7 +996,7 @@ Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 32
 | p061 | pfet finger W | **0.59** | inside | 6.89 | 30.2 | 93.4 | 0.54 | 27.23 | 1182.7 | yes |
 | p079 | pfet finger W | 0.50 | inside | 9.06 | 31.6 | 94.2 | 0.55 | 30.07 | 1311.7 | yes |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_xxn2_1`, commit 6f48912 (dirty).
 
 ### Sizing step 5: sulk_ha_1
 
@@ -946,7 +1012,7 @@ A point is chosen only if every finger lies at least 0.01 um inside every bound 
 
 #### Bench
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty), 36 points, 1361 s on one core (29 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_ha_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p036). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty), 36 points, 1592 s on one core (33 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_ha_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p036). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
 
 | measure | how |
 |---|---|
@@ -954,9 +1020,9 @@ Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty), 36 points
 | PDP | walk of every ordered transition of the 4 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 1.3e-07 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
 | lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
 
-Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25 um. The finger widths and the core's pass, stack and feedback lengths are sulk_xxn2_1's step-5 result (build/sizing/step5/sulk_xxn2_1/sizes.tcl), because the drawn row takes one finger width and the five schematics share one core. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes) and every width, for at most 3 passes and 85 points.
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25 um. The finger widths and the core's pass, stack and feedback lengths are sulk_xxn2_1's step-5 result (sizing/sizes.tcl), because the drawn row takes one finger width and the five schematics share one core. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to bound the run) and every width, for at most 3 passes and 85 points.
 
-Estimate printed before the search: 28 points in the first pass, at most 8 in each later one, 24 s for the first point, so at most about 18 minutes before the ss, rails and kit runs.
+Estimate printed before the search: 28 points in the first pass, at most 8 in each later one, 35 s for the first point, so at most about 26 minutes before the ss, rails and kit runs.
 
 #### Chosen point
 
@@ -988,14 +1054,14 @@ XOR/XNOR transition criterion (read as in the Sizing study, step 3: each 10-90 %
 | lowest supply, tt, inputs at the rails (V) | 0.48 (0.15 / 0.48 / 0.48) | - | 0.45 (0.11 / 0.45 / 0.45) | - | - |
 | lowest supply, ss 100 C, inputs at the rails (V) | 0.34 (0.15 / 0.34 / 0.34) | - | 0.42 (0.27 / 0.42 / 0.42) | - | - |
 
-Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty).
 
 | kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__ha_1 | 844.8 | 20.1 | 17 | 4.86 | 8.75 | 78.3 | 141 |
 | sky130_fd_sc_hd__ha_1__bare | 817.1 | 19.9 | 16.3 | 4.92 | 8.86 | 70.3 | 126 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty) (first point's session).
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty) (first point's session).
 
 Leakage of each input state at the chosen point and at the start (supply current, pA; A, B at the rails):
 
@@ -1006,7 +1072,7 @@ Leakage of each input state at the chosen point and at the start (supply current
 | p001 | 25 C | 6.03 | 10.7 | 8.07 | 14.2 |
 | p001 | 100 C | 60.3 | 49.9 | 50.8 | 57.8 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty).
 
 #### What each choice cost
 
@@ -1020,7 +1086,7 @@ Each move of the search, with the point it led to, against the start p001.
 | 1 | inverters nfet L | 0.15 | 0.16 | p016 | 130 (-5%) | 50.7 (-7%) | 9.7 (-1%) | 0.49 (-10 mV) | 15.97 (-0%) | 772.6 |
 | 1 | inverters pfet L | 0.15 | 0.16 | p025 | 119 (-13%) | 44.5 (-19%) | 9.59 (-2%) | 0.49 (-10 mV) | 16.74 (+5%) | 809.4 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty).
 
 #### Misses
 
@@ -1040,7 +1106,7 @@ From each coordinate's first-pass scan (the other sizes as they stood then): the
 | inverters nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
 | inverters pfet L | 0.15 | 0.16 | 40 | bins 39, 40: physical | no gain |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty).
 
 #### Front: leakage at 100 C against the lowest supply
 
@@ -1054,7 +1120,7 @@ Every working point's (lowest supply at tt, mean leakage at 100 C as the rule co
 | p029 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.16/0.25 | 0.57 | 107 | 37.8 | 8.55 | 0.40 | 24.86 | 1196.0 | no | edge |
 | p035 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; nand 0.16/0.16; inverters 0.18/0.16 | 0.49 | 116 | 42.5 | 9.57 | 0.36 | 16.8 | 811.1 | yes | edge |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty).
 
 #### Search
 
@@ -1114,7 +1180,7 @@ Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 17
 | p025 | inverters pfet L | **0.16** | inside | 9.59 | 44.5 | 119 | 0.49 | 16.74 | 809.4 | yes |
 | p026 | inverters pfet L | 0.18 | edge (l) | 9.42 | 40.4 | 112 | 0.50 | 18.31 | 884.4 | no |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 302c450 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_ha_1`, commit 6f48912 (dirty).
 
 ### Sizing step 5: sulk_inv_st_1
 
@@ -1130,7 +1196,7 @@ A point is chosen only if every finger lies at least 0.01 um inside every bound 
 
 #### Bench
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty), 41 points, 644 s on one core (13 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_inv_st_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p041). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty), 41 points, 667 s on one core (13 s a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_inv_st_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p041). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
 
 | measure | how |
 |---|---|
@@ -1139,9 +1205,9 @@ Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty), 41 po
 | lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
 | hysteresis | a copy of the cell without load, A a triangle from 0 to 1.80 V and back, 1 us each way, tt 25 C; VT+ and VT- where Y crosses VDD/2, (VT+ - VT-)/VDD |
 
-Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25; nfet finger 0.42, 0.48, 0.50; pfet finger 0.59, 0.50 um. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to keep each cell under about 45 minutes) and every width, for at most 3 passes and 85 points.
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25, 0.30, 0.35, 0.45, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.22, 0.25; nfet finger 0.42, 0.48, 0.50; pfet finger 0.59, 0.50 um. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to bound the run) and every width, for at most 3 passes and 85 points.
 
-Estimate printed before the search: 31 points in the first pass, at most 12 in each later one, 12 s for the first point, so at most about 11 minutes before the ss, rails and kit runs.
+Estimate printed before the search: 31 points in the first pass, at most 12 in each later one, 15 s for the first point, so at most about 14 minutes before the ss, rails and kit runs.
 
 #### Chosen point
 
@@ -1169,14 +1235,14 @@ Finger widths: nfet 0.48 um, pfet 0.59 um (W = 2 x finger: 0.96 and 1.18 um); th
 | lowest supply, ss 100 C, inputs at the rails (V) | 0.31 (0.13 / 0.31 / 0.31) | - | 0.28 (0.17 / 0.28 / 0.28) | - | - |
 | hysteresis (VT+ - VT-)/VDD, tt 25 C | 0.308 | 0.326 | - | - | 0.334 |
 
-Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty).
 
 | kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | 682.2 | 16.5 | 11.3 | 0.8 | 1.44 | 24.3 | 43.7 |
 | sky130_fd_sc_hd__inv_1__bare | 679.0 | 16.4 | 11.1 | 0.81 | 1.46 | 22.7 | 40.9 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty) (first point's session).
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty) (first point's session).
 
 Leakage of each input state at the chosen point and at the start (supply current, pA; A at the rails):
 
@@ -1187,7 +1253,7 @@ Leakage of each input state at the chosen point and at the start (supply current
 | p001 | 25 C | 2.9 | 3.15 |
 | p001 | 100 C | 24.1 | 25.1 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty).
 
 #### What each choice cost
 
@@ -1202,7 +1268,7 @@ Each move of the search, with the point it led to, against the start p001.
 | 1 | feedback pfet L | 0.15 | 0.22 | p028 | 26.6 (-40%) | 14.8 (-40%) | 2.52 (-17%) | 0.49 (+10 mV) | 37.33 (-6%) | 1739.4 |
 | 1 | nfet finger W | 0.42 | 0.48 | p030 | 35 (-21%) | 19.4 (-21%) | 2.58 (-15%) | 0.50 (+20 mV) | 37.86 (-5%) | 1749.8 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty).
 
 #### Misses
 
@@ -1227,7 +1293,7 @@ From each coordinate's first-pass scan (the other sizes as they stood then): the
 | nfet finger W | 0.42 | 0.48 | 48 | no gain | no gain |
 | pfet finger W | 0.59 | 0.59 | 40 | no gain | no gain |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty).
 
 #### Front: leakage at 100 C against the lowest supply
 
@@ -1238,7 +1304,7 @@ Every working point's (lowest supply at tt, mean leakage at 100 C as the rule co
 | p029 | W 0.42/0.59; main 0.16/0.16; feedback 0.16/0.25 | 0.49 | 26.1 | 14.5 | 2.4 | 0.42 | 36.33 | 1711.9 | no | edge |
 | p035 | W 0.48/0.59; main 0.16/0.15; feedback 0.16/0.22 | 0.47 | 38.1 | 21.2 | 2.62 | 0.35 | 35.26 | 1640.9 | no | edge |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty).
 
 #### Search
 
@@ -1308,4 +1374,442 @@ Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 11
 | p030 | pfet finger W | **0.59** | inside | 2.58 | 19.4 | 35 | 0.50 | 37.86 | 1749.8 | no | 0.308 |
 | p032 | pfet finger W | 0.50 | inside | 3.36 | 19.6 | 35.4 | 0.50 | 44.3 | 2051.6 | no | 0.306 |
 
-Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 358a649 (dirty).
+Run: `tclsh sizing/size.tcl -step5 sulk_inv_st_1`, commit 6f48912 (dirty).
+
+### Sizing step 5: sulk_fa_hlm4_1
+
+#### Rule
+
+Written by the driver before the first simulation, and applied in this order:
+
+1. Only points whose PDP and worst delay at 100 fF (tt, 1.80 V, 25 C) are no worse than the kit's fa_1 count. If no point meets both, that is a listed miss and the rest of the rule applies to every point.
+2. Among them, the least lowest supply at tt with the recovery test (vmin_v of sizing/vmin.tcl, inputs at 0.1 and 0.9 VDD). Points within one 10 mV step of the least count as equal.
+3. Among those, the least mean leakage at tt 100 C, 1.80 V, counted as the power drawn from every source including the inputs, because pass devices draw part of the leakage from the inputs (Design review of the architecture, DR-15). The supply current (VPWR and VPB) and 25 C are shown beside.
+
+A point is chosen only if every finger lies at least 0.01 um inside every bound of the model bin that holds it, in W and in L. Points on a bound are measured and shown, never chosen. The coordinate search applies the same rule to the candidates of each coordinate, among those whose moved size lies inside its bin on that axis. At the chosen point the P/N ratio (range 1.0 to 1.5) is recorded, and the XOR/XNOR transition criterion of the core.
+
+#### Bench
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty), 56 points, 5525 s with the lowest-supply searches 3 at a time, each on one core (176 s of simulation a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_fa_hlm4_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p056). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+
+| measure | how |
+|---|---|
+| leakage | DC operating point in every input state, inputs at the rails, tt 25 C and 100 C, 1.80 V; mean over the states of the supply current (VPWR and VPB) and of the power of every source including the inputs |
+| PDP | walk of every ordered transition of the 8 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 5.7e-07 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
+| lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
+
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.25, 0.35, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.25 um. The finger widths and the core's pass, stack and feedback lengths are sulk_xxn2_1's step-5 result (sizing/sizes.tcl), because the drawn row takes one finger width and the five schematics share one core. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to bound the run) and every width, for at most 3 passes and 70 points.
+
+Estimate printed before the search: 40 points in the first pass, at most 16 in each later one, 50 s for the first point, so at most about 61 minutes before the ss, rails and kit runs.
+
+#### Chosen point
+
+Point p038, by the rule over every working point inside its bins (1 within one step of the least supply: p038). The coordinate search ended there.
+
+| role | nfets | nfet L (um) | bin | pfets | pfet L (um) | bin | start L n/p |
+|---|---|---|---|---|---|---|---|
+| pass (sulk_xxn2_1) | MN4 MN5 | 0.20 | 47 | MP1 MP2 | 0.16 | 40 | 0.20/0.16 |
+| stack (sulk_xxn2_1) | MN1 MN2 | 0.16 | 48 | MP3 MP4 | 0.16 | 40 | 0.16/0.16 |
+| feedback (sulk_xxn2_1) | MN3 | 0.16 | 48 | MP5 | 0.22 | 39 | 0.16/0.22 |
+| m2 | MN21 MN22 MN23 MN24 | 0.16 | 48 | MP21 MP22 MP23 MP24 | 0.16 | 40 | 0.15/0.15 |
+| m3 | MN31 MN32 | 0.16 | 48 | MP31 MP32 | 0.20 | 39 | 0.15/0.15 |
+| m4 | MN41 MN42 | 0.16 | 48 | MP41 MP42 | 0.20 | 39 | 0.15/0.15 |
+| inverters | MN30 MN33 MN43 | 0.16 | 48 | MP30 MP33 MP43 | 0.16 | 40 | 0.15/0.15 |
+
+Finger widths: nfet 0.48 um, pfet 0.59 um (W = 2 x finger: 0.96 and 1.18 um); the start had 0.48 and 0.59 um. P/N ratio Wp/Wn = 1.23, inside the range 1.0 to 1.5.
+
+XOR/XNOR transition criterion (read as in the Sizing study, step 3: each 10-90 % transition of xo and xn at most 10 % longer than the 80 ps 10-90 % time of the input ramp that caused it, limit 88 ps): worst 294.7 ps (XO edge 8 (4->0)), margin -206.7 ps: not met. At the start: worst 290.3 ps.
+
+| figure | chosen p038 | start p001 | fa_1 (areas) | fa_1 (CDL bare) | start, nf 1 p056 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 16.6 | 17.9 | 4.86 | 4.95 | 8.66 |
+| mean power of every source, tt 25 C (pW) | 30.3 | 32.6 | 8.74 | 8.92 | 15.9 |
+| mean supply leakage, tt 100 C (pA) | 87.6 | 114 | 77.2 | 65.1 | 111 |
+| mean power of every source, tt 100 C (pW) | 207 | 264 | 139 | 117 | 245 |
+| worst delay at 100 fF (ps) | 943.5 | 900.3 | 1020.1 | 952.3 | 898.8 |
+| mean supply power (uW) | 21.5 | 21.4 | 20 | 19.7 | 21.8 |
+| PDP (fJ) | 20.29 | 19.28 | 20.39 | 18.74 | 19.55 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.59 (0.17 / 0.59 / 0.59) | 0.57 (0.17 / 0.57 / 0.57) | 0.51 (0.17 / 0.51 / 0.51) | - | 0.62 (0.20 / 0.62 / 0.62) |
+| lowest supply, ss 100 C (V) | 0.43 (0.19 / 0.43 / 0.43) | 0.42 (0.19 / 0.42 / 0.42) | 0.49 (0.34 / 0.49 / 0.49) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.52 (0.16 / 0.52 / 0.52) | - | 0.46 (0.14 / 0.46 / 0.46) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.38 (0.17 / 0.38 / 0.38) | - | 0.44 (0.30 / 0.44 / 0.44) | - | - |
+
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty).
+
+| kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__fa_1 | 1020.1 | 20 | 20.4 | 4.86 | 8.74 | 77.2 | 139 |
+| sky130_fd_sc_hd__fa_1__bare | 952.3 | 19.7 | 18.7 | 4.95 | 8.92 | 65.1 | 117 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty) (first point's session).
+
+Leakage of each input state at the chosen point and at the start (supply current, pA; A, B, CIN at the rails):
+
+| point | temperature | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|---|
+| p038 | 25 C | 8.6 | 8.6 | 18.3 | 21 | 13 | 15.7 | 23.9 | 23.9 |
+| p038 | 100 C | 100 | 100 | 83.4 | 81 | 84.4 | 82 | 84.9 | 84.6 |
+| p001 | 25 C | 9.3 | 9.3 | 19.5 | 22.2 | 14.1 | 16.9 | 25.8 | 25.8 |
+| p001 | 100 C | 125 | 124 | 108 | 109 | 108 | 109 | 115 | 115 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty).
+
+#### What each choice cost
+
+Each move of the search, with the point it led to, against the start p001.
+
+| pass | coordinate | from | to | point | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply tt (V) | PDP (fJ) | delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| - | start | - | - | p001 | 264 | 114 | 17.9 | 0.57 | 19.28 | 900.3 |
+| 1 | m2 nfet L | 0.15 | 0.16 | p002 | 262 (-1%) | 113 (-1%) | 17.8 (-0%) | 0.57 (+0 mV) | 19.29 (+0%) | 900.3 |
+| 1 | m2 pfet L | 0.15 | 0.16 | p008 | 253 (-4%) | 108 (-5%) | 17.8 (-1%) | 0.57 (+0 mV) | 19.31 (+0%) | 900.5 |
+| 1 | m3 nfet L | 0.15 | 0.16 | p012 | 251 (-5%) | 107 (-6%) | 17.7 (-1%) | 0.57 (+0 mV) | 19.33 (+0%) | 901.2 |
+| 1 | m3 pfet L | 0.15 | 0.20 | p020 | 234 (-11%) | 102 (-10%) | 17.3 (-3%) | 0.59 (+20 mV) | 19.38 (+0%) | 902.9 |
+| 1 | m4 nfet L | 0.15 | 0.16 | p022 | 233 (-12%) | 102 (-11%) | 17.3 (-3%) | 0.59 (+20 mV) | 19.39 (+1%) | 903.0 |
+| 1 | m4 pfet L | 0.15 | 0.20 | p030 | 224 (-15%) | 96.9 (-15%) | 16.8 (-6%) | 0.59 (+20 mV) | 19.39 (+1%) | 902.9 |
+| 1 | inverters nfet L | 0.15 | 0.16 | p032 | 221 (-16%) | 95.2 (-17%) | 16.8 (-6%) | 0.59 (+20 mV) | 19.45 (+1%) | 903.6 |
+| 1 | inverters pfet L | 0.15 | 0.16 | p038 | 207 (-22%) | 87.6 (-23%) | 16.6 (-7%) | 0.59 (+20 mV) | 20.29 (+5%) | 943.5 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty).
+
+#### Misses
+
+- Lowest supply at tt: 0.59 V against 0.51 V for fa_1 (+80 mV).
+- Lowest supply at tt, inputs at the rails: 0.52 V against 0.46 V for fa_1 (+60 mV).
+- Mean supply leakage at tt 25 C: 16.6 pA against 4.86 pA for fa_1 (3.42x).
+- Mean supply leakage at tt 100 C: 87.6 pA against 77.2 pA for fa_1 (1.13x).
+- Mean power of every source at tt 25 C: 30.3 pW against 8.74 pW for fa_1 (3.47x).
+- Mean power of every source at tt 100 C: 207 pW against 139 pW for fa_1 (1.49x).
+- XOR/XNOR transition criterion not met: worst 294.7 ps, 206.7 ps past the limit.
+
+#### Physical gains and model artefacts
+
+From each coordinate's first-pass scan (the other sizes as they stood then): the model bins (cards nshort_model.N and phighvt_model.N) of the candidates inside their bins where the leakage at 100 C (the power of every source) fell more than 5 %, or the lowest supply more than one step, below the scan's starting value. A gain that shows in two bins or more, or in one bin while the figure moves one way over the whole scan, is taken as physical; one that shows in one bin only against the trend, or only at a bin bound, as a model artefact, as in the Device map (section Physical differences and bin artefacts). In that map the nfet's off-current has a smooth minimum near L 0.18 um for the 0.42 um finger and falls towards L 0.50 um for wider fingers, the hvt pfet's is a GIDL term at 25 C that falls smoothly with L, and drain junctions carry about 1 pA a finger at 100 C.
+
+| coordinate | from | to | bin of the pick | leakage 100 C (every source) gain | lowest supply gain |
+|---|---|---|---|---|---|
+| m2 nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| m2 pfet L | 0.15 | 0.16 | 40 | bin 39, and one way over the whole scan: physical | no gain |
+| m3 nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| m3 pfet L | 0.15 | 0.20 | 39 | bin 39, and one way over the whole scan: physical | no gain |
+| m4 nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| m4 pfet L | 0.15 | 0.20 | 39 | no gain | no gain |
+| inverters nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| inverters pfet L | 0.15 | 0.16 | 40 | bins 39, 40: physical | no gain |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty).
+
+#### Front: leakage at 100 C against the lowest supply
+
+Every working point's (lowest supply at tt, mean leakage at 100 C as the rule counts it, the power of every source); the points no other point beats in both are listed (plot: build/sizing/step5/sulk_fa_hlm4_1/front.svg). Lowest supply at ss for the first 8 of them.
+
+| point | sizes | lowest supply tt (V) | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply ss (V) | PDP (fJ) | delay (ps) | meets kit | bins |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p013 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.18/0.15; m4 0.15/0.15; inverters 0.15/0.15 | 0.57 | 246 | 106 | 17.7 | 0.42 | 19.36 | 902.6 | yes | edge |
+| p040 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.16/0.20; m4 0.16/0.20; inverters 0.16/0.20 | 0.59 | 196 | 81.1 | 16 | 0.43 | 23.87 | 1105.3 | no | inside |
+| p041 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.16/0.20; m4 0.16/0.20; inverters 0.16/0.25 | 0.61 | 193 | 79.7 | 15.4 | 0.44 | 28.55 | 1318.6 | no | edge |
+| p048 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.16/0.18; m4 0.16/0.20; inverters 0.16/0.16 | 0.58 | 209 | 88.3 | 16.9 | 0.42 | 20.26 | 942.5 | yes | edge |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty).
+
+#### Search
+
+Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 20.39 fJ, delay 1020.1 ps. `edge`: a finger on or within 0.01 um of a bound of its bin (measured, never chosen). **bold**: the value the rule kept for the coordinate.
+
+##### Pass 1 (sizes changed)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p001 | m2 nfet L | 0.15 | edge (l) | 17.9 | 114 | 264 | 0.57 | 19.28 | 900.3 | yes |
+| p002 | m2 nfet L | **0.16** | edge | 17.8 | 113 | 262 | 0.57 | 19.29 | 900.3 | yes |
+| p003 | m2 nfet L | 0.18 | edge (l) | 17.8 | 110 | 258 | 0.57 | 19.3 | 900.3 | yes |
+| p004 | m2 nfet L | 0.20 | edge | 17.9 | 116 | 268 | 0.57 | 19.31 | 900.3 | yes |
+| p005 | m2 nfet L | 0.25 | edge (l) | 18.2 | 131 | 294 | 0.57 | 19.33 | 900.3 | yes |
+| p006 | m2 nfet L | 0.35 | edge | 18.1 | 122 | 278 | 0.57 | 19.37 | 900.2 | yes |
+| p007 | m2 nfet L | 0.50 | edge (l) | 17.9 | 114 | 264 | 0.57 | 20.29 | 940.3 | yes |
+| p002 | m2 pfet L | 0.15 | edge (l) | 17.8 | 113 | 262 | 0.57 | 19.29 | 900.3 | yes |
+| p008 | m2 pfet L | **0.16** | edge | 17.8 | 108 | 253 | 0.57 | 19.31 | 900.5 | yes |
+| p009 | m2 pfet L | 0.18 | edge (l) | 17.6 | 105 | 247 | 0.57 | 19.3 | 900.2 | yes |
+| p010 | m2 pfet L | 0.20 | edge | 17.3 | 103 | 245 | 0.59 | 19.3 | 900.3 | yes |
+| p011 | m2 pfet L | 0.25 | edge (l) | 16.9 | 102 | 243 | 0.64 | 19.34 | 901.0 | yes |
+| p008 | m3 nfet L | 0.15 | edge (l) | 17.8 | 108 | 253 | 0.57 | 19.31 | 900.5 | yes |
+| p012 | m3 nfet L | **0.16** | edge | 17.7 | 107 | 251 | 0.57 | 19.33 | 901.2 | yes |
+| p013 | m3 nfet L | 0.18 | edge (l) | 17.7 | 106 | 246 | 0.57 | 19.36 | 902.6 | yes |
+| p014 | m3 nfet L | 0.20 | edge | 17.8 | 109 | 257 | 0.57 | 19.39 | 903.8 | yes |
+| p015 | m3 nfet L | 0.25 | edge (l) | 17.9 | 116 | 282 | 0.57 | 19.5 | 907.6 | yes |
+| p016 | m3 nfet L | 0.35 | edge | 17.8 | 111 | 265 | 0.58 | 19.74 | 916.5 | yes |
+| p017 | m3 nfet L | 0.50 | edge (l) | 17.8 | 108 | 252 | 0.58 | 20.11 | 930.4 | yes |
+| p012 | m3 pfet L | 0.15 | edge (l) | 17.7 | 107 | 251 | 0.57 | 19.33 | 901.2 | yes |
+| p018 | m3 pfet L | 0.16 | edge | 17.7 | 105 | 242 | 0.58 | 19.34 | 901.5 | yes |
+| p019 | m3 pfet L | 0.18 | edge (l) | 17.5 | 103 | 236 | 0.58 | 19.37 | 902.3 | yes |
+| p020 | m3 pfet L | **0.20** | edge | 17.3 | 102 | 234 | 0.59 | 19.38 | 902.9 | yes |
+| p021 | m3 pfet L | 0.25 | edge (l) | 16.8 | 102 | 232 | 0.61 | 19.44 | 904.7 | yes |
+| p020 | m4 nfet L | 0.15 | edge (l) | 17.3 | 102 | 234 | 0.59 | 19.38 | 902.9 | yes |
+| p022 | m4 nfet L | **0.16** | edge | 17.3 | 102 | 233 | 0.59 | 19.39 | 903.0 | yes |
+| p023 | m4 nfet L | 0.18 | edge (l) | 17.2 | 101 | 231 | 0.59 | 19.39 | 902.6 | yes |
+| p024 | m4 nfet L | 0.20 | edge | 17.3 | 103 | 236 | 0.59 | 19.39 | 902.6 | yes |
+| p025 | m4 nfet L | 0.25 | edge (l) | 17.4 | 111 | 249 | 0.59 | 19.44 | 902.7 | yes |
+| p026 | m4 nfet L | 0.35 | edge | 17.4 | 106 | 240 | 0.59 | 19.49 | 902.9 | yes |
+| p027 | m4 nfet L | 0.50 | edge (l) | 17.3 | 102 | 233 | 0.59 | 19.54 | 902.6 | yes |
+| p022 | m4 pfet L | 0.15 | edge (l) | 17.3 | 102 | 233 | 0.59 | 19.39 | 903.0 | yes |
+| p028 | m4 pfet L | 0.16 | edge | 17.2 | 99.3 | 229 | 0.59 | 19.39 | 902.6 | yes |
+| p029 | m4 pfet L | 0.18 | edge (l) | 17 | 97.6 | 225 | 0.59 | 19.4 | 902.6 | yes |
+| p030 | m4 pfet L | **0.20** | edge | 16.8 | 96.9 | 224 | 0.59 | 19.39 | 902.9 | yes |
+| p031 | m4 pfet L | 0.25 | edge (l) | 16.3 | 96.2 | 223 | 0.59 | 19.43 | 902.9 | yes |
+| p030 | inverters nfet L | 0.15 | edge (l) | 16.8 | 96.9 | 224 | 0.59 | 19.39 | 902.9 | yes |
+| p032 | inverters nfet L | **0.16** | edge | 16.8 | 95.2 | 221 | 0.59 | 19.45 | 903.6 | yes |
+| p033 | inverters nfet L | 0.18 | edge (l) | 16.7 | 91.2 | 214 | 0.59 | 19.5 | 905.2 | yes |
+| p034 | inverters nfet L | 0.20 | edge | 16.9 | 99.8 | 229 | 0.58 | 19.54 | 906.6 | yes |
+| p035 | inverters nfet L | 0.25 | edge (l) | 17.3 | 121 | 268 | 0.58 | 19.72 | 910.8 | yes |
+| p036 | inverters nfet L | 0.35 | edge | 17 | 107 | 242 | 0.58 | 20.04 | 919.7 | yes |
+| p037 | inverters nfet L | 0.50 | edge (l) | 16.8 | 95.6 | 222 | 0.59 | 20.47 | 929.9 | no |
+| p032 | inverters pfet L | 0.15 | edge (l) | 16.8 | 95.2 | 221 | 0.59 | 19.45 | 903.6 | yes |
+| p038 | inverters pfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p039 | inverters pfet L | 0.18 | edge (l) | 16.4 | 82.7 | 199 | 0.59 | 22.02 | 1021.6 | no |
+| p040 | inverters pfet L | 0.20 | inside | 16 | 81.1 | 196 | 0.59 | 23.87 | 1105.3 | no |
+| p041 | inverters pfet L | 0.25 | edge (l) | 15.4 | 79.7 | 193 | 0.61 | 28.55 | 1318.6 | no |
+
+##### Pass 2 (no change)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p042 | m2 nfet L | 0.15 | edge (l) | 16.6 | 88.8 | 210 | 0.59 | 20.29 | 943.5 | yes |
+| p038 | m2 nfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p043 | m2 nfet L | 0.18 | edge (l) | 16.6 | 85.1 | 203 | 0.59 | 20.3 | 943.5 | yes |
+| p044 | m2 pfet L | 0.15 | edge (l) | 16.7 | 92.7 | 217 | 0.59 | 20.29 | 943.6 | yes |
+| p038 | m2 pfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p045 | m2 pfet L | 0.18 | edge (l) | 16.5 | 84.2 | 201 | 0.59 | 20.33 | 943.5 | yes |
+| p046 | m3 nfet L | 0.15 | edge (l) | 16.6 | 88.2 | 210 | 0.59 | 20.28 | 942.9 | yes |
+| p038 | m3 nfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p047 | m3 nfet L | 0.18 | edge (l) | 16.6 | 86.3 | 203 | 0.59 | 20.34 | 944.7 | yes |
+| p048 | m3 pfet L | 0.18 | edge (l) | 16.9 | 88.3 | 209 | 0.58 | 20.26 | 942.5 | yes |
+| p038 | m3 pfet L | **0.20** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p049 | m3 pfet L | 0.25 | edge (l) | 16.2 | 86.9 | 206 | 0.61 | 20.37 | 945.4 | yes |
+| p050 | m4 nfet L | 0.15 | edge (l) | 16.6 | 88.2 | 209 | 0.59 | 20.28 | 943.5 | yes |
+| p038 | m4 nfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p051 | m4 nfet L | 0.18 | edge (l) | 16.6 | 86.3 | 205 | 0.59 | 20.31 | 943.5 | yes |
+| p052 | m4 pfet L | 0.18 | edge (l) | 16.9 | 88.3 | 209 | 0.59 | 20.29 | 943.5 | yes |
+| p038 | m4 pfet L | **0.20** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p053 | m4 pfet L | 0.25 | edge (l) | 16.2 | 86.9 | 206 | 0.59 | 20.34 | 943.6 | yes |
+| p054 | inverters nfet L | 0.15 | edge (l) | 16.6 | 89.4 | 211 | 0.59 | 20.25 | 941.6 | yes |
+| p038 | inverters nfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p055 | inverters nfet L | 0.18 | edge (l) | 16.6 | 83.7 | 200 | 0.59 | 20.38 | 945.2 | yes |
+| p032 | inverters pfet L | 0.15 | edge (l) | 16.8 | 95.2 | 221 | 0.59 | 19.45 | 903.6 | yes |
+| p038 | inverters pfet L | **0.16** | inside | 16.6 | 87.6 | 207 | 0.59 | 20.29 | 943.5 | yes |
+| p039 | inverters pfet L | 0.18 | edge (l) | 16.4 | 82.7 | 199 | 0.59 | 22.02 | 1021.6 | no |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hlm4_1`, commit 6f48912 (dirty).
+
+### Sizing step 5: sulk_fa_hyb_1
+
+#### Rule
+
+Written by the driver before the first simulation, and applied in this order:
+
+1. Only points whose PDP and worst delay at 100 fF (tt, 1.80 V, 25 C) are no worse than the kit's fa_1 count. If no point meets both, that is a listed miss and the rest of the rule applies to every point.
+2. Among them, the least lowest supply at tt with the recovery test (vmin_v of sizing/vmin.tcl, inputs at 0.1 and 0.9 VDD). Points within one 10 mV step of the least count as equal.
+3. Among those, the least mean leakage at tt 100 C, 1.80 V, counted as the power drawn from every source including the inputs, because pass devices draw part of the leakage from the inputs (Design review of the architecture, DR-15). The supply current (VPWR and VPB) and 25 C are shown beside.
+
+A point is chosen only if every finger lies at least 0.01 um inside every bound of the model bin that holds it, in W and in L. Points on a bound are measured and shown, never chosen. The coordinate search applies the same rule to the candidates of each coordinate, among those whose moved size lies inside its bin on that axis. At the chosen point the P/N ratio (range 1.0 to 1.5) is recorded, and the XOR/XNOR transition criterion of the core.
+
+#### Bench
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty), 42 points, 3923 s with the lowest-supply searches 3 at a time, each on one core (152 s of simulation a point at tt, then the further corners and the kit's supplies). The cell is build/cdl/sulk_fa_hyb_1.cdl with every device in two fingers (nf 2, W twice the finger), as the layout draws it, so each finger falls in its own model bin. The committed schematics give each device as one finger of the whole W (nf 1), which ngspice bins as one wide device, and the run measures the start that way beside (p042). The kit's cells come from its CDL by vmin::kit_subckt, given the schematics' drain and source areas (0.29 um of diffusion beyond the gate); the same cells without areas, as the CDL reads, are shown beside. Both sit in the cell's ngspice -p session (one thread, models libs.tech/combined/sky130.lib.spice section tt, gmin 1e-17 from tech/spice_options.spice, abstol 1e-16, `.option chgtol=1e-15 trtol=3`, all checked in ngspice's option listing), each with its own supply, inputs and 100 fF on every output; sizes change by alterparam and reset.
+
+| measure | how |
+|---|---|
+| leakage | DC operating point in every input state, inputs at the rails, tt 25 C and 100 C, 1.80 V; mean over the states of the supply current (VPWR and VPB) and of the power of every source including the inputs |
+| PDP | walk of every ordered transition of the 8 vectors, 10 ns a vector, 100 ps ramps, `tran 10p 5.7e-07 0 1n`; worst 50 %-50 % delay of any output, mean supply power over the walk (input charge excluded), PDP their product (sizing/measure.tcl) |
+| lowest supply | sizing/vmin.tcl (vmin::bench_of, vmin::search) on the point's netlist, its own session: DC, walk, recovery test, the largest; inputs at 0.1 and 0.9 VDD unless at the rails |
+
+Candidates: nfet L 0.15, 0.16, 0.18, 0.20, 0.25, 0.35, 0.50; pfet L 0.15, 0.16, 0.18, 0.20, 0.25 um. The finger widths and the core's pass, stack and feedback lengths are sulk_xxn2_1's step-5 result (sizing/sizes.tcl), because the drawn row takes one finger width and the five schematics share one core. The first pass tries every candidate of each coordinate, later passes the 2 lengths next to the current one (the candidate sets are cut there to bound the run) and every width, for at most 3 passes and 70 points.
+
+Estimate printed before the search: 30 points in the first pass, at most 12 in each later one, 44 s for the first point, so at most about 41 minutes before the ss, rails and kit runs.
+
+#### Chosen point
+
+Point p030, by the rule over every working point inside its bins (2 within one step of the least supply: p028, p030). The coordinate search ended there.
+
+| role | nfets | nfet L (um) | bin | pfets | pfet L (um) | bin | start L n/p |
+|---|---|---|---|---|---|---|---|
+| pass (sulk_xxn2_1) | MN4 MN5 | 0.20 | 47 | MP1 MP2 | 0.16 | 40 | 0.20/0.16 |
+| stack (sulk_xxn2_1) | MN1 MN2 | 0.16 | 48 | MP3 MP4 | 0.16 | 40 | 0.16/0.16 |
+| feedback (sulk_xxn2_1) | MN3 | 0.16 | 48 | MP5 | 0.22 | 39 | 0.16/0.22 |
+| m2 | MN6 MN7 | 0.16 | 48 | MP6 MP7 | 0.16 | 40 | 0.15/0.15 |
+| m3 | MN8 MN9 MN12 MN13 | 0.16 | 48 | MP8 MP9 MP12 MP13 | 0.20 | 39 | 0.15/0.15 |
+| inverters | MN10 MN11 MN14 | 0.16 | 48 | MP10 MP11 MP14 | 0.20 | 39 | 0.15/0.15 |
+
+Finger widths: nfet 0.48 um, pfet 0.59 um (W = 2 x finger: 0.96 and 1.18 um); the start had 0.48 and 0.59 um. P/N ratio Wp/Wn = 1.23, inside the range 1.0 to 1.5.
+
+XOR/XNOR transition criterion (read as in the Sizing study, step 3: each 10-90 % transition of xo and xn at most 10 % longer than the 80 ps 10-90 % time of the input ramp that caused it, limit 88 ps): worst 265.4 ps (XO edge 8 (4->0)), margin -177.4 ps: not met. At the start: worst 257.0 ps.
+
+| figure | chosen p030 | start p001 | fa_1 (areas) | fa_1 (CDL bare) | start, nf 1 p042 |
+|---|---|---|---|---|---|
+| mean supply leakage, tt 25 C (pA) | 12.4 | 13.5 | 4.86 | 4.95 | 6.34 |
+| mean power of every source, tt 25 C (pW) | 22.7 | 24.8 | 8.74 | 8.92 | 11.7 |
+| mean supply leakage, tt 100 C (pA) | 63.2 | 89.8 | 77.2 | 65.1 | 86.8 |
+| mean power of every source, tt 100 C (pW) | 167 | 220 | 139 | 117 | 202 |
+| worst delay at 100 fF (ps) | 1156.2 | 946.9 | 1020.7 | 951.8 | 942.0 |
+| mean supply power (uW) | 21.8 | 21.8 | 20 | 19.7 | 22.1 |
+| PDP (fJ) | 25.25 | 20.61 | 20.42 | 18.74 | 20.82 |
+| lowest supply, tt, inputs 0.1/0.9 VDD (V) | 0.58 (0.22 / 0.58 / 0.58) | 0.57 (0.15 / 0.57 / 0.57) | 0.51 (0.17 / 0.51 / 0.51) | - | 0.61 (0.20 / 0.61 / 0.61) |
+| lowest supply, ss 100 C (V) | 0.43 (0.20 / 0.43 / 0.43) | 0.41 (0.18 / 0.41 / 0.41) | 0.49 (0.34 / 0.49 / 0.49) | - | - |
+| lowest supply, tt, inputs at the rails (V) | 0.52 (0.17 / 0.52 / 0.52) | - | 0.46 (0.14 / 0.46 / 0.46) | - | - |
+| lowest supply, ss 100 C, inputs at the rails (V) | 0.39 (0.18 / 0.39 / 0.39) | - | 0.44 (0.30 / 0.44 / 0.44) | - | - |
+
+Lowest supplies as `largest (DC / walk / recovery)`. Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty).
+
+| kit cell | delay (ps) | power (uW) | PDP (fJ) | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__fa_1 | 1020.7 | 20 | 20.4 | 4.86 | 8.74 | 77.2 | 139 |
+| sky130_fd_sc_hd__fa_1__bare | 951.8 | 19.7 | 18.7 | 4.95 | 8.92 | 65.1 | 117 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty) (first point's session).
+
+Leakage of each input state at the chosen point and at the start (supply current, pA; A, B, CIN at the rails):
+
+| point | temperature | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|---|
+| p030 | 25 C | 8.08 | 8.06 | 13.2 | 17.7 | 10.6 | 15 | 13.3 | 13.2 |
+| p030 | 100 C | 82.4 | 72.5 | 73.4 | 46.8 | 78.8 | 46.5 | 60.3 | 44.8 |
+| p001 | 25 C | 9.17 | 9.15 | 13.8 | 19.3 | 11.2 | 16.7 | 14.5 | 14.4 |
+| p001 | 100 C | 110 | 94.7 | 92.4 | 83.4 | 98.8 | 77.1 | 94.9 | 67.3 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty).
+
+#### What each choice cost
+
+Each move of the search, with the point it led to, against the start p001.
+
+| pass | coordinate | from | to | point | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply tt (V) | PDP (fJ) | delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| - | start | - | - | p001 | 220 | 89.8 | 13.5 | 0.57 | 20.61 | 946.9 |
+| 1 | m2 nfet L | 0.15 | 0.16 | p002 | 218 (-1%) | 89.2 (-1%) | 13.5 (-0%) | 0.57 (+0 mV) | 20.66 (+0%) | 948.6 |
+| 1 | m2 pfet L | 0.15 | 0.16 | p008 | 209 (-5%) | 86.6 (-4%) | 13.5 (-1%) | 0.57 (+0 mV) | 20.66 (+0%) | 949.5 |
+| 1 | m3 nfet L | 0.15 | 0.16 | p012 | 208 (-6%) | 85.8 (-4%) | 13.4 (-1%) | 0.57 (+0 mV) | 20.7 (+0%) | 951.0 |
+| 1 | m3 pfet L | 0.15 | 0.20 | p020 | 196 (-11%) | 79 (-12%) | 13.2 (-3%) | 0.57 (+0 mV) | 20.82 (+1%) | 953.1 |
+| 1 | inverters nfet L | 0.15 | 0.16 | p022 | 192 (-13%) | 77.2 (-14%) | 13.1 (-3%) | 0.57 (+0 mV) | 20.85 (+1%) | 954.6 |
+| 1 | inverters pfet L | 0.15 | 0.20 | p030 | 167 (-24%) | 63.2 (-30%) | 12.4 (-8%) | 0.58 (+10 mV) | 25.25 (+23%) | 1156.2 |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty).
+
+#### Misses
+
+- No point inside its bins meets the kit's PDP (20.42 fJ) and worst delay (1020.7 ps); the chosen point has 25.25 fJ and 1156.2 ps, and the rest of the rule was applied to every point.
+- Lowest supply at tt: 0.58 V against 0.51 V for fa_1 (+70 mV).
+- Lowest supply at tt, inputs at the rails: 0.52 V against 0.46 V for fa_1 (+60 mV).
+- Mean supply leakage at tt 25 C: 12.4 pA against 4.86 pA for fa_1 (2.55x).
+- Mean power of every source at tt 25 C: 22.7 pW against 8.74 pW for fa_1 (2.60x).
+- Mean power of every source at tt 100 C: 167 pW against 139 pW for fa_1 (1.20x).
+- XOR/XNOR transition criterion not met: worst 265.4 ps, 177.4 ps past the limit.
+
+#### Physical gains and model artefacts
+
+From each coordinate's first-pass scan (the other sizes as they stood then): the model bins (cards nshort_model.N and phighvt_model.N) of the candidates inside their bins where the leakage at 100 C (the power of every source) fell more than 5 %, or the lowest supply more than one step, below the scan's starting value. A gain that shows in two bins or more, or in one bin while the figure moves one way over the whole scan, is taken as physical; one that shows in one bin only against the trend, or only at a bin bound, as a model artefact, as in the Device map (section Physical differences and bin artefacts). In that map the nfet's off-current has a smooth minimum near L 0.18 um for the 0.42 um finger and falls towards L 0.50 um for wider fingers, the hvt pfet's is a GIDL term at 25 C that falls smoothly with L, and drain junctions carry about 1 pA a finger at 100 C.
+
+| coordinate | from | to | bin of the pick | leakage 100 C (every source) gain | lowest supply gain |
+|---|---|---|---|---|---|
+| m2 nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| m2 pfet L | 0.15 | 0.16 | 40 | bin 39, and one way over the whole scan: physical | no gain |
+| m3 nfet L | 0.15 | 0.16 | 48 | no gain | no gain |
+| m3 pfet L | 0.15 | 0.20 | 39 | bin 39, and one way over the whole scan: physical | no gain |
+| inverters nfet L | 0.15 | 0.16 | 48 | only at bin bounds: artefact | no gain |
+| inverters pfet L | 0.15 | 0.20 | 39 | bins 39, 40: physical | no gain |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty).
+
+#### Front: leakage at 100 C against the lowest supply
+
+Every working point's (lowest supply at tt, mean leakage at 100 C as the rule counts it, the power of every source); the points no other point beats in both are listed (plot: build/sizing/step5/sulk_fa_hyb_1/front.svg). Lowest supply at ss for the first 8 of them.
+
+| point | sizes | lowest supply tt (V) | total 100 C (pW) | leakage 100 C (pA) | leakage 25 C (pA) | lowest supply ss (V) | PDP (fJ) | delay (ps) | meets kit | bins |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p014 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.20/0.15; inverters 0.15/0.15 | 0.56 | 212 | 88.2 | 13.5 | 0.41 | 20.81 | 954.7 | no | edge |
+| p029 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.16/0.20; inverters 0.16/0.18 | 0.57 | 170 | 64.8 | 12.8 | 0.42 | 23.41 | 1072.6 | no | edge |
+| p041 | W 0.48/0.59; pass 0.20/0.16; stack 0.16/0.16; feedback 0.16/0.22; m2 0.16/0.16; m3 0.16/0.20; inverters 0.18/0.20 | 0.58 | 160 | 59.2 | 12.4 | 0.43 | 25.35 | 1161.0 | no | edge |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty).
+
+#### Search
+
+Every point the search evaluated, a table a pass (also results.csv). Kit: PDP 20.42 fJ, delay 1020.7 ps. `edge`: a finger on or within 0.01 um of a bound of its bin (measured, never chosen). **bold**: the value the rule kept for the coordinate.
+
+##### Pass 1 (sizes changed)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p001 | m2 nfet L | 0.15 | edge (l) | 13.5 | 89.8 | 220 | 0.57 | 20.61 | 946.9 | no |
+| p002 | m2 nfet L | **0.16** | edge | 13.5 | 89.2 | 218 | 0.57 | 20.66 | 948.6 | no |
+| p003 | m2 nfet L | 0.18 | edge (l) | 13.5 | 87.9 | 214 | 0.56 | 20.76 | 952.5 | no |
+| p004 | m2 nfet L | 0.20 | edge | 13.6 | 90.7 | 224 | 0.56 | 20.81 | 953.7 | no |
+| p005 | m2 nfet L | 0.25 | edge (l) | 13.7 | 97.8 | 249 | 0.56 | 20.98 | 960.1 | no |
+| p006 | m2 nfet L | 0.35 | edge | 13.6 | 93.1 | 232 | 0.56 | 21.55 | 981.6 | no |
+| p007 | m2 nfet L | 0.50 | edge (l) | 13.6 | 89.3 | 219 | 0.56 | 22.3 | 1012.3 | no |
+| p002 | m2 pfet L | 0.15 | edge (l) | 13.5 | 89.2 | 218 | 0.57 | 20.66 | 948.6 | no |
+| p008 | m2 pfet L | **0.16** | edge | 13.5 | 86.6 | 209 | 0.57 | 20.66 | 949.5 | no |
+| p009 | m2 pfet L | 0.18 | edge (l) | 13.3 | 84.9 | 203 | 0.57 | 20.74 | 952.9 | no |
+| p010 | m2 pfet L | 0.20 | edge | 13 | 84.3 | 201 | 0.61 | 20.79 | 955.7 | no |
+| p011 | m2 pfet L | 0.25 | edge (l) | 12.6 | 83.6 | 200 | 0.65 | 20.94 | 963.2 | no |
+| p008 | m3 nfet L | 0.15 | edge (l) | 13.5 | 86.6 | 209 | 0.57 | 20.66 | 949.5 | no |
+| p012 | m3 nfet L | **0.16** | edge | 13.4 | 85.8 | 208 | 0.57 | 20.7 | 951.0 | no |
+| p013 | m3 nfet L | 0.18 | edge (l) | 13.4 | 84.1 | 205 | 0.57 | 20.75 | 952.9 | no |
+| p014 | m3 nfet L | 0.20 | edge | 13.5 | 88.2 | 212 | 0.56 | 20.81 | 954.7 | no |
+| p015 | m3 nfet L | 0.25 | edge (l) | 13.7 | 98.7 | 231 | 0.56 | 20.93 | 958.8 | no |
+| p016 | m3 nfet L | 0.35 | edge | 13.6 | 92.8 | 220 | 0.57 | 21.07 | 964.3 | no |
+| p017 | m3 nfet L | 0.50 | edge (l) | 13.5 | 87.3 | 210 | 0.57 | 21.84 | 992.9 | no |
+| p012 | m3 pfet L | 0.15 | edge (l) | 13.4 | 85.8 | 208 | 0.57 | 20.7 | 951.0 | no |
+| p018 | m3 pfet L | 0.16 | edge | 13.4 | 82.3 | 201 | 0.57 | 20.73 | 951.4 | no |
+| p019 | m3 pfet L | 0.18 | edge (l) | 13.3 | 79.8 | 197 | 0.57 | 20.76 | 951.8 | no |
+| p020 | m3 pfet L | **0.20** | edge | 13.2 | 79 | 196 | 0.57 | 20.82 | 953.1 | no |
+| p021 | m3 pfet L | 0.25 | edge (l) | 12.9 | 78.3 | 194 | 0.62 | 20.93 | 955.9 | no |
+| p020 | inverters nfet L | 0.15 | edge (l) | 13.2 | 79 | 196 | 0.57 | 20.82 | 953.1 | no |
+| p022 | inverters nfet L | **0.16** | edge | 13.1 | 77.2 | 192 | 0.57 | 20.85 | 954.6 | no |
+| p023 | inverters nfet L | 0.18 | edge (l) | 13.1 | 73.3 | 185 | 0.57 | 20.94 | 958.3 | no |
+| p024 | inverters nfet L | 0.20 | edge | 13.2 | 81.9 | 201 | 0.57 | 21.0 | 960.4 | no |
+| p025 | inverters nfet L | 0.25 | edge (l) | 13.7 | 103 | 239 | 0.57 | 21.24 | 969.9 | no |
+| p026 | inverters nfet L | 0.35 | edge | 13.4 | 88.9 | 213 | 0.57 | 21.7 | 989.2 | no |
+| p027 | inverters nfet L | 0.50 | edge (l) | 13.2 | 77.7 | 193 | 0.57 | 22.49 | 1018.5 | no |
+| p022 | inverters pfet L | 0.15 | edge (l) | 13.1 | 77.2 | 192 | 0.57 | 20.85 | 954.6 | no |
+| p028 | inverters pfet L | 0.16 | inside | 13 | 69.7 | 179 | 0.57 | 21.69 | 993.7 | no |
+| p029 | inverters pfet L | 0.18 | edge (l) | 12.8 | 64.8 | 170 | 0.57 | 23.41 | 1072.6 | no |
+| p030 | inverters pfet L | **0.20** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p031 | inverters pfet L | 0.25 | edge (l) | 11.8 | 61.8 | 164 | 0.61 | 29.96 | 1370.8 | no |
+
+##### Pass 2 (no change)
+
+| point | coordinate | value | bins | leakage 25 C (pA) | leakage 100 C (pA) | total 100 C (pW) | lowest supply tt (V) | PDP (fJ) | delay (ps) | meets kit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| p032 | m2 nfet L | 0.15 | edge (l) | 12.4 | 63.8 | 169 | 0.58 | 25.2 | 1154.6 | no |
+| p030 | m2 nfet L | **0.16** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p033 | m2 nfet L | 0.18 | edge (l) | 12.4 | 61.9 | 162 | 0.58 | 25.39 | 1161.6 | no |
+| p034 | m2 pfet L | 0.15 | edge (l) | 12.5 | 65.7 | 176 | 0.58 | 25.22 | 1154.8 | no |
+| p030 | m2 pfet L | **0.16** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p035 | m2 pfet L | 0.18 | edge (l) | 12.3 | 61.5 | 161 | 0.58 | 25.33 | 1160.3 | no |
+| p036 | m3 nfet L | 0.15 | edge (l) | 12.4 | 64 | 168 | 0.58 | 25.23 | 1155.4 | no |
+| p030 | m3 nfet L | **0.16** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p037 | m3 nfet L | 0.18 | edge (l) | 12.4 | 61.5 | 164 | 0.58 | 25.32 | 1159.0 | no |
+| p038 | m3 pfet L | 0.18 | edge (l) | 12.5 | 64 | 169 | 0.58 | 25.23 | 1156.6 | no |
+| p030 | m3 pfet L | **0.20** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p039 | m3 pfet L | 0.25 | edge (l) | 12.2 | 62.5 | 166 | 0.62 | 25.4 | 1160.6 | no |
+| p040 | inverters nfet L | 0.15 | edge (l) | 12.4 | 65 | 170 | 0.58 | 25.22 | 1154.4 | no |
+| p030 | inverters nfet L | **0.16** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p041 | inverters nfet L | 0.18 | edge (l) | 12.4 | 59.2 | 160 | 0.58 | 25.35 | 1161.0 | no |
+| p029 | inverters pfet L | 0.18 | edge (l) | 12.8 | 64.8 | 170 | 0.57 | 23.41 | 1072.6 | no |
+| p030 | inverters pfet L | **0.20** | inside | 12.4 | 63.2 | 167 | 0.58 | 25.25 | 1156.2 | no |
+| p031 | inverters pfet L | 0.25 | edge (l) | 11.8 | 61.8 | 164 | 0.61 | 29.96 | 1370.8 | no |
+
+Run: `tclsh sizing/size.tcl -step5 sulk_fa_hyb_1`, commit 6f48912 (dirty).
+
+## The kit's cells extracted, beside step 5
+
+Each kit cell's netlist from `signoff extract signoff/sulk.toml CELL` (build/extracted/CELL.spice, with wiring capacitance) on step 5's bench: the same session settings, 100 fF on every output, leakage in every input state at the rails, and sizing/vmin.tcl's lowest supply. Schematic figures of the same cells (the kit's CDL) are in each cell's step-5 part.
+
+| kit cell | leakage 25 C (pA) | total 25 C (pW) | leakage 100 C (pA) | total 100 C (pW) | worst delay (ps) | power (uW) | PDP (fJ) | lowest supply tt (V) | ss 100 C | tt, rails | ss 100 C, rails |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__xor2_1 | 1.34 | 2.41 | 24.4 | 43.9 | 1650.9 | 11.8 | 19.48 | 0.51 (0.20 / 0.51 / 0.51) | 0.37 (0.21 / 0.37 / 0.37) | 0.47 (0.18 / 0.47 / 0.47) | 0.34 (0.20 / 0.34 / 0.34) |
+| sky130_fd_sc_hd__xnor2_1 | 2.02 | 3.64 | 22.6 | 40.7 | 1641.9 | 11.8 | 19.3 | 0.52 (0.22 / 0.52 / 0.52) | 0.37 (0.23 / 0.37 / 0.37) | 0.46 (0.18 / 0.46 / 0.46) | 0.33 (0.21 / 0.33 / 0.33) |
+| sky130_fd_sc_hd__ha_1 | 4.83 | 8.7 | 29.4 | 52.9 | 1005.6 | 20.4 | 20.54 | 0.51 (0.14 / 0.51 / 0.51) | 0.46 (0.20 / 0.46 / 0.46) | 0.47 (0.14 / 0.47 / 0.47) | 0.42 (0.20 / 0.42 / 0.42) |
+| sky130_fd_sc_hd__inv_1 | 0.809 | 1.46 | 9.29 | 16.7 | 794.2 | 16.6 | 13.15 | 0.47 (0.17 / 0.47 / 0.47) | 0.31 (0.16 / 0.31 / 0.31) | 0.42 (0.14 / 0.42 / 0.42) | 0.28 (0.14 / 0.28 / 0.28) |
+| sky130_fd_sc_hd__fa_1 | 4.83 | 8.7 | 33.1 | 59.6 | 1302.5 | 20.6 | 26.78 | 0.55 (0.15 / 0.55 / 0.55) | 0.49 (0.25 / 0.49 / 0.49) | 0.50 (0.14 / 0.50 / 0.50) | 0.44 (0.22 / 0.44 / 0.44) |
+
+Lowest supplies as `largest (DC / walk / recovery)`; inputs at 0.1 and 0.9 VDD unless at the rails.
