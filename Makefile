@@ -1,7 +1,7 @@
 SHELL := /bin/bash
-CELLS := sulk_inv_st_1 sulk_xxn2_1 sulk_ha_1
+CELLS := sulk_inv_st_1 sulk_xxn2_1 sulk_ha_1 sulk_fa_hlm4_1 sulk_fa_hyb_1
 # schematics only so far
-SCH_CELLS := sulk_fa_hlm4_1 sulk_fa_hyb_1
+SCH_CELLS :=
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
 endif

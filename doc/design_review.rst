@@ -37,9 +37,12 @@ letter of the same scale that fits them.
        for the timestamp.
    * - DR-3, the HLM4 over Hybrid PDP ratio had no producer
      - O
-     - Open: the pdp_compare bench prints the ratio. ``plan:bench:pdp_compare``, issue "Draw
-       sulk_fa_hlm4_1 and sulk_fa_hyb_1".
-     - None yet.
+     - The pdp_compare bench simulates both extracted adders in one deck at 100 fF and prints
+       hlm4_over_hyb: 0.805 at tt and 0.830 at ss, so the paper's 0.7 (a stretch row) is
+       missed; the Sizing study prints it beside the schematic figures (0.949 at the study's
+       sizes, 0.804 at step 5's).
+     - ``signoff run signoff/sulk.toml`` (spec rows and ``build/signoff/sulk/spec/``); Sizing
+       study, "PDP at 100 fF: HLM4 over Hybrid".
    * - DR-4, ORFS would remove or swap the library's cells
      - O
      - Open: a dont_touch hook, ``DONT_BUFFER_PORTS = 1`` and a post test of each cell's
@@ -56,9 +59,14 @@ letter of the same scale that fits them.
        the two places equal.
    * - DR-6, one stuck output voided every adder's figures
      - L
-     - Open: one bench a cell and kind, samples by FIND ... AT, delays in ``may_fail``.
-       ``plan:bench:function``, issue "Draw sulk_fa_hlm4_1 and sulk_fa_hyb_1".
-     - None yet.
+     - One bench a cell and kind (``benches/``, written by ``benches/function.tcl``), samples by
+       FIND ... AT, every TRIG/TARG delay named in ``may_fail``. signoff honours no pattern in
+       ``may_fail``, so the lists are written out in full and a post test holds them equal to
+       the generator's. ngspice's ``max()`` returns 1 where one argument failed, so delay_ps
+       adds every delay at zero weight and fails with any of them.
+     - ``signoff run signoff/sulk.toml``: every function row of sulk_fa_hlm4_1, sulk_fa_hyb_1
+       and sulk_ha_1 met at 0 to 200 fF and both corners; ``tests/post/function_repeat.test``
+       repeats sulk_ha_1's delay and power at 100 fF, tt, with its own deck.
    * - DR-7, a DC-only lowest supply passes a Schmitt cell that no longer switches
      - L
      - Open: the vmin bench adds a transient walk. ``plan:bench:vmin``.
@@ -70,9 +78,10 @@ letter of the same scale that fits them.
      - Benchmarks: ``make test`` on a clean clone at 99831b9 took 37.6 s wall and 47.9 s CPU.
    * - DR-9, every adder fault re-ran ten function runs
      - B
-     - Open: the project's function rows at 100 fF alone are the faults' targets.
-       ``plan:rows:function_100f``.
-     - None yet.
+     - The project's function rows at 100 fF alone (``*_function_100f`` in
+       ``signoff/sulk.toml``) are the faults' targets: each of the four faults runs one row at
+       two corners.
+     - ``signoff run signoff/sulk.toml``: faults 4 of 4 caught, 16 s.
    * - DR-10, the characteriser could not meet its budget
      - B
      - Open: one ngspice session a job, a 10 ps step checked against 1 ps at one point.
@@ -249,3 +258,18 @@ letter of the same scale that fits them.
      - ``tests/unit/step5.test`` (cases ``step5-start``, ``step5-start-bad``,
        ``step5-fold-adder``); sulk_inv_st_1's rerun at this change repeated its first run's
        start point (the report's p001).
+   * - Found while drawing the adders: the pin rule (two track points of a pin's li1 clear of
+       the cell's met1 by a 0.14 um wire's spacing) passes where a via's 0.23 um landing would
+       sit closer; OpenROAD found one valid via of 52 candidates for CIN of sulk_fa_hyb_1
+     - L
+     - Open: every pin is reached in R0 and MX, but by one access point each. A rule measured
+       with the via landing, and a routed block of the adders, would show how thin it is.
+       ``plan:layout:met1_blockage``, ``plan:block:csa4``.
+     - ``tclsh checks/pin_access.tcl cells/sulk_fa_hyb_1/sulk_fa_hyb_1.lef sulk_fa_hyb_1``.
+   * - Found while drawing the adders: Magic prints "Mask-hint property number of values is not
+       divisible by four. Truncated." when it loads a built cell (sulk_ha_1 and both adders),
+       and reads the npc hint back changed, though every MASKHINTS line holds a multiple of four
+       values
+     - L
+     - Open, not traced. The drawn checks run on the saved files and pass.
+     - Loading ``build/mag/sulk_ha_1.mag`` in Magic 8.3.629.

@@ -262,6 +262,11 @@ Each part below names the command that made it.\n"
             append ans "\n### The kit's cells extracted\n\n$table"
             append body "\n" [regsub -all -line {^(#+) } $k {#\1 }]
         }
+        set vals [file join $root build signoff sulk spec values.csv]
+        if {[file exists $vals]} {
+            if {[catch {step5::pdp_section [readf $vals] $csv $s5} sec]} {die "$vals: $sec"}
+            append ans $sec
+        }
         set at [string first "\n## Sizing study: " $rep]
         if {$at < 0} {set at [string length $rep]}
         set rep "[string range $rep 0 [expr {$at - 1}]]$ans[string range $rep $at end]$body"

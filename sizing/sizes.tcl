@@ -1,4 +1,4 @@
-# build/sizing/sizes.tcl made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 6f48912 (dirty)), from build/sizing/ADDER/
+# build/sizing/sizes.tcl made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 7195750 (dirty)), from build/sizing/ADDER/
 # dict SIZES: cell -> device -> {W L} (um)
 set SIZES {}
 # build/sizing/hlm4/sizes.tcl made by: tclsh sizing/size.tcl hlm4 (commit 6f48912 (dirty))

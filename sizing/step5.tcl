@@ -1840,6 +1840,49 @@ cells (the kit's CDL) are in each cell's step-5 part.\n\n"
     return $R
 }
 
+# the adders' PDP at 100 fF: signoff's pdp_compare and function rows on the extracted layouts
+# (values.csv of the last `signoff run`), beside the study's and step 5's schematic figures
+proc step5::pdp_section {vals csv s5} {
+    set got [dict create]
+    foreach line [lrange [split [string trim $vals] \n] 1 end] {
+        set f [split $line ,]
+        if {[llength $f] != 5} {error "garbled line: $line"}
+        lassign $f row where value unit kind
+        if {![regexp {^(\S+) cload=100f$} $where -> corner]} continue
+        if {$row ni {fa_hlm4_1_pdp fa_hyb_1_pdp hlm4_vs_hyb_pdp}} continue
+        if {$kind ne "layout" || ![string is double -strict $value]} {error "row $row at $where: '$value' ($kind)"}
+        dict set got $corner $row $value
+    }
+    set study [dict create]
+    foreach line [split $csv \n] {
+        set f [split $line ,]
+        if {[lindex $f 1] eq "final"} {dict set study [lindex $f 0] [lindex $f 8]}
+    }
+    set step5 [dict create]
+    foreach {c r} $s5 {
+        if {[regexp {\n\| PDP \(fJ\) \| ([0-9.]+) \|} $r -> v]} {dict set step5 $c $v}
+    }
+    foreach k {hlm4 hyb} {if {![dict exists $study $k]} {error "no final row of $k in results.csv"}}
+    foreach c {sulk_fa_hlm4_1 sulk_fa_hyb_1} {if {![dict exists $step5 $c]} {error "no step-5 PDP of $c"}}
+    if {[dict size $got] != 2} {error "pdp rows at [dict size $got] corners, want 2"}
+    set out "\n### PDP at 100 fF: HLM4 over Hybrid\n\n"
+    append out "| netlist | corner | sulk_fa_hlm4_1 (fJ) | sulk_fa_hyb_1 (fJ) | HLM4 over Hybrid |\n|---|---|---|---|---|\n"
+    set a [dict get $study hlm4]; set b [dict get $study hyb]
+    append out "| schematic, the study's final sizes (L 0.15 um, one finger a device) | tt | $a | $b | [format %.3f [expr {$a / $b}]] |\n"
+    set a [dict get $step5 sulk_fa_hlm4_1]; set b [dict get $step5 sulk_fa_hyb_1]
+    append out "| schematic, step 5's chosen points (two fingers a device) | tt | $a | $b | [format %.3f [expr {$a / $b}]] |\n"
+    foreach corner [lsort [dict keys $got]] {
+        foreach row {fa_hlm4_1_pdp fa_hyb_1_pdp hlm4_vs_hyb_pdp} {
+            if {![dict exists $got $corner $row]} {error "no $row at $corner"}
+        }
+        append out "| extracted (signoff's function rows; pdp_compare's ratio) | $corner | [format %.2f [dict get $got $corner fa_hlm4_1_pdp]] |\
+[format %.2f [dict get $got $corner fa_hyb_1_pdp]] | [format %.3f [dict get $got $corner hlm4_vs_hyb_pdp]] |\n"
+    }
+    append out "\nExtracted rows: build/signoff/sulk/spec/values.csv of the last `signoff run signoff/sulk.toml` before\
+the merge. The paper claims at most 0.7 (the locked stretch row of pdp_compare).\n"
+    return $out
+}
+
 # sizes.tcl text with the step-5 parts folded in. parts: cell -> part text. Each part's cell
 # replaces that cell's lines, and sulk_xxn2_1's core (MP1-MP5, MN1-MN5) replaces module1 of
 # the cells of the text that share it and have no part.

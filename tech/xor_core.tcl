@@ -6,16 +6,18 @@ namespace eval core {}
 #   F  p0+10..14  nfet VGND |xn| xo |xn| VGND |xn| Y |xn| VGND
 #                 pfet VPWR |xo| xn |xo| VPWR |xn| Y |xn| VPWR
 #      p0+15..16  with nf 7: nfet |xo| Z |xo| VGND, pfet |xo| Z |xo| VPWR
+#      with nf 3 F ends at p0+12, without the inverter (the adders' module1)
 # B reaches Q's gates on one poly bar from P, and A runs on li1 from P to a pad in Q. P holds xn in
 # its nfet row and xo in its pfet row, Q and F the other way round, so xn and xo change rows on met1.
-# wn, wp are the finger widths, nf the contacts of F (5, or 7 with Z = !xo). Sets core::y_lo,
+# wn, wp are the finger widths, nf the contacts of F (3, 5, or 7 with Z = !xo). Sets core::y_lo,
 # y_a, y_hi (channel heights), core::bjog (x of B's step) and core::grid(PIN), the track x of
-# each pin.
+# each pin (A and B, and Y and Z where drawn).
 # {wn wp gl}: finger widths and the gate lengths (tpl::begin's gl) of the core in cell from column
-# p0, a length a role: pass, stack under B, stack under A, feedback, inverters
+# p0, a length a role: pass, stack under B, stack under A, feedback and, with nf 5 or 7, inverters
 proc core::sizes {cell p0 nf} {
-    set ng {{MN4 MN5} MN2 MN1 MN3 MN6}
-    set pg {{MP1 MP2} MP4 MP3 MP5 MP6}
+    set ng {{MN4 MN5} MN2 MN1 MN3}
+    set pg {{MP1 MP2} MP4 MP3 MP5}
+    if {$nf >= 5} { lappend ng MN6; lappend pg MP6 }
     if {$nf == 7} { lappend ng MN7; lappend pg MP7 }
     lassign [row_of $cell $ng] wn lns
     lassign [row_of $cell $pg] wp lps
@@ -61,7 +63,9 @@ proc core::draw {p0 wn wp nf} {
     set y_xo 1.53
 
     # poly
-    set full {0 1 2 3 5 6 7 8 12 13}
+    if {$nf ni {3 5 7}} { error "core::draw: nf $nf is not 3, 5 or 7" }
+    set full {0 1 2 3 5 6 7 8}
+    if {$nf >= 5} { lappend full 12 13 }
     if {$nf == 7} { lappend full 14 15 }
     foreach i $full { tpl::gate_v [expr {$p0 + $i}] $gn $gp }
     tpl::rect poly [e 2 -1] [expr {$y_lo - 0.135}] [e 6 1] [expr {$y_lo + 0.135}]
@@ -77,7 +81,7 @@ proc core::draw {p0 wn wp nf} {
     }
     tpl::poly_h $y_hi [expr {$c(10) - 0.165}] [e 11 1]
     tpl::pcon $c(10) $y_hi h
-    tpl::poly_h $y_lo [e 10 -1] [e 13 1]
+    tpl::poly_h $y_lo [e 10 -1] [expr {$nf >= 5 ? [e 13 1] : $c(12) + 0.165}]
     tpl::pcon $c(12) $y_lo h
     if {$nf == 7} {
         tpl::poly_h $y_lo [e 14 -1] [expr {$c(16) + 0.165}]
@@ -107,7 +111,8 @@ proc core::draw {p0 wn wp nf} {
     tpl::to_vpwr $c(8) $plo
 
     # F: xo from the nfet contact of 11 to the high pad, xn from its pfet contact to the low pad
-    set sup {10 12 14}
+    set sup {10 12}
+    if {$nf >= 5} { lappend sup 14 }
     if {$nf == 7} { lappend sup 16 }
     foreach i $sup { tpl::to_vgnd $c($i) $nhi; tpl::to_vpwr $c($i) $plo }
     tpl::li_v $c(11) $nlo [expr {$y_lo + 0.085}]
@@ -118,7 +123,8 @@ proc core::draw {p0 wn wp nf} {
     tpl::li_v $c(12) [expr {$nhi + 0.17}] [expr {$y_hi + 0.085}]
 
     # outputs: columns with a tab to the track grid, the second one leftwards
-    set outs {13 1 Y}
+    set outs {}
+    if {$nf >= 5} { lappend outs 13 1 Y }
     if {$nf == 7} { lappend outs 15 -1 Z }
     foreach {i side name} $outs {
         tpl::li_v $c($i) $nlo $phi

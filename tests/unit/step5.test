@@ -303,6 +303,28 @@ test step5-kit-report {one row a kit cell, in pA, pW, ps, uW and fJ, the four su
     lindex [split [step5::kit_report {k} [list [list k $f $lk]] $v] \n] end-3
 } -result {| k | 4.83 | 8.7 | 131 | 235 | 1303.5 | 20.6 | 26.79 | 0.13 (0.1 / 0.13 / 0.13) | 0.31 (0.1 / 0.31 / 0.31) | 0.12 (0.1 / 0.12 / 0.12) | 0.28 (0.1 / 0.28 / 0.28) |}
 
+set VALS "row,where,value,unit,netlist
+fa_hlm4_1_pdp,tt_025C_1v80 cload=100f,24.3931,fJ,layout
+fa_hyb_1_pdp,tt_025C_1v80 cload=100f,30.2467,fJ,layout
+hlm4_vs_hyb_pdp,tt_025C_1v80 cload=100f,0.804662,ratio,layout
+fa_hlm4_1_pdp,tt_025C_1v80 cload=50f,9.1,fJ,layout
+fa_hlm4_1_pdp,ss_100C_1v60 cload=100f,29.6455,fJ,layout
+fa_hyb_1_pdp,ss_100C_1v60 cload=100f,35.6964,fJ,layout
+hlm4_vs_hyb_pdp,ss_100C_1v60 cload=100f,0.829824,ratio,layout"
+set STUDY "a,stage\nhlm4,final,final,p,1,ok,879.0,21.578,18.97\nhyb,final,final,p,1,ok,920.0,21.727,19.99"
+set S5 [list sulk_fa_hlm4_1 "x\n| PDP (fJ) | 20.29 | 19.28 |" sulk_fa_hyb_1 "x\n| PDP (fJ) | 25.25 | 20.61 |"]
+test step5-pdp-section {the three netlists' PDPs at 100 fF and their ratios, other loads left out} -body {
+    set t [step5::pdp_section $VALS $STUDY $S5]
+    list [regexp {one finger a device\) \| tt \| 18.97 \| 19.99 \| 0.949 \|} $t] [regexp {\| 20.29 \| 25.25 \| 0.804 \|} $t] \
+        [regexp {\| ss_100C_1v60 \| 29.65 \| 35.70 \| 0.830 \|} $t] [regexp {9.1} $t]
+} -result {1 1 1 0}
+
+test step5-pdp-section-bad {a garbled line, a schematic value or a missing corner is an error} -body {
+    list [catch {step5::pdp_section "$VALS\nfa_hlm4_1_pdp,tt_025C_1v80 cload=100f" $STUDY $S5} m1] $m1 \
+        [catch {step5::pdp_section [string map {0.804662,ratio,layout 0.8,ratio,schematic} $VALS] $STUDY $S5} m2] $m2 \
+        [catch {step5::pdp_section [join [lrange [split $VALS \n] 0 4] \n] $STUDY $S5} m3] $m3
+} -result {1 {garbled line: fa_hlm4_1_pdp,tt_025C_1v80 cload=100f} 1 {row hlm4_vs_hyb_pdp at tt_025C_1v80 cload=100f: '0.8' (schematic)} 1 {pdp rows at 1 corners, want 2}}
+
 set CDL {.SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 MMIN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265
 + sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14

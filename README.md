@@ -11,13 +11,15 @@ so an OpenROAD flow places them beside the kit.
 | `sulk_inv_st_1` | Schmitt inverter | drawn, 10 sites, sized by step 5 |
 | `sulk_xxn2_1` | XOR and XNOR | drawn, 19 sites, sized by step 5 |
 | `sulk_ha_1` | half adder | drawn, 25 sites, sized by step 5 |
-| `sulk_fa_hlm4_1` | HLM4 full adder | schematic, sized by the sizing study |
-| `sulk_fa_hyb_1` | Hybrid full adder | schematic, sized by the sizing study |
+| `sulk_fa_hlm4_1` | HLM4 full adder | drawn, 49 sites, sized by the study and step 5 |
+| `sulk_fa_hyb_1` | Hybrid full adder | drawn, 44 sites, sized by the study and step 5 |
 
 Every signal pin of the drawn cells is li1 that OpenROAD's pin access reaches in both row
 orientations; the Layout document gives the template, the wiring rules and each cell's met1
-track blockage beside the kit's. Every other part of the plan is listed, a row each, in
-`signoff/pending`.
+track blockage beside the kit's. The function benches (`benches/`) run the two full adders and
+the half adder on their extracted netlists at both corners and every load from 0 to 200 fF, and
+three planted cuts of inner nets per cell kind (`tests/faults/`) must fail them. Every other part
+of the plan is listed, a row each, in `signoff/pending`.
 
 Figures come from two kinds of netlist, and each comparison names its kind. The sign-off runs
 its checks and benches on netlists that Magic extracts from the layouts. The sizing study runs
@@ -57,6 +59,7 @@ installs the Debian packages among these and then runs `make test`.
                      (the XOR/XNOR core), xschemrc, spice_options.spice, the Magic scripts that
                      write LEF and GDS
     checks/          the project's own checks (device rules, pin grid, LEF ports, pin access)
+    benches/         the function and pdp_compare decks that signoff runs, and their generator
     signoff/         sulk.toml, sulk.limits.toml (locked copy), pending
     sizing/          the sizing study (size.tcl over one ngspice session; report.md, sizes.tcl,
                      results.csv), limits.tcl (width and length limits), sizes_of.tcl (sizes for

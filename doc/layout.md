@@ -72,6 +72,39 @@ cells has one in both. The half adder grew by one site: its NAND and COUT invert
 core's input side as two islands of their own, where A reaches the NAND's gates by poly and B by
 li1, and the cell has four diffusion gaps.
 
+## The full adders
+
+Both adders are drawn at the step-5 sizes around the core of `tech/xor_core.tcl` with its F island
+cut to the feedback pair (`core::draw P0 WN WP 3`), and every other device left of the core.
+Each transmission-gate pair whose nfet and pfet take different gates (cb below, CIN above) has
+split gates, so each of its columns holds one net in both rows.
+
+| cell | sites | width (um) | kit's fa_1 | blockage, y 0.51 .. 2.21 (%) |
+|---|---|---|---|---|
+| sulk_fa_hlm4_1 | 49 | 22.54 | 16 sites, 7.36 um | 63, 61, 34, 62, 67, 95 |
+| sulk_fa_hyb_1 | 44 | 20.24 | 16 sites, 7.36 um | 79, 85, 48, 20, 43, 62 |
+
+Figures from `tclsh checks/pin_access.tcl cells/CELL/CELL.lef CELL` on the LEF views of the
+commit that adds the cells, printed again by `tests/post/pin_access.test`. Every signal pin has an
+access point in R0 and MX.
+
+- sulk_fa_hlm4_1, left to right: the SUM and COUT inverters on one diffusion; MN32/MP32 and
+  MN42/MP42; a pad column; the CIN inverter; a pad column; MN41/MP41 and MN31/MP31; the NOR's B
+  half, the NAND, the NOR's A half; the core. A and B reach every gate on poly runs (all B gates of
+  module2 on one bar, every A gate on the core's A bar), CIN is one poly net through its inverter,
+  and nr, nd, p2, n2, xn, xo, c0 and s0 run on met1 along the tracks.
+- sulk_fa_hyb_1, left to right: the COUT inverter; the SUM and CIN inverters on one diffusion; the
+  CIN half of the carry module; MN6/MP6; MN7/MP7; the A half of the carry module; the core. A
+  reaches MN8/MP8 on the core's A bar. xn and xo arrive on met1 and drop to poly bars that feed
+  the transmission gates and the carry module; in a wider gap xo steps down on poly and xn up on
+  li1, so one pair of bars serves the gates that take them in the other rows. c0, s0 and cb run
+  on met1.
+
+Each adder is three times fa_1's width: every device is two fingers at the row widths of step 5
+(fa_1 draws one finger a device, most of them narrower), and the pass-logic modules need gaps for
+their pads and split gates. Pin access by OpenROAD is thin: most pins have one access point, and
+CIN of sulk_fa_hyb_1 one valid via of 52 candidates.
+
 ## Length
 
 At commit b6fafc8, with sulk_inv_st_1's six lines of `sizing/sizes.tcl` set to L 0.20 um, the

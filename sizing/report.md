@@ -1,4 +1,4 @@
-<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 6f48912 (dirty)), from build/sizing/ADDER/ -->
+<!-- made by: tclsh sizing/size.tcl -merge hlm4 hyb (commit 7195750 (dirty)), from build/sizing/ADDER/ -->
 # Sizing study (architecture section 8)
 
 Studies: hlm4, hyb. Each part below names the command that made it.
@@ -231,6 +231,17 @@ Misses:
 | sky130_fd_sc_hd__ha_1 | 4.83 | 8.7 | 29.4 | 52.9 | 1005.6 | 20.4 | 20.54 | 0.51 (0.14 / 0.51 / 0.51) | 0.46 (0.20 / 0.46 / 0.46) | 0.47 (0.14 / 0.47 / 0.47) | 0.42 (0.20 / 0.42 / 0.42) |
 | sky130_fd_sc_hd__inv_1 | 0.809 | 1.46 | 9.29 | 16.7 | 794.2 | 16.6 | 13.15 | 0.47 (0.17 / 0.47 / 0.47) | 0.31 (0.16 / 0.31 / 0.31) | 0.42 (0.14 / 0.42 / 0.42) | 0.28 (0.14 / 0.28 / 0.28) |
 | sky130_fd_sc_hd__fa_1 | 4.83 | 8.7 | 33.1 | 59.6 | 1302.5 | 20.6 | 26.78 | 0.55 (0.15 / 0.55 / 0.55) | 0.49 (0.25 / 0.49 / 0.49) | 0.50 (0.14 / 0.50 / 0.50) | 0.44 (0.22 / 0.44 / 0.44) |
+
+### PDP at 100 fF: HLM4 over Hybrid
+
+| netlist | corner | sulk_fa_hlm4_1 (fJ) | sulk_fa_hyb_1 (fJ) | HLM4 over Hybrid |
+|---|---|---|---|---|
+| schematic, the study's final sizes (L 0.15 um, one finger a device) | tt | 18.97 | 19.99 | 0.949 |
+| schematic, step 5's chosen points (two fingers a device) | tt | 20.29 | 25.25 | 0.804 |
+| extracted (signoff's function rows; pdp_compare's ratio) | ss_100C_1v60 | 29.65 | 35.70 | 0.830 |
+| extracted (signoff's function rows; pdp_compare's ratio) | tt_025C_1v80 | 24.39 | 30.25 | 0.805 |
+
+Extracted rows: build/signoff/sulk/spec/values.csv of the last `signoff run signoff/sulk.toml` before the merge. The paper claims at most 0.7 (the locked stretch row of pdp_compare).
 
 ## Sizing study: sulk_fa_hlm4_1 (hlm4)
 
