@@ -126,8 +126,9 @@ letter of the same scale that fits them.
        every vector recovers at every 10 mV step from 1.80 V down to it. The adders, sized
        around the same core, recover at every step down to 0.59 and 0.43 V (HLM4, tt and ss)
        and 0.58 and 0.43 V (Hybrid) on their step-5 schematics, against fa_1's 0.51 and 0.49
-       V. Open: the bench and the stated values (``plan:bench:vmin``), the rest of
-       ``plan:sizing:recovery``.
+       V; on their extracted layouts down to 0.62 and 0.49 V (HLM4) and 0.61 and 0.48 V
+       (Hybrid), against fa_1's extracted 0.55 and 0.49 V. Open: the bench and the stated
+       values (``plan:bench:vmin``), the rest of ``plan:sizing:recovery``.
      - ``tests/unit/vmin.test``, ``tests/post/vmin.test`` (a core that holds fails),
        ``tests/post/vmin_repeat.test``; Sizing study, step 5; ``tclsh
        sizing/vmin.tcl sulk_xxn2_1 -netlist build/signoff/sulk/netlists/sulk_xxn2_1.spice
@@ -186,10 +187,12 @@ letter of the same scale that fits them.
        0.50 in every ``make test``.
    * - DR-21, the plan let CI run 120 minutes where 60 are allowed
      - B
-     - Open: CI ends within 60 minutes. Each issue that adds benches times one run of each
-       new kind and projects the whole ``make test``. ``plan:ci:time_projection`` (issue "Draw
-       sulk_fa_hlm4_1 and sulk_fa_hyb_1").
-     - Benchmarks.
+     - CI ends within 60 minutes. Each issue that adds benches times one run of each new kind
+       and projects the whole ``make test``. At ac54463 ``make test`` on 2 cores took 5 min 38
+       s (7.1 core-minutes); the projection with every planned bench comes to about 141
+       core-minutes against 120, most of the overrun in the full adders' vmin benches. Open:
+       ``plan:ci:vmin_budget``.
+     - Benchmarks, Projection of ``make test``.
    * - DR-22, inputs the project writes were filed as fixtures
      - O
      - The project's own test inputs are in ``tests/cases/``; ``tests/fixtures/`` is for files
