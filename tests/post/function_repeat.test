@@ -1,10 +1,9 @@
-# the half adder's function bench at tt, 100 fF, repeated by a plain deck written apart from
-# benches/function.tcl, on the netlist that signoff extracted
+# the function benches of the half adder and the HLM4 full adder at tt, 100 fF, repeated by a
+# plain deck written apart from benches/function.tcl, on the netlists that signoff extracted
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set CELL sulk_ha_1
 set TOL 0.02
 
 set VDD 1.8
@@ -14,8 +13,11 @@ set T_SAMPLE 0.5e-9
 set LOAD 100e-15
 set WHERE "tt_025C_1v80 cload=100f"
 
-# vector n = 2A + B
-set WALK {0 1 0 2 0 3 1 2 1 3 2 3 0}
+# vector n = 2A + B, or 4A + 2B + CIN; the full adder walks the sizing study's vector list
+proc study_walk {file} {
+    if {![regexp {variable WALK \{([0-9\s]+)\}} [readf $file] -> walk]} {error "$file: no WALK list"}
+    return [string trim [regsub -all {\s+} $walk " "]]
+}
 
 proc readf {f} {
     if {![file readable $f]} {error "$f: missing"}
@@ -24,26 +26,34 @@ proc readf {f} {
 }
 proc writef {f s} {set h [open $f w]; puts -nonewline $h $s; close $h}
 
-# every ordered pair of the four vectors once, from 0 back to 0
-proc walk_ok {walk} {
-    if {[llength $walk] != 13} {error "walk: [llength $walk] vectors, want 13"}
+# every ordered pair of the n vectors once, from 0 back to 0
+proc walk_ok {walk n} {
+    set len [expr {$n * ($n - 1) + 1}]
+    if {[llength $walk] != $len} {error "walk: [llength $walk] vectors, want $len"}
     if {[lindex $walk 0] != 0 || [lindex $walk end] != 0} {error "walk: does not start and end at 0"}
     set seen {}
-    for {set k 1} {$k < 13} {incr k} {
-        set pair [lindex $walk [expr {$k - 1}]]>[lindex $walk $k]
-        if {![regexp {^([0-3])>([0-3])$} $pair -> x y] || $x == $y} {error "walk: edge $k is $pair"}
-        if {$pair in $seen} {error "walk: $pair twice"}
-        lappend seen $pair
+    for {set k 1} {$k < $len} {incr k} {
+        set x [lindex $walk [expr {$k - 1}]]
+        set y [lindex $walk $k]
+        if {![string is integer -strict $x] || ![string is integer -strict $y] || $x == $y ||
+                $x < 0 || $y < 0 || $x >= $n || $y >= $n} {error "walk: edge $k is $x>$y"}
+        if {"$x>$y" in $seen} {error "walk: $x>$y twice"}
+        lappend seen $x>$y
     }
     return ok
 }
 
-# {sum cout} of vector n
-proc half_adder {n} {
-    set a [expr {($n >> 1) & 1}]
-    set b [expr {$n & 1}]
-    return [list [expr {$a ^ $b}] [expr {$a & $b}]]
+# {sum cout} of vector n with k inputs: the sum and carry of its bits
+proc adder {k n} {
+    set ones 0
+    for {set i 0} {$i < $k} {incr i} {incr ones [expr {($n >> $i) & 1}]}
+    return [list [expr {$ones & 1}] [expr {$ones >= 2}]]
 }
+
+# the cases: cell, inputs from the top bit down, the walk and the rows' prefix in sulk.toml
+set CASES [list \
+    [dict create cell sulk_ha_1 inputs {a b} walk {0 1 0 2 0 3 1 2 1 3 2 3 0} row ha_1] \
+    [dict create cell sulk_fa_hlm4_1 inputs {a b cin} walk [study_walk [file join $root sizing measure.tcl]] row fa_hlm4_1]]
 
 proc input_pwl {walk bit} {
     global VDD T_VEC T_RAMP
@@ -61,27 +71,28 @@ proc input_pwl {walk bit} {
 
 # the waveforms, written out by ngspice at every time point; tmax 10 ps at ngspice's default
 # tolerances, not the bench's looser transient
-proc repeat_deck {walk ports pdk options} {
-    global CELL VDD T_VEC LOAD
-    set map {A a B b VGND 0 VNB 0 VPB vdd VPWR vdd COUT cout SUM sum}
-    set d "* $CELL function repeat, tt, 25 C\n"
+proc repeat_deck {cell inputs walk ports pdk options} {
+    global VDD T_VEC LOAD
+    set map {A a B b CIN cin VGND 0 VNB 0 VPB vdd VPWR vdd COUT cout SUM sum}
+    set d "* $cell function repeat, tt, 25 C\n"
     append d ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
     append d ".include $options\n.temp 25\n.include cell.spice\n"
     append d "vsupply vdd 0 $VDD\n"
-    append d "vina a 0 [input_pwl $walk 1]\nvinb b 0 [input_pwl $walk 0]\n"
-    append d "x1 [lmap p $ports {dict get $map $p}] $CELL\n"
+    set bit [llength $inputs]
+    foreach i $inputs {append d "vin$i $i 0 [input_pwl $walk [incr bit -1]]\n"}
+    append d "x1 [lmap p $ports {dict get $map $p}] $cell\n"
     append d "cs sum 0 $LOAD\ncc cout 0 $LOAD\n"
     append d ".control\ntran 10p [format %.4e [expr {[llength $walk] * $T_VEC}]] 0 10p\n"
-    append d "set wr_singlescale\nset wr_vecnames\nwrdata waves.txt v(a) v(b) v(sum) v(cout) i(vsupply)\n"
+    append d "set wr_singlescale\nset wr_vecnames\nwrdata waves.txt [join [lmap i $inputs {format v(%s) $i}]] v(sum) v(cout) i(vsupply)\n"
     append d "quit\n.endc\n.end\n"
     return $d
 }
 
 # columns of waves.txt: a dict name -> list, every column of numbers and of equal length
-proc read_waves {text} {
+proc read_waves {text inputs} {
     set lines [split [string trim $text] \n]
     set names [join [lindex $lines 0]]
-    if {$names ne {time v(a) v(b) v(sum) v(cout) i(vsupply)}} {error "waves: header '$names'"}
+    if {$names ne [concat time [lmap i $inputs {format v(%s) $i}] v(sum) v(cout) i(vsupply)]} {error "waves: header '$names'"}
     set cols [dict create]
     foreach n $names {dict set cols $n {}}
     foreach line [lrange $lines 1 end] {
@@ -143,25 +154,28 @@ proc mean {cols y t0 t1} {
 }
 
 # {errors delay power at}: wrong samples, worst 50 %-50 % delay (s) and where, supply power (W)
-proc repeat_figures {walk cols} {
+proc repeat_figures {inputs walk cols} {
     global VDD T_VEC T_SAMPLE
+    set k_in [llength $inputs]
     set errors 0
     set worst 0
     set where -
     set last [llength $walk]
     for {set k 0} {$k < $last} {incr k} {
-        foreach out {sum cout} want [half_adder [lindex $walk $k]] {
+        foreach out {sum cout} want [adder $k_in [lindex $walk $k]] {
             set v [at $cols v($out) [expr {($k + 1) * $T_VEC - $T_SAMPLE}]]
             if {abs($v - $want * $VDD) > 0.1 * $VDD} {incr errors}
         }
         if {$k == 0} continue
         set from [lindex $walk [expr {$k - 1}]]
         set to [lindex $walk $k]
+        # the inputs that move ramp together; the delay runs from the highest one's 50 %
         set moved [expr {$from ^ $to}]
-        set bit [expr {$moved & 2 ? 2 : 1}]
-        set in [expr {$bit == 2 ? "v(a)" : "v(b)"}]
+        for {set b [expr {$k_in - 1}]} {$b >= 0 && !($moved >> $b & 1)} {incr b -1} {}
+        set bit [expr {1 << $b}]
+        set in v([lindex $inputs [expr {$k_in - 1 - $b}]])
         set t_edge [expr {$k * $T_VEC}]
-        foreach out {sum cout} was [half_adder $from] now [half_adder $to] {
+        foreach out {sum cout} was [adder $k_in $from] now [adder $k_in $to] {
             if {$was == $now} continue
             set t_in [crossing $cols $in [expr {$VDD / 2}] [expr {$to & $bit ? 1 : -1}] $t_edge]
             set delay [expr {[crossing $cols v($out) [expr {$VDD / 2}] [expr {$now ? 1 : -1}] $t_edge] - $t_in}]
@@ -192,30 +206,33 @@ proc signoff_figure {text row where} {
     return $v
 }
 
-# one simulation, shared by the tests below
-proc repeat_run {} {
-    global root CELL WALK env repeat
-    if {[info exists repeat]} {return $repeat}
+# one simulation a case, shared by the tests below
+proc repeat_run {case} {
+    global root env repeat
+    set cell [dict get $case cell]
+    set inputs [dict get $case inputs]
+    set walk [dict get $case walk]
+    if {[info exists repeat($cell)]} {return $repeat($cell)}
     if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
     if {[auto_execok ngspice] eq ""} {error "ngspice not found"}
-    walk_ok $WALK
-    set net [readf [file join $root build signoff sulk netlists $CELL.spice]]
-    if {![regexp -line "^\\.subckt $CELL (.*)\$" $net -> ports]} {error "$CELL.spice: no .subckt $CELL line"}
+    walk_ok $walk [expr {1 << [llength $inputs]}]
+    set net [readf [file join $root build signoff sulk netlists $cell.spice]]
+    if {![regexp -line "^\\.subckt $cell (.*)\$" $net -> ports]} {error "$cell.spice: no .subckt $cell line"}
 
-    set dir [file join $root build test function_repeat]
+    set dir [file join $root build test function_repeat $cell]
     file delete -force $dir
     file mkdir $dir
     writef $dir/cell.spice $net
     writef $dir/.spiceinit "set num_threads=1\n"
-    writef $dir/deck.cir [repeat_deck $WALK $ports $env(PDK_ROOT) [file join $root tech spice_options.spice]]
+    writef $dir/deck.cir [repeat_deck $cell $inputs $walk $ports $env(PDK_ROOT) [file join $root tech spice_options.spice]]
     set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b deck.cir > ngspice.log 2>@1} err]
     cd $here
     if {$rc} {error "ngspice failed: $err (see $dir/ngspice.log)"}
-    set repeat [repeat_figures $WALK [read_waves [readf $dir/waves.txt]]]
-    return $repeat
+    set repeat($cell) [repeat_figures $inputs $walk [read_waves [readf $dir/waves.txt] $inputs]]
+    return $repeat($cell)
 }
 
 proc apart {a b} {expr {abs($a - $b) / abs($b)}}
@@ -225,10 +242,15 @@ proc values {} {
     readf [file join $root build signoff sulk spec values.csv]
 }
 
-test function_repeat-walk {the walk takes every ordered pair of the 4 vectors once; a repeat or a gap fails} -body {
-    list [walk_ok $WALK] [catch {walk_ok [lreplace $WALK 2 2 1]} m1] $m1 \
-        [catch {walk_ok [lrange $WALK 0 end-1]} m2] $m2
-} -result {ok 1 {walk: edge 2 is 1>1} 1 {walk: 12 vectors, want 13}}
+test function_repeat-walk {each walk takes every ordered pair of its vectors once; a repeat or a gap fails} -body {
+    set ha [dict get [lindex $CASES 0] walk]
+    list [walk_ok $ha 4] [walk_ok [dict get [lindex $CASES 1] walk] 8] [catch {walk_ok [lreplace $ha 2 2 1] 4} m1] $m1 \
+        [catch {walk_ok [lrange $ha 0 end-1] 4} m2] $m2 [catch {walk_ok [lreplace $ha 1 1 4] 4} m3] $m3
+} -result {ok ok 1 {walk: edge 2 is 1>1} 1 {walk: 12 vectors, want 13} 1 {walk: edge 1 is 0>4}}
+
+test function_repeat-adder {the sum and carry of two and of three inputs} -body {
+    list [lmap n {0 1 2 3} {adder 2 $n}] [lmap n {3 5 6 7} {adder 3 $n}]
+} -result {{{0 0} {1 0} {1 0} {0 1}} {{0 1} {0 1} {0 1} {1 1}}}
 
 test function_repeat-reader {a missing, repeated or garbled figure in values.csv fails} -body {
     set head "row,where,value,unit,netlist\n"
@@ -271,42 +293,46 @@ test function_repeat-worst {the worst of two delays is the larger, in either ord
                 [expr {20.05e-9 + $d2 - 5e-12}] 1.8 [expr {20.05e-9 + $d2 + 5e-12}] 0 31e-9 0] \
             v(cout) {0 0 31e-9 0} \
             i(vsupply) {0 -1e-6 31e-9 -1e-6}]]
-        set r [repeat_figures {0 2 0} $cols]
+        set r [repeat_figures {a b} {0 2 0} $cols]
         list [format %.3g [dict get $r delay]] [dict get $r at] [dict get $r errors]
     }
 } -result {{3e-10 {sum edge 2} 0} {3e-10 {sum edge 1} 0}}
 
-test function_repeat-errors "the repeat computes every vector of the walk" -body {
-    dict get [repeat_run] errors
-} -result 0
+foreach case $CASES {
+    set c [dict get $case cell]
+    set row [dict get $case row]
+    test function_repeat-errors-$c "$c: the repeat computes every vector of the walk" -body {
+        dict get [repeat_run $case] errors
+    } -result 0
 
-test function_repeat-delay "signoff's worst delay of function_ha_1 at $WHERE, repeated within 2 %" -body {
-    set r [repeat_run]
-    set delay [expr {[dict get $r delay] * 1e12}]
-    set want [signoff_figure [values] ha_1_delay_100f $WHERE]
-    puts "function_repeat: delay [format %.1f $delay] ps ([dict get $r at]) against $want ps"
-    expr {[apart $delay $want] <= $TOL}
-} -result 1
+    test function_repeat-delay-$c "signoff's worst delay of $c at $WHERE, repeated within 2 %" -body {
+        set r [repeat_run $case]
+        set delay [expr {[dict get $r delay] * 1e12}]
+        set want [signoff_figure [values] ${row}_delay_100f $WHERE]
+        puts "function_repeat: $c delay [format %.1f $delay] ps ([dict get $r at]) against $want ps"
+        expr {[apart $delay $want] <= $TOL}
+    } -result 1
 
-test function_repeat-power "signoff's supply power of function_ha_1 at $WHERE, repeated within 2 %" -body {
-    set r [repeat_run]
-    set power [expr {[dict get $r power] * 1e6}]
-    set want [signoff_figure [values] ha_1_power_100f $WHERE]
-    puts "function_repeat: power [format %.3f $power] uW against $want uW"
-    expr {[apart $power $want] <= $TOL}
-} -result 1
+    test function_repeat-power-$c "signoff's supply power of $c at $WHERE, repeated within 2 %" -body {
+        set r [repeat_run $case]
+        set power [expr {[dict get $r power] * 1e6}]
+        set want [signoff_figure [values] ${row}_power_100f $WHERE]
+        puts "function_repeat: $c power [format %.3f $power] uW against $want uW"
+        expr {[apart $power $want] <= $TOL}
+    } -result 1
 
-test function_repeat-pdp "signoff's PDP at $WHERE is its delay times its power, and the repeat's within 2 %" -body {
-    set r [repeat_run]
-    set text [values]
-    set delay [signoff_figure $text ha_1_delay_100f $WHERE]
-    set power [signoff_figure $text ha_1_power_100f $WHERE]
-    set pdp [signoff_figure $text ha_1_pdp $WHERE]
-    set hand [expr {$delay * $power * 1e-3}]
-    set again [expr {[dict get $r delay] * [dict get $r power] * 1e15}]
-    puts "function_repeat: PDP $pdp fJ, by hand [format %.4f $hand] fJ, repeated [format %.4f $again] fJ"
-    list [expr {[apart $hand $pdp] <= 1e-4}] [expr {[apart $again $pdp] <= $TOL}]
-} -result {1 1}
+    test function_repeat-pdp-$c "signoff's PDP of $c at $WHERE is its delay times its power, and the repeat's within 2 %" -body {
+        set r [repeat_run $case]
+        set text [values]
+        set delay [signoff_figure $text ${row}_delay_100f $WHERE]
+        set power [signoff_figure $text ${row}_power_100f $WHERE]
+        set pdp [signoff_figure $text ${row}_pdp $WHERE]
+        set hand [expr {$delay * $power * 1e-3}]
+        set again [expr {[dict get $r delay] * [dict get $r power] * 1e15}]
+        puts "function_repeat: $c PDP $pdp fJ, by hand [format %.4f $hand] fJ, repeated [format %.4f $again] fJ"
+        list [expr {[apart $hand $pdp] <= 1e-4}] [expr {[apart $again $pdp] <= $TOL}]
+    } -result {1 1}
+}
 
 test function_repeat-decks {the committed decks and sulk.toml's may_fail lists are what benches/function.tcl writes now} -body {
     set dir [file join $root build test function_repeat decks]

@@ -18,7 +18,9 @@ at most 120 core-minutes (60 minutes on 2 cores); the characteriser at most 60 c
 
 ## Projection of `make test` (design review DR-21)
 
-At ac54463 a whole `make test` costs 7.1 core-minutes, of which signoff's spec check (the function
+At ac54463 a whole `make test` costs 7.1 core-minutes (the full adder's repeat in
+tests/post/function_repeat.test, added after it, adds about a minute: 69 s for one run of the file
+alone), of which signoff's spec check (the function
 benches and pdp_compare) took 26 s and its faults 8 s on 8 cores. The plan's later parts, costed
 from the runs above:
 
