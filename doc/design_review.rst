@@ -189,8 +189,8 @@ letter of the same scale that fits them.
    * - DR-21, the plan let CI run 120 minutes where 60 are allowed
      - B
      - CI ends within 60 minutes. Each issue that adds benches times one run of each new kind
-       and projects the whole ``make test``. At ac54463 ``make test`` on 2 cores took 5 min 38
-       s (7.1 core-minutes); the projection with every planned bench comes to about 141
+       and projects the whole ``make test``. At 5752011 ``make test`` on 2 cores took 6 min 41
+       s (8.0 core-minutes); the projection with every planned bench comes to about 142
        core-minutes against 120, most of the overrun in the full adders' vmin benches. Open:
        ``plan:ci:vmin_budget``.
      - Benchmarks, Projection of ``make test``.

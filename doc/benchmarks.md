@@ -6,6 +6,7 @@ at most 120 core-minutes (60 minutes on 2 cores); the characteriser at most 60 c
 | date | commit | what | command | wall | CPU (user + sys) |
 |---|---|---|---|---|---|
 | 2026-12-20 | 6596a8b | `make test`, clean clone beside the project, 2 cores: the three cells at the step-5 sizes with the pin-access checks, the template lengths, the lowest-supply, device-map and step-5 repeats | `git clone -q . ../bench && cd ../bench && /usr/bin/time taskset -c 0,1 env HOME=$(mktemp -d) make test` | 3 min 29 s | 3.7 min (206.2 + 14.8); it ended `429 passed, 0 failed` |
+| 2026-12-20 | 5752011 | `make test`, clean clone beside the project, 2 cores: as at ac54463, plus the full adder's function repeat | `git clone -q main bench-clone && cd bench-clone && HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 make test` | 6 min 41 s (400.8 s) | 8.0 min (453.6 + 26.9 s); it ended `479 passed, 0 failed` |
 | 2026-12-20 | ac54463 | `make test`, clean clone beside the project, 2 cores: five cells drawn, the function benches of both adders and the half adder at 5 loads and 2 corners, pdp_compare, four faults | `git clone -q main bench-clone && cd bench-clone && HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 make test` | 5 min 38 s (337.9 s) | 7.1 min (400.9 + 26.0 s); it ended `474 passed, 0 failed` |
 | 2026-12-20 | ac54463 | one extracted function run of sulk_fa_hlm4_1 at 100 fF, with its extraction, one core | `taskset -c 4 signoff sim signoff/sulk.toml function_fa_hlm4_1 --corner CORNER --at cload=100f` | 7.2 s (tt_025C_1v80), 6.0 s (ss_100C_1v60) | 6.9 s, 5.8 s |
 | 2026-12-20 | ac54463 | the lowest-supply search with its recovery sweep on each extracted adder, four side by side on 8 cores | `tclsh sizing/vmin.tcl CELL -netlist NETLIST -corner tt\|ss -sweep` | search 315 s (HLM4 tt), 315 s (HLM4 ss), 277 s (Hybrid tt), 306 s (Hybrid ss), as each run printed; the sweeps after them about 10 minutes each | one ngspice thread each |
@@ -18,15 +19,14 @@ at most 120 core-minutes (60 minutes on 2 cores); the characteriser at most 60 c
 
 ## Projection of `make test` (design review DR-21)
 
-At ac54463 a whole `make test` costs 7.1 core-minutes (the full adder's repeat in
-tests/post/function_repeat.test, added after it, adds about a minute: 69 s for one run of the file
-alone), of which signoff's spec check (the function
+At 5752011 a whole `make test` costs 8.0 core-minutes (7.1 at ac54463, before the full adder's
+repeat in tests/post/function_repeat.test), of which signoff's spec check (the function
 benches and pdp_compare) took 26 s and its faults 8 s on 8 cores. The plan's later parts, costed
 from the runs above:
 
 | part | runs | cost each | core-minutes |
 |---|---|---|---|
-| today's `make test` | - | - | 7.1 |
+| today's `make test` | - | - | 8.0 |
 | function benches of the three other full adders, 5 loads x 2 corners | 30 | 7 s (extracted function run) | 3.5 |
 | their faults (sulk_fa_hlm4_2's two cuts and one a cell for the others) | 8 | 7 s | 1 |
 | vmin benches of the five full adders, 2 corners | 10 | 300 s (an extracted adder's search) | 50 |
@@ -34,7 +34,7 @@ from the runs above:
 | leakage and Schmitt benches | 26 | 10 s, a guess from the step-5 sessions | 4.5 |
 | the characteriser | - | its budget (DR-10) | 60 |
 | the routed block and its STA | 1 | a guess, not yet run | 10 |
-| total | | | about 141 |
+| total | | | about 142 |
 
 The budget is 120 core-minutes. The vmin benches of the full adders are the overrun. Five of
 each search's thirteen walks are the steps up from the DC figure (0.17 to 0.21 V for
@@ -43,4 +43,4 @@ sulk_fa_hlm4_1 extracted at tt, its runs.txt), and they fail far below the walk'
 starts its walk from the cell's stated lowest supply would save most of that time. Listed in
 `signoff/pending` as `plan:ci:vmin_budget`.
 
-The study is not part of `make test`. CI runs its unit tests and the one-point repeat, tests/post/sizing_repeat.test, which took about 8 s in the runs above and 25 s since its deck moved to tmax 10 ps (one run of the file alone, `tclsh tests/post/sizing_repeat.test`). The latest `make test` figure is 7.1 core-minutes of the 120. Step 5 is not part of `make test`; CI runs its unit tests and its one-point leakage repeat.
+The study is not part of `make test`. CI runs its unit tests and the one-point repeat, tests/post/sizing_repeat.test, which took about 8 s in the runs above and 25 s since its deck moved to tmax 10 ps (one run of the file alone, `tclsh tests/post/sizing_repeat.test`). The latest `make test` figure is 8.0 core-minutes of the 120. Step 5 is not part of `make test`; CI runs its unit tests and its one-point leakage repeat.
