@@ -18,8 +18,7 @@ if {[vmin::walk 8] ne [join [measure::walk]]} { error "the walk of 8 vectors dif
 
 proc cell_info {name} {
     global root
-    set cell {}
-    source [file join $root cells $name cell.tcl]
+    set cell [vmin::cell_info [file join $root cells $name cell.tcl]]
     set cdl [open [file join $root cells $name $name.cdl]]
     set text [read $cdl]
     close $cdl
@@ -27,18 +26,6 @@ proc cell_info {name} {
         error "$name: the .subckt line of $name.cdl and cell.tcl's ports differ"
     }
     return $cell
-}
-
-# value of output function f for vector n, inputs the most significant bit first
-proc value {f inputs n} {
-    set bit [llength $inputs]
-    foreach i $inputs {
-        incr bit -1
-        set f [regsub -all "\\m$i\\M" $f [expr {($n >> $bit) & 1}]]
-    }
-    set v [expr $f]
-    if {$v ni {0 1}} { error "function '$f' gives $v" }
-    return $v
 }
 
 proc ns {t} { format %.6gn $t }
@@ -99,7 +86,7 @@ proc cell_text {cell walk prefix} {
             set sample ${prefix}sample_${k}_[string tolower $o]
             set at [ns [expr {($k + 1) * $T_VEC - $T_SAMPLE}]]
             append measures ".meas tran $sample find v([dict get $net $o]) at=$at\n"
-            set level [value [dict get $cell functions $o] $inputs [lindex $walk $k]]
+            set level [vmin::value [dict get $cell functions $o] $inputs [lindex $walk $k]]
             lappend wrong "(abs($sample[expr {$level ? "-vdd" : ""}])>0.1*vdd)"
         }
     }
@@ -121,8 +108,8 @@ proc cell_text {cell walk prefix} {
         set td [ns [expr {$k * $T_VEC}]]
         foreach o $outputs {
             set f [dict get $cell functions $o]
-            set was [value $f $inputs $from]
-            set now [value $f $inputs $to]
+            set was [vmin::value $f $inputs $from]
+            set now [vmin::value $f $inputs $to]
             if {$was == $now} continue
             set delay ${prefix}delay_${k}_[string tolower $o]
             append measures ".meas tran $delay trig v($trig) val={vdd/2} td=$td cross=1\

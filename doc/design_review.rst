@@ -67,7 +67,8 @@ letter of the same scale that fits them.
      - ``signoff run signoff/sulk.toml``: every function row of sulk_fa_hlm4_1, sulk_fa_hyb_1
        and sulk_ha_1 met at 0 to 200 fF and both corners; ``tests/post/function_repeat.test``
        repeats the delay and power of sulk_ha_1 and sulk_fa_hlm4_1 at 100 fF, tt, with its own
-       deck and waveform reader (within 0.6 % and 0.1 %), and checks each PDP by hand.
+       deck and waveform reader (delays within 0.6 % and 0.1 %, powers within 0.1 %), and holds
+       signoff's PDP equal to its delay times its power.
    * - DR-7, a DC-only lowest supply passes a Schmitt cell that no longer switches
      - L
      - Open: the vmin bench adds a transient walk. ``plan:bench:vmin``.

@@ -37,47 +37,28 @@ proc ngpipe::start {dir {log session.log}} {
 proc ngpipe::run {h lines {max 20000}} {
     variable S
     if {![info exists S($h,ch)]} {error "no ngspice session $h"}
-    set ch $S($h,ch)
     set marker "@@done [incr S($h,k)]@@"
-    foreach l $lines {puts $ch $l}
-    puts $ch "echo $marker"
-    flush $ch
-    fconfigure $ch -blocking 0
+    foreach l $lines {puts $S($h,ch) $l}
+    puts $S($h,ch) "echo $marker"
+    flush $S($h,ch)
     set text {}
-    set buf {}
     set n 0
-    set rc [catch {
-        while 1 {
-            set chunk [read $ch]
-            if {$chunk eq ""} {
-                if {[eof $ch]} {
-                    puts $S($h,log) $buf
-                    error "ngspice ended before $marker"
-                }
-                if {[regexp {([^\n]*y/n \?)\s*$} $buf -> q]} {
-                    puts $S($h,log) $buf
-                    error "ngspice asks '[string trim $q]'"
-                }
-                after 2
-                continue
-            }
-            append buf $chunk
-            set done 0
-            while {[set i [string first \n $buf]] >= 0} {
-                set line [string range $buf 0 [expr {$i - 1}]]
-                set buf [string range $buf [expr {$i + 1}] end]
-                puts $S($h,log) $line
-                if {[string trim $line] eq $marker} {set done 1; break}
-                if {[regexp {y/n \?\s*$} $line]} {error "ngspice asks '[string trim $line]'"}
-                append text $line \n
-                if {[incr n] > $max} {error "no $marker within $max lines"}
-            }
-            if {$done} break
+    while 1 {
+        if {[gets $S($h,ch) line] < 0} {
+            puts $S($h,log) $text
+            flush $S($h,log)
+            error "ngspice ended before $marker"
         }
-    } err]
-    catch {fconfigure $ch -blocking 1}
+        puts $S($h,log) $line
+        if {[string trim $line] eq $marker} break
+        if {[regexp {y/n \?\s*$} $line]} {
+            flush $S($h,log)
+            error "ngspice asks '[string trim $line]'"
+        }
+        append text $line \n
+        if {[incr n] > $max} {error "no $marker within $max lines"}
+    }
     flush $S($h,log)
-    if {$rc} {error $err}
     return $text
 }
 

@@ -605,6 +605,19 @@ proc step5::deck {} {
     return $d
 }
 
+# the session of S(run): the cell and kit netlists, the deck, one thread, and the deck sourced
+proc step5::open_session {cell kit} {
+    variable S
+    writef [file join $S(run) cell.spice] $cell
+    writef [file join $S(run) kit.spice] $kit
+    writef [file join $S(run) deck.cir] [deck]
+    writef [file join $S(run) .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    ng_start $S(run)
+    foreach line [split [ng_do [list "source deck.cir"]] \n] {
+        if {[regexp -nocase {error|not found|cannot|could not} $line]} {error "$S(cell): source deck.cir: $line"}
+    }
+}
+
 # gmin, abstol and the transient's tolerances in ngspice's option listing, and one thread
 proc step5::check_options {} {
     variable S
@@ -778,7 +791,6 @@ proc step5::vmin_runs {searches} {
         }
         return $out
     }
-    set queue [lmap job $searches {list $job}]
     set running {}
     set next 0
     while {$next < [llength $searches] || [llength $running]} {
@@ -793,6 +805,15 @@ proc step5::vmin_runs {searches} {
         set text [read $ch]
         set rc [catch {close $ch} err]
         lset out $i [job_answer $text $rc $err]
+    }
+    return $out
+}
+
+# vmin_runs, where a search that failed stops the run
+proc step5::vmin_strict {searches} {
+    set out [vmin_runs $searches]
+    foreach job $searches v $out {
+        if {[string match "error:*" [dict get $v status]]} {error "lowest supply, [file tail [lindex $job 5]]: [dict get $v status]"}
     }
     return $out
 }
@@ -893,7 +914,7 @@ proc step5::point_of {id} {
 }
 
 # further corners of points' lowest supplies ({id corner rails} ...), side by side, kept in the
-# points; a search that fails stops the run
+# points
 proc step5::corners {list} {
     variable S
     set todo {}
@@ -903,9 +924,8 @@ proc step5::corners {list} {
         if {[dict exists [point_of $id] corners $name]} continue
         lappend todo [list $id $name [list cell $S(cell) [file join $S(run) points $id.spice] $corner $rails [file join $S(run) vmin ${id}_$name]]]
     }
-    foreach t $todo v [vmin_runs [lmap t $todo {lindex $t 2}]] {
+    foreach t $todo v [vmin_strict [lmap t $todo {lindex $t 2}]] {
         lassign $t id name
-        if {[string match "error:*" [dict get $v status]]} {error "lowest supply of $id at $name: [dict get $v status]"}
         set p [point_of $id]
         dict set S(cache) [key [dict get $p point]] corners $name $v
         say "$id lowest supply $name: [expr {[dict get $v vmin_v] eq "" ? "out ([dict get $v status])" : [dict get $v vmin_v]}] ([format %.0f [dict get $v seconds]] s)"
@@ -1114,9 +1134,8 @@ proc step5::finish {} {
             lappend jobs [list $k $name [list kit $k {} $corner $rails [file join $S(run) vmin ${k}_$name]]]
         }
     }
-    foreach j $jobs v [vmin_runs [lmap j $jobs {lindex $j 2}]] {
+    foreach j $jobs v [vmin_strict [lmap j $jobs {lindex $j 2}]] {
         lassign $j k name
-        if {[string match "error:*" [dict get $v status]]} {error "lowest supply of $k at $name: [dict get $v status]"}
         dict set S(kitvmin) $k $name $v
         say "$k lowest supply $name: [expr {[dict get $v vmin_v] eq "" ? "out ([dict get $v status])" : [dict get $v vmin_v]}]"
     }
@@ -1698,16 +1717,8 @@ proc step5::main {argv} {
 
         set S(csv) [open [file join $S(run) points.csv] w]
         puts $S(csv) [csv_head]
-        writef [file join $S(run) cell.spice] [rewrite $S(celltext) [sizes_of $S(roles) {} 1]]
-        writef [file join $S(run) kit.spice] [join [concat [lmap k $S(kits) {kit_text $S(kitcdl) $k 0}] \
-            [lmap k $S(kits) {kit_text $S(kitcdl) $k 1}]] \n]
-        writef [file join $S(run) deck.cir] [deck]
-        writef [file join $S(run) .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        ng_start $S(run)
-        set text [ng_do [list "source deck.cir"]]
-        foreach line [split $text \n] {
-            if {[regexp -nocase {error|not found|cannot|could not} $line]} {error "source deck.cir: $line"}
-        }
+        open_session [rewrite $S(celltext) [sizes_of $S(roles) {} 1]] [join [concat \
+            [lmap k $S(kits) {kit_text $S(kitcdl) $k 0}] [lmap k $S(kits) {kit_text $S(kitcdl) $k 1}]] \n]
         search
         finish
         ng_stop
@@ -1776,15 +1787,7 @@ proc step5::kit_main {argv} {
             set S(start) {}
             set S(jobs) $jobs
             file mkdir $S(run)
-            writef [file join $S(run) cell.spice] $S(celltext)
-            writef [file join $S(run) kit.spice] ""
-            writef [file join $S(run) deck.cir] [deck]
-            writef [file join $S(run) .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-            ng_start $S(run)
-            set text [ng_do [list "source deck.cir"]]
-            foreach line [split $text \n] {
-                if {[regexp -nocase {error|not found|cannot|could not} $line]} {error "$k: source deck.cir: $line"}
-            }
+            open_session $S(celltext) ""
             set r [session_point {}]
             check_options
             ng_stop
@@ -1799,12 +1802,7 @@ proc step5::kit_main {argv} {
                     [file join $dir $k vmin_${corner}[expr {$rails ? "_rails" : ""}]]]
             }
         }
-        set vs [vmin_runs $searches]
-        set i 0
-        foreach v $vs {
-            if {[string match "error:*" [dict get $v status]]} {error "lowest supply of [lindex $searches $i 1]: [dict get $v status]"}
-            incr i
-        }
+        set vs [vmin_strict $searches]
         writef [file join $dir report.md] [kit_report $kits $rows $vs]
     } err opts]} {
         catch {ng_stop}

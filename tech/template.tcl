@@ -160,6 +160,15 @@ proc tpl::stub {kind wf} {
     return [list [expr {$cy1 - 0.08}] [expr {$cy1 + $span + 0.08}]]
 }
 
+# the rows of finger widths wn and wp: {ntop pbot nlo nhi plo phi gn gp}, the diffusion edges
+# between the rows, the li1 over each row's contacts, and where the gates' poly ends
+proc tpl::rows {wn wp} {
+    variable NBOT; variable PTOP
+    set ntop [expr {$NBOT + $wn}]
+    set pbot [expr {$PTOP - $wp}]
+    return [concat $ntop $pbot [stub n $wn] [stub p $wp] [expr {$ntop + 0.13}] [expr {$pbot - 0.13}]]
+}
+
 # Licons of one contact column: {count span first_bottom}. As many as fit at a 0.34 pitch 0.04
 # inside the diffusion, but few enough that the li1 over them keeps 0.17 from the rail's li1.
 proc tpl::contacts {kind wf} {

@@ -43,12 +43,7 @@ proc core::draw {p0 wn wp nf} {
         tpl::strip $k [expr {$p0 + 5}] $w $row5
         tpl::strip $k [expr {$p0 + 10}] $w [lrange {c g c g c g c g c g c g c} 0 [expr {2 * $nf - 2}]]
     }
-    set ntop [expr {$tpl::NBOT + $wn}]
-    set pbot [expr {$tpl::PTOP - $wp}]
-    lassign [tpl::stub n $wn] nlo nhi
-    lassign [tpl::stub p $wp] plo phi
-    set gn [expr {$ntop + 0.13}]
-    set gp [expr {$pbot - 0.13}]
+    lassign [tpl::rows $wn $wp] ntop pbot nlo nhi plo phi gn gp
 
     # pads clear of the diffusion (0.19 from ndiff, 0.235 from pdiff)
     set y_lo [expr {max(0.98, $ntop + 0.275)}]

@@ -44,12 +44,7 @@ foreach k {n p} w [list $wn $wp] {
     tpl::strip $k 0 $w $row5
     tpl::strip $k 25 $w $row5
 }
-set ntop [expr {$tpl::NBOT + $wn}]
-set pbot [expr {$tpl::PTOP - $wp}]
-lassign [tpl::stub n $wn] nlo nhi
-lassign [tpl::stub p $wp] plo phi
-set gn [expr {$ntop + 0.13}]
-set gp [expr {$pbot - 0.13}]
+lassign [tpl::rows $wn $wp] ntop pbot nlo nhi plo phi gn gp
 set y_lo $core::y_lo
 set y_hi $core::y_hi
 set y_b [expr {max(1.24, $nhi + 0.595)}]

@@ -36,12 +36,7 @@ foreach k {n p} w [list $wn $wp] {
     tpl::strip $k 18 $w {c g c g c}
     tpl::strip $k 22 $w {c g c g c g c g c}
 }
-set ntop [expr {$tpl::NBOT + $wn}]
-set pbot [expr {$tpl::PTOP - $wp}]
-lassign [tpl::stub n $wn] nlo nhi
-lassign [tpl::stub p $wp] plo phi
-set gn [expr {$ntop + 0.13}]
-set gp [expr {$pbot - 0.13}]
+lassign [tpl::rows $wn $wp] ntop pbot nlo nhi plo phi gn gp
 set y_lo $core::y_lo
 set y_hi $core::y_hi
 # CIN between the bars of 8..12, and the s0 and cb wires

@@ -26,14 +26,11 @@ foreach k {n p} w [list $wn $wp] {
     tpl::strip $k 0 $w {c g c g c}
     tpl::strip $k 3 $w $row5
 }
-set ntop [expr {$tpl::NBOT + $wn}]
-set pbot [expr {$tpl::PTOP - $wp}]
-lassign [tpl::stub n $wn] nlo nhi
-lassign [tpl::stub p $wp] plo phi
+lassign [tpl::rows $wn $wp] ntop pbot nlo nhi plo phi gn gp
 set y_b [expr {max(1.24, $nhi + 0.595)}]
 
 # poly: nd gates with a pad at 2; B gates with a pad at 4; A gates on the core's A bar
-foreach i {0 1 3 4 5 6} { tpl::gate_v $i [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
+foreach i {0 1 3 4 5 6} { tpl::gate_v $i $gn $gp }
 tpl::poly_h $core::y_hi [tpl::gedge 0 -1] $c(2)
 tpl::pcon $c(2) $core::y_hi h
 tpl::pcon $c(4) $y_b h

@@ -18,10 +18,7 @@ for {set i 0} {$i <= 8} {incr i} { set c($i) [tpl::col $i]; set g($i) [tpl::gate
 # li1; nx and px link their contacts on met1 over the rows.
 tpl::strip n 0 $wn {c g c g c g c g c g c g c}
 tpl::strip p 2 $wp {c g c g c g c g c g c g c}
-set ntop [expr {$tpl::NBOT + $wn}]
-set pbot [expr {$tpl::PTOP - $wp}]
-lassign [tpl::stub n $wn] nlo nhi
-lassign [tpl::stub p $wp] plo phi
+lassign [tpl::rows $wn $wp] ntop pbot nlo nhi plo phi gn gp
 
 # heights in the channel
 set y_yl [expr {max(1.00, $ntop + 0.19 + 0.085)}]
@@ -32,10 +29,10 @@ set y_a  [expr {min(1.53, $pbot - 0.19 - 0.085)}]
 set pl [expr {$g(1) + 0.01}]
 tpl::pcon $pl $y_yl v
 tpl::rect poly [tpl::gedge 0 -1] [expr {$y_yl - 0.165}] [expr {$pl + 0.135}] [expr {$y_yl + 0.165}]
-foreach i {0 1} { tpl::gate_v $i [expr {$ntop + 0.13}] $y_yl }
+foreach i {0 1} { tpl::gate_v $i $gn $y_yl }
 
 # A gates, full height, joined under the A pin
-foreach i {2 3 4 5} { tpl::gate_v $i [expr {$ntop + 0.13}] [expr {$pbot - 0.13}] }
+foreach i {2 3 4 5} { tpl::gate_v $i $gn $gp }
 tpl::poly_h $y_a [tpl::gedge 2 -1] [tpl::gedge 5 1]
 tpl::pcon $c(3) $y_a h
 
@@ -43,7 +40,7 @@ tpl::pcon $c(3) $y_a h
 set pr [expr {$g(6) - 0.03}]
 tpl::pcon $pr $y_yr v
 tpl::rect poly [expr {$pr - 0.135}] [expr {$y_yr - 0.165}] [tpl::gedge 7 1] [expr {$y_yr + 0.165}]
-foreach i {6 7} { tpl::gate_v $i $y_yr [expr {$pbot - 0.13}] }
+foreach i {6 7} { tpl::gate_v $i $y_yr $gp }
 
 # supplies: VPWR of MN3 beside its column, VGND of MP3 beside its column
 tpl::rect locali [expr {$c(1) - 0.185}] $nlo [expr {$c(1) + 0.085}] $nhi

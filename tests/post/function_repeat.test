@@ -329,7 +329,7 @@ foreach case $CASES {
         set pdp [signoff_figure $text ${row}_pdp $WHERE]
         set hand [expr {$delay * $power * 1e-3}]
         set again [expr {[dict get $r delay] * [dict get $r power] * 1e15}]
-        puts "function_repeat: $c PDP $pdp fJ, by hand [format %.4f $hand] fJ, repeated [format %.4f $again] fJ"
+        puts "function_repeat: $c PDP $pdp fJ, delay x power [format %.4f $hand] fJ, repeated [format %.4f $again] fJ"
         list [expr {[apart $hand $pdp] <= 1e-4}] [expr {[apart $again $pdp] <= $TOL}]
     } -result {1 1}
 }
