@@ -124,12 +124,15 @@ letter of the same scale that fits them.
        recovery test. Step 5 sized the core with it, a length a role: sulk_xxn2_1's
        recovery-tested lowest supply went from 0.97 to 0.54 V at tt and from 1.05 to 0.39 V at
        ss (each device as its two fingers), against 0.48 and 0.46 V for xor2_1 and xnor2_1 at
-       tt. On the redrawn cell's extracted netlist it is 0.57 V at tt and 0.44 V at ss, and
+       tt from the kit's CDL. On the redrawn cell's extracted netlist it is 0.57 V at tt and 0.44 V at ss, and
        every vector recovers at every 10 mV step from 1.80 V down to it. The adders, sized
        around the same core, recover at every step down to 0.59 and 0.43 V (HLM4, tt and ss)
-       and 0.58 and 0.43 V (Hybrid) on their step-5 schematics, against fa_1's 0.51 and 0.49
-       V; on their extracted layouts down to 0.62 and 0.49 V (HLM4) and 0.61 and 0.48 V
-       (Hybrid), against fa_1's extracted 0.55 and 0.49 V. Open: the bench and the stated
+       and 0.58 and 0.43 V (Hybrid) on their step-5 schematics, against 0.51 and 0.49 V from
+       fa_1's CDL; on their extracted layouts down to 0.62 and 0.49 V (HLM4) and 0.61 and 0.48 V
+       (Hybrid), against fa_1's extracted 0.55 and 0.49 V. Every figure here is nominal,
+       without mismatch and with the inputs driven by ideal sources at 0.1 and 0.9 VDD. Under
+       the kit's mismatch models, with a kit buf_1 driving each input, some samples of each
+       cell fail at its extracted figure at one corner or both. Open: the bench and the stated
        values (``plan:bench:vmin``), the rest of ``plan:sizing:recovery``.
      - ``tests/unit/vmin.test``, ``tests/post/vmin.test`` (a core that holds fails),
        ``tests/post/vmin_repeat.test``; Sizing study, step 5; ``tclsh
@@ -137,17 +140,21 @@ letter of the same scale that fits them.
        -corner tt -sweep`` (and ``-corner ss``) after commit 2884c54.
    * - DR-15, sleep leakage is above the kit's, most at 100 C
      - O
-     - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted, the
-       kit's cells from their CDL in the same session. At tt 100 C sulk_xxn2_1, sulk_ha_1 and
-       sulk_inv_st_1 now leak 30.2, 44.5 and 19.4 pA against 131, 78.3 and 24.3 pA for their
-       kit cells; sulk_fa_hlm4_1 and sulk_fa_hyb_1 87.6 and 63.2 pA against fa_1's 77.2 pA (the
-       Hybrid's pick had to give up fa_1's PDP, which no interior point met). At 25 C the five
-       leak 2.0, 2.0, 3.2, 3.4 and 2.6 times as much as their kit cells. Beside them, the kit's
-       cells extracted leak less at 100 C than from their CDL (xor2_1 24.4 against 59.4 pA,
-       fa_1 33.1 against 77.2 pA), since their drawn drains are smaller than the CDL's areas;
-       the cells' own extracted figures come with their benches. Open at 25 C, for the adders
-       at 100 C, and in the kit's extracted figures: ``plan:sizing:length_leakage_vmin``,
-       ``plan:rows:beat_kit``, ``plan:bench:leakage_inputs``.
+     - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted. At tt
+       100 C the step-5 schematics leak 30.2 pA (sulk_xxn2_1), 44.5 pA (sulk_ha_1), 19.4 pA
+       (sulk_inv_st_1), 87.6 pA (sulk_fa_hlm4_1) and 63.2 pA (sulk_fa_hyb_1). The kit's cells
+       extracted leak 47.0 pA (xor2_1 + xnor2_1), 29.4 pA (ha_1), 9.29 pA (inv_1) and 33.1 pA
+       (fa_1). Only sulk_xxn2_1 leaks less than its kit pair. sulk_ha_1 and sulk_inv_st_1 leak
+       more than ha_1 and inv_1, and the adders 1.9 (Hybrid) and 2.6 (HLM4) times as much as
+       fa_1. At 25 C the five leak 2.0, 2.0, 3.2, 3.4 and 2.6 times as much as their kit cells.
+       The kit's figures from its CDL in the step-5 reports are not like with like at 100 C,
+       because step 5's copy of the CDL keeps the CDL's sa, sb and sd, which the cells'
+       schematics set to 0 and Magic's extraction does not write. The CDL figures lie 2.3 to
+       2.8 times above the extracted ones at 100 C (fa_1 77.2 against 33.1 pA) and within 2 %
+       at 25 C, while the drain areas move them by 7 to 19 %. The cells' own extracted figures
+       come with their benches. Open at 25 C for every cell and at 100 C for all but
+       sulk_xxn2_1: ``plan:sizing:length_leakage_vmin``, ``plan:rows:beat_kit``,
+       ``plan:bench:leakage_inputs``.
      - Sizing study, step 5 (the five parts and the kit's cells extracted);
        ``tests/post/step5_repeat.test`` repeats sulk_inv_st_1's figure within 2 % at gmin
        1e-17 and 1e-19.
@@ -215,16 +222,19 @@ letter of the same scale that fits them.
    * - R2-2, input-pin leakage and charge are not counted
      - O
      - Held, small for leakage. Inputs held high add 6 % to sulk_xxn2_1's mean leakage and 5 %
-       to sulk_ha_1's; one rising edge of A into sulk_xxn2_1 draws 28.5 fC against 19.9 fC for
-       the kit pair. Open: the leakage and function benches sum the power of VPWR, VPB and
-       every input source, with the supply-only figure beside it. ``plan:bench:leakage_inputs``.
+       to sulk_ha_1's. With B low, one rising edge of A into the schematic sulk_xxn2_1 (the
+       review's sizes) draws 28.5 fC against 19.9 fC for the extracted kit pair. Open: the
+       leakage and function benches sum the power of VPWR, VPB and every input source, with
+       the supply-only figure beside it. ``plan:bench:leakage_inputs``.
      - Second review probes, cases 2 and 3 (``tclsh probes/review2/review2.tcl all``).
    * - R2-3, unbuffered pass-logic outputs load the input driver
      - O
      - Fixed by restoring inverters in sulk_xxn2_1 (X = !xnor, X_N = !xor) and on sulk_ha_1's
        SUM. 50 fF on X changes the driving inverter's charge by 0.01 fC, where an unbuffered
-       copy adds 89 fC. A is still a pass-device terminal and takes 1.4x the kit pair's input
-       charge (``plan:char:input_load``). The routed path check is open
+       copy adds 89 fC. A is still a pass-device terminal. With B low, the schematic cell at
+       the review's sizes drew 1.4x the charge of the extracted kit pair on a rising A, and the
+       committed cell has no ratio until the characteriser measures the pin
+       (``plan:char:input_load``). The routed path check is open
        (``plan:block:path_check``).
      - Second review probes, case 3 (``tclsh probes/review2/review2.tcl all`` and
        ``loadref``).
@@ -278,3 +288,8 @@ letter of the same scale that fits them.
      - L
      - Open, not traced. The drawn checks run on the saved files and pass.
      - Loading ``build/mag/sulk_ha_1.mag`` in Magic 8.3.629.
+   * - Found in the documents: the 100 C leakage ranking used the kit's CDL, whose sa, sb and sd
+       raise its leakage
+     - O
+     - Ranked against the kit's extracted cells (DR-15).
+     - Sizing study, the kit's cells extracted.

@@ -84,7 +84,10 @@ tclsh sizing/size.tcl -step5 CELL -report      # the report again from the run's
 
 `make step5-kit` (`tclsh sizing/size.tcl -step5-kit`) puts the kit's nearest cells, extracted by
 `signoff extract`, on the same bench, so each cell's schematic figures beside the kit's CDL have
-the kit's extracted figures beside them too; the merge adds that table to the report.
+the kit's extracted figures beside them too; the merge adds that table to the report. The kit's
+CDL copy keeps the CDL's sa, sb and sd (length-of-diffusion stress), which the cells' schematics
+set to 0 and Magic's extraction does not write. Its 100 C leakage is therefore not like with
+like, and the extracted table is the one to compare with at 100 C.
 
 The lowest-supply searches of a coordinate's candidates, and of the further corners, run side
 by side as workers (`tclsh sizing/step5.tcl -vmin ...`), each its own tclsh and ngspice on one

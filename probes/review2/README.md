@@ -62,8 +62,9 @@ held at 0 (VPB junction leakage leaving by the pin; already inside the supply fi
 
 Verdict: **holds**, small for leakage: the pass-logic cells take 0.25 pA (5-6% of the mean,
 up to 9% in s1) through their inputs, which a supply-only figure misses; the kit's gate inputs
-take none. Switching charge through the input is larger (case 3: 28.5 fC per A rise into
-sulk_xxn2_1 vs 19.9 fC for kit xor2_1 + xnor2_1), and power_uw excludes input charge.
+take none. Switching charge through the input is larger (case 3, B low: 28.5 fC per A rise into
+the schematic sulk_xxn2_1 vs 19.9 fC for the extracted kit xor2_1 + xnor2_1), and power_uw
+excludes input charge.
 
 ## Case 3: pass-logic output loading the input driver
 
@@ -85,5 +86,7 @@ the inverters, 50 fF changes neither (0.01 fC, 0.1 ps); X reached its rail in ev
 
 Verdict: **fixed by the restoring inverters** (MP6/MN6, MP7/MN7). What remains: A is still a
 pass-device source (through MP2 it charges xo, where MN3 is on until xn falls: likely, not
-separated here), so sulk_xxn2_1's A is a heavier
-load than the kit pair's gates: 1.4x the charge, 2x the rise slew.
+separated here). With B low, A of the schematic sulk_xxn2_1 at this snapshot's sizes is a
+heavier load than the extracted kit pair's gates: 1.4x the charge, 2x the rise slew. The ratio
+holds for this comparison only. The committed cell's pin gets its figure from the characteriser
+(plan:char:input_load).
