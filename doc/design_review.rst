@@ -120,16 +120,16 @@ letter of the same scale that fits them.
        cell. Figures in Layout, sites and met1 track blockage.
    * - DR-14, the shared XOR core holds a wrong output at low supply
      - L
-     - ``sizing/vmin.tcl`` finds the lowest supply as the largest of DC, the walk and the
-       recovery test. Step 5 sized the core with it, a length a role: sulk_xxn2_1's
-       recovery-tested lowest supply went from 0.97 to 0.54 V at tt and from 1.05 to 0.39 V at
-       ss (each device as its two fingers), against 0.48 and 0.46 V for xor2_1 and xnor2_1 at
-       tt from the kit's CDL. On the redrawn cell's extracted netlist it is 0.57 V at tt and 0.44 V at ss, and
+     - ``sizing/vmin.tcl`` finds the lowest supply as the largest of DC, the walk and the recovery
+       test. Step 5 sized the core with it, a length a role: sulk_xxn2_1's recovery-tested
+       lowest supply went from 0.97 to 0.54 V at tt and from 1.05 to 0.39 V at ss (each device
+       as its two fingers), against 0.48 and 0.46 V for xor2_1 and xnor2_1 at tt from the kit's
+       CDL. On the redrawn cell's extracted netlist it is 0.57 V at tt and 0.44 V at ss, and
        every vector recovers at every 10 mV step from 1.80 V down to it. The adders, sized
        around the same core, recover at every step down to 0.59 and 0.43 V (HLM4, tt and ss)
        and 0.58 and 0.43 V (Hybrid) on their step-5 schematics, against 0.51 and 0.49 V from
-       fa_1's CDL; on their extracted layouts down to 0.62 and 0.49 V (HLM4) and 0.61 and 0.48 V
-       (Hybrid), against fa_1's extracted 0.55 and 0.49 V. Every figure here is nominal,
+       fa_1's CDL; on their extracted layouts down to 0.62 and 0.49 V (HLM4) and 0.61 and 0.48
+       V (Hybrid), against fa_1's extracted 0.55 and 0.49 V. Every figure here is nominal,
        without mismatch and with the inputs driven by ideal sources at 0.1 and 0.9 VDD. Under
        the kit's mismatch models, with a kit buf_1 driving each input, some samples of each
        cell fail at its extracted figure at one corner or both. Open: the bench and the stated
@@ -140,20 +140,19 @@ letter of the same scale that fits them.
        -corner tt -sweep`` (and ``-corner ss``) after commit 2884c54.
    * - DR-15, sleep leakage is above the kit's, most at 100 C
      - O
-     - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted. At tt
-       100 C the step-5 schematics leak 30.2 pA (sulk_xxn2_1), 44.5 pA (sulk_ha_1), 19.4 pA
+     - Step 5 searched L a role and bin-interior finger widths, the inputs' power counted. At
+       tt 100 C the step-5 schematics leak 30.2 pA (sulk_xxn2_1), 44.5 pA (sulk_ha_1), 19.4 pA
        (sulk_inv_st_1), 87.6 pA (sulk_fa_hlm4_1) and 63.2 pA (sulk_fa_hyb_1). The kit's cells
        extracted leak 47.0 pA (xor2_1 + xnor2_1), 29.4 pA (ha_1), 9.29 pA (inv_1) and 33.1 pA
        (fa_1). Only sulk_xxn2_1 leaks less than its kit pair. sulk_ha_1 and sulk_inv_st_1 leak
        more than ha_1 and inv_1, and the adders 1.9 (Hybrid) and 2.6 (HLM4) times as much as
        fa_1. At 25 C the five leak 2.0, 2.0, 3.2, 3.4 and 2.6 times as much as their kit cells.
        The kit's figures from its CDL in the step-5 reports are not like with like at 100 C,
-       because step 5's copy of the CDL keeps the CDL's sa, sb and sd, which the cells'
-       schematics set to 0 and Magic's extraction does not write. The CDL figures lie 2.3 to
-       2.8 times above the extracted ones at 100 C (fa_1 77.2 against 33.1 pA) and within 2 %
-       at 25 C, while the drain areas move them by 7 to 19 %. The cells' own extracted figures
-       come with their benches. Open at 25 C for every cell and at 100 C for all but
-       sulk_xxn2_1: ``plan:sizing:length_leakage_vmin``, ``plan:rows:beat_kit``,
+       because step 5's copy keeps the CDL's sa, sb and sd (Sizing driver, Step 5). They lie
+       2.3 to 2.8 times above the extracted ones at 100 C (fa_1 77.2 against 33.1 pA) and
+       within 2 % at 25 C, while the drain areas move them by 7 to 19 %. The cells' own
+       extracted figures come with their benches. Open at 25 C for every cell and at 100 C for
+       all but sulk_xxn2_1: ``plan:sizing:length_leakage_vmin``, ``plan:rows:beat_kit``,
        ``plan:bench:leakage_inputs``.
      - Sizing study, step 5 (the five parts and the kit's cells extracted);
        ``tests/post/step5_repeat.test`` repeats sulk_inv_st_1's figure within 2 % at gmin

@@ -86,7 +86,7 @@ split gates, so each of its columns holds one net in both rows.
 
 Figures from `tclsh checks/pin_access.tcl cells/CELL/CELL.lef CELL` on the LEF views of the
 commit that adds the cells, printed again by `tests/post/pin_access.test`. Every signal pin has an
-access point in R0 and MX.
+access point in R0 and MX. The same test prints fa_1's own blockage as 0, 58, 77, 64, 0 and 0 %.
 
 - sulk_fa_hlm4_1, left to right: the SUM and COUT inverters on one diffusion; MN32/MP32 and
   MN42/MP42; a pad column; the CIN inverter; a pad column; MN41/MP41 and MN31/MP31; the NOR's B
